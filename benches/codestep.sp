@@ -1,0 +1,32 @@
+jonpzdrv code step testbench
+.include ../cells/channel.spice
+.include stimulus.spice
+.param cload=10n
+
+* supplies
+vdda vdda 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* channel with the piezo
+xdut vdda 0 vdd_logic c7 c6 c5 c4 c3 c2 c1 c0 pd tpre tsel1 tsel0 outp outn atest channel
+xpiezo outp outn piezo c={cload}
+catest atest 0 100p
+
+* settle at code FF, then write 00 in one step at 12 ms
+xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0xFF k1=0x00 t1=12m
+xpd pd logic_source vl={vdd_logic} v0=1 v1=0 t1=0.2m
+xtpre tpre logic_source vl={vdd_logic}
+xtsel1 tsel1 logic_source vl={vdd_logic}
+xtsel0 tsel0 logic_source vl={vdd_logic}
+
+.control
+set num_threads=1
+save outp outn vdda
+tran 2u 16m 0 10u
+meas tran outp_min min v(outp) from=12m to=16m
+meas tran outn_min min v(outn) from=12m to=16m
+meas tran outp_max max v(outp) from=12m to=16m
+meas tran outn_max max v(outn) from=12m to=16m
+meas tran vdda_level avg v(vdda) from=12m to=16m
+.endc
+.end

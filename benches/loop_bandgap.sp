@@ -1,0 +1,59 @@
+jonpzdrv bandgap loop testbench
+.include ../cells/channel.spice
+.include stimulus.spice
+.param cload=10n
+.param select=0
+
+* supplies
+vdda vdda 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* channel with the bandgap loop opened
+xdut vdda 0 vdd_logic c7 c6 c5 c4 c3 c2 c1 c0 pd tpre tsel1 tsel0 outp outn atest
++ probe_a probe_b rb_loop rb_loop tia_loop tia_loop drvp_loop drvp_loop drvn_loop drvn_loop channel_core
+xpiezo outp outn piezo c={cload}
+catest atest 0 100p
+
+* Tian probe: voltage in series, current into the driving side
+vinj probe_b probe_a dc 0 ac 1
+iinj 0 probe_a dc 0 ac 0
+
+* enabled at mid-code; select = 1 closes the VBG gate onto the tester load
+xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0x80
+vpd pd 0 0
+vtpre tpre 0 0
+vtsel1 tsel1 0 {vdd_logic*select*0}
+vtsel0 tsel0 0 {vdd_logic*select*1}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save probe_a probe_b vinj#branch
+
+* unloaded
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 20 0.01 100meg
+wrdata loop_unloaded.v.dat v(probe_a) v(probe_b)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 20 0.01 100meg
+let ib = -i(vinj)
+wrdata loop_unloaded.i.dat ib
+
+* tester load selected
+alterparam select=1
+reset
+save probe_a probe_b vinj#branch
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 20 0.01 100meg
+wrdata loop_atest.v.dat v(probe_a) v(probe_b)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 20 0.01 100meg
+let ib = -i(vinj)
+wrdata loop_atest.i.dat ib
+.endc
+.end

@@ -1,0 +1,75 @@
+jonpzdrv bridge driver loop testbench
+.include ../cells/channel.spice
+.include stimulus.spice
+.param cload=10n
+
+* supplies
+vdda vdda 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+
+* channel with both driver loops opened; a probe that is not in use passes 0 V and 0 A
+xdut vdda 0 vdd_logic c7 c6 c5 c4 c3 c2 c1 c0 pd tpre tsel1 tsel0 outp outn atest
++ bg_loop bg_loop rb_loop rb_loop tia_loop tia_loop pa pb na nb channel_core
+xpiezo outp outn piezo c={cload}
+catest atest 0 100p
+
+* Tian probes
+vinjp pb pa dc 0 ac 0
+iinjp 0 pa dc 0 ac 0
+vinjn nb na dc 0 ac 0
+iinjn 0 na dc 0 ac 0
+
+* enabled at mid-code
+xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0x80
+vpd pd 0 0
+vtpre tpre 0 0
+vtsel1 tsel1 0 0
+vtsel0 tsel0 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save pa pb na nb vinjp#branch vinjn#branch
+
+* drv P alone
+alter @vinjp[acmag]=1
+alter @vinjn[acmag]=0
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
+ac dec 20 0.01 100meg
+wrdata loop_drvp.v.dat v(pa) v(pb)
+alter @vinjp[acmag]=0
+alter @iinjp[acmag]=1
+ac dec 20 0.01 100meg
+let ib = -i(vinjp)
+wrdata loop_drvp.i.dat ib
+
+* drv N alone
+alter @vinjn[acmag]=1
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
+ac dec 20 0.01 100meg
+wrdata loop_drvn.v.dat v(na) v(nb)
+alter @vinjn[acmag]=0
+alter @iinjn[acmag]=1
+ac dec 20 0.01 100meg
+let ib = -i(vinjn)
+wrdata loop_drvn.i.dat ib
+
+* Common mode: both probes inject together, read on the drv P side
+alter @vinjp[acmag]=1
+alter @vinjn[acmag]=1
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
+ac dec 20 0.01 100meg
+wrdata loop_common.v.dat v(pa) v(pb)
+alter @vinjp[acmag]=0
+alter @vinjn[acmag]=0
+alter @iinjp[acmag]=1
+alter @iinjn[acmag]=1
+ac dec 20 0.01 100meg
+let ib = -i(vinjp)
+wrdata loop_common.i.dat ib
+.endc
+.end

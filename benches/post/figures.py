@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Figures of the jonpzdrv testbenches"""
+
+import cmath
+import math
+import os
+import re
+import sys
+
+LSB_V = 2.5 / 255
+CODE_SPAN_V = 2.5
+CODE_ZERO_V = -0.5
+
+
+class FigureError(Exception):
+    pass
+
+
+# Readers
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:from|at|to|targ|trig)=.*)?\s*$")
+
+
+def read_values(path, names):
+    """Return the named `name = value` lines of an ngspice log; every name must be there once."""
+    if not os.path.exists(path):
+        raise FigureError(f"{path}: missing")
+    found = {}
+    with open(path) as log:
+        for line in log:
+            match = ASSIGNMENT.match(line)
+            if not match or match.group(1) not in names:
+                continue
+            name, text = match.groups()
+            if not re.fullmatch(NUMBER, text):
+                raise FigureError(f"{path}: {name} is not a number: {text!r}")
+            if name in found:
+                raise FigureError(f"{path}: {name} printed twice")
+            found[name] = float(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into a list per column."""
+    if not os.path.exists(path):
+        raise FigureError(f"{path}: missing")
+    with open(path) as table:
+        lines = [line.split() for line in table if line.strip()]
+    if len(lines) < 3:
+        raise FigureError(f"{path}: fewer than two rows")
+    header, rows = lines[0], lines[1:]
+    if len(header) != columns:
+        raise FigureError(f"{path}: {len(header)} columns, expected {columns}")
+    data = [[] for _ in range(columns)]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != columns:
+            raise FigureError(f"{path}: line {number} has {len(row)} fields")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise FigureError(f"{path}: line {number} is not numeric")
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise FigureError(f"{path}: line {number} holds nan or inf")
+        for column, value in zip(data, values):
+            column.append(value)
+    return data
+
+
+# Transfer
+
+def ideal_output(code):
+    return CODE_ZERO_V + CODE_SPAN_V * code / 255
+
+
+def function_error_mv(outputs):
+    """Worst deviation in mV of the settled outputs {code: volts} from the ideal line."""
+    if not outputs:
+        raise FigureError("no settled outputs")
+    return max(abs(volts - ideal_output(code)) for code, volts in outputs.items()) * 1e3
+
+
+def linearity(codes, outputs):
+    """Endpoint-fit INL, DNL (in LSB of the endpoint fit) and gain error (%) over all 256 codes."""
+    pairs = sorted(zip(codes, outputs))
+    rounded = [round(code) for code, _ in pairs]
+    if rounded != list(range(256)) or any(abs(code - whole) > 1e-6 for (code, _), whole in zip(pairs, rounded)):
+        raise FigureError("the sweep must hold each code 0 to 255 exactly once")
+    volts = [value for _, value in pairs]
+    span = volts[255] - volts[0]
+    if span <= 0:
+        raise FigureError("output does not rise from code 00 to code FF")
+    lsb = span / 255
+    inl = max(abs(volts[code] - (volts[0] + lsb * code)) / lsb for code in range(256))
+    dnl = max(abs((volts[code] - volts[code - 1]) / lsb - 1) for code in range(1, 256))
+    gain_error = (span / CODE_SPAN_V - 1) * 100
+    return inl, dnl, gain_error
+
+
+# Loop stability
+
+def return_ratio(voltage_a, voltage_b, current_b):
+    """Tian's return ratio from a voltage-injection run (voltages either side of the break, a on the
+    driving side) and a current-injection run of 1 A (current from a into b through the probe)."""
+    if voltage_b == 0:
+        raise FigureError("probe reads zero")
+    voltage_ratio = -voltage_a / voltage_b
+    # Tian's (Tv*Ti - 1)/(Tv + Ti + 2) with Ti = (1 - ib)/ib, multiplied through by ib, which a gate
+    # on the load side makes exactly zero.
+    return (voltage_ratio * (1 - current_b) - current_b) / (1 + current_b * (1 + voltage_ratio))
+
+
+def phase_margin(frequencies, ratios):
+    """Worst phase margin (deg) over every downward unity crossing, and the low-frequency gain (dB)."""
+    if len(frequencies) < 2 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise FigureError("frequencies must rise")
+    magnitudes = [abs(ratio) for ratio in ratios]
+    if magnitudes[0] <= 1:
+        raise FigureError("loop gain is below one at the lowest frequency")
+    phases = [math.degrees(cmath.phase(ratios[0]))]
+    for ratio in ratios[1:]:
+        step = math.degrees(cmath.phase(ratio)) - phases[-1]
+        step -= 360 * round(step / 360)
+        phases.append(phases[-1] + step)
+    if abs(phases[0]) > 90:
+        raise FigureError("positive feedback at the lowest frequency")
+    margins = []
+    for index in range(1, len(ratios)):
+        if magnitudes[index - 1] > 1 >= magnitudes[index]:
+            low, high = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+            share = low / (low - high)
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            margins.append(180 + phase)
+    if not margins:
+        raise FigureError("loop gain never falls through one")
+    return min(margins), 20 * math.log10(magnitudes[0])
+
+
+def loop_case(voltage_path, current_path):
+    """Phase margin and gain of one probe case: frequency, va and vb from the voltage-injection run,
+    frequency and ib from the current-injection run."""
+    frequencies, *voltages = read_table(voltage_path, 5)
+    current_frequencies, *currents = read_table(current_path, 3)
+    if len(frequencies) != len(current_frequencies) or any(
+            abs(a - b) > 1e-9 * a for a, b in zip(frequencies, current_frequencies)):
+        raise FigureError(f"{voltage_path} and {current_path} have different frequencies")
+    ratios = []
+    for index in range(len(frequencies)):
+        voltage_a = complex(voltages[0][index], voltages[1][index])
+        voltage_b = complex(voltages[2][index], voltages[3][index])
+        current_b = complex(currents[0][index], currents[1][index])
+        ratios.append(return_ratio(voltage_a, voltage_b, current_b))
+    return phase_margin(frequencies, ratios)
+
+
+# Time-domain settling
+
+def final_value(times, values, window):
+    start = times[-1] - window
+    tail = [value for time, value in zip(times, values) if time >= start]
+    if len(tail) < 2:
+        raise FigureError("too few points in the final window")
+    return sum(tail) / len(tail)
+
+
+def settle_time(times, values, start, final, tolerance):
+    """Time from start until the signal last leaves final +/- tolerance."""
+    if start >= times[-1]:
+        raise FigureError("event after the end of the run")
+    last_out = None
+    for time, value in zip(times, values):
+        if time >= start and abs(value - final) > tolerance:
+            last_out = time
+    if last_out is None:
+        return 0.0
+    if last_out >= times[-1]:
+        raise FigureError("never settled")
+    return last_out - start
+
+
+# Benches
+
+def bench_function(folder):
+    codes = [0x00, 0x33, 0x80, 0xCC, 0xFF]
+    names = [f"out_{code:02x}" for code in codes]
+    values = read_values(os.path.join(folder, "run.log"), names)
+    outputs = {code: values[name] for code, name in zip(codes, names)}
+    return {"error_mv": function_error_mv(outputs)}
+
+
+def sample(times, values, instant):
+    """Linear interpolation of a waveform at one instant inside it."""
+    if not times[0] <= instant <= times[-1]:
+        raise FigureError(f"no data at {instant:g} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[low]
+    share = (instant - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def staircase(times, values, first_step, second_step, codes=256, point=0.95):
+    """Settled value of each code of a counting staircase whose codes 1 and 2 start at the given
+    times, read at the same share of every step."""
+    step = second_step - first_step
+    if step <= 0:
+        raise FigureError("code 2 does not start after code 1")
+    start = first_step - step
+    return [sample(times, values, start + (code + point) * step) for code in range(codes)]
+
+
+def bench_transfer(folder):
+    edges = read_values(os.path.join(folder, "run.log"), ["t_code1", "t_code2"])
+    times, diff = read_table(os.path.join(folder, "transfer.dat"), 2)
+    outputs = staircase(times, diff, edges["t_code1"], edges["t_code2"])
+    inl, dnl, gain_error = linearity(list(range(256)), outputs)
+    return {"inl_lsb": inl, "dnl_lsb": dnl, "gain_error_pct": gain_error,
+            "out_00_v": outputs[0], "out_ff_v": outputs[255]}
+
+
+def bench_loop(folder):
+    suffix = ".v.dat"
+    cases = sorted(name[5:-len(suffix)] for name in os.listdir(folder)
+                   if name.startswith("loop_") and name.endswith(suffix))
+    if not cases:
+        raise FigureError(f"{folder}: no loop_*{suffix}")
+    figures = {}
+    for case in cases:
+        margin, gain = loop_case(os.path.join(folder, f"loop_{case}.v.dat"), os.path.join(folder, f"loop_{case}.i.dat"))
+        figures[f"pm_{case}_deg"] = margin
+        figures[f"gain_{case}_db"] = gain
+    figures["pm_deg"] = min(figures[f"pm_{case}_deg"] for case in cases)
+    return figures
+
+
+def bench_wakeup(folder):
+    values = read_values(os.path.join(folder, "run.log"), ["t_enable"])
+    times, diff = read_table(os.path.join(folder, "wakeup.dat"), 2)
+    final = final_value(times, diff, 0.5e-3)
+    settle = settle_time(times, diff, values["t_enable"], final, LSB_V / 2)
+    return {"t_settle_ms": settle * 1e3, "final_v": final}
+
+
+def bench_startup(folder):
+    """Worst time for VBG to come within 1% of its final value after the ramp, the enable edge and
+    the supply dip, each judged up to the next disturbance."""
+    windows = {"ramp": ("t_ramp", "t_disable"), "enable": ("t_enable", "t_dip_start"), "dip": ("t_dip", None)}
+    names = sorted({name for pair in windows.values() for name in pair if name}) + ["vbg_final"]
+    values = read_values(os.path.join(folder, "run.log"), names)
+    times, vbg = read_table(os.path.join(folder, "startup.dat"), 2)
+    figures = {}
+    for event, (start, stop) in windows.items():
+        end = values[stop] if stop else times[-1] + 1
+        inside = [(time, value) for time, value in zip(times, vbg) if time < end]
+        settle = settle_time([time for time, _ in inside], [value for _, value in inside], values[start],
+                             values["vbg_final"], 0.01 * values["vbg_final"])
+        figures[f"{event}_ms"] = settle * 1e3
+    figures["t_start_ms"] = max(figures.values())
+    return figures
+
+
+def bench_supply(folder):
+    return {"idd_ua": -read_values(os.path.join(folder, "run.log"), ["i_vdda"])["i_vdda"] * 1e6}
+
+
+def bench_powerdown(folder):
+    values = read_values(os.path.join(folder, "run.log"), ["i_vdda", "i_startup", "out_min"])
+    return {"idd_na": -values["i_vdda"] * 1e9, "startup_na": abs(values["i_startup"]) * 1e9,
+            "out_min_v": values["out_min"]}
+
+
+def bench_atest(folder):
+    nodes = ["vbg", "vrefl", "vdac"]
+    names = [f"{node}_{kind}" for node in nodes for kind in ("before", "atest")] + ["core_min", "core_run"]
+    values = read_values(os.path.join(folder, "run.log"), names)
+    figures = {f"{node}_error_mv": abs(values[f"{node}_atest"] - values[f"{node}_before"]) * 1e3 for node in nodes}
+    figures["error_mv"] = max(figures.values())
+    figures["core_ratio"] = values["core_min"] / values["core_run"]
+    return figures
+
+
+def bench_bandgap_tc(folder):
+    temperatures, vbg = read_table(os.path.join(folder, "bandgap_tc.dat"), 2)
+    span = max(temperatures) - min(temperatures)
+    if span < 100:
+        raise FigureError("temperature sweep spans less than 100 C")
+    mean = sum(vbg) / len(vbg)
+    if mean <= 0:
+        raise FigureError("VBG is not positive")
+    return {"drift_ppm": (max(vbg) - min(vbg)) / (mean * span) * 1e6, "vbg_mean_v": mean}
+
+
+def bench_sequencing(folder):
+    names = ["i_absent", "i_late", "piezo_max", "common_max", "atest_max"]
+    values = read_values(os.path.join(folder, "run.log"), names)
+    return {"idd_na": max(-values["i_absent"], -values["i_late"]) * 1e9,
+            "piezo_max_v": values["piezo_max"], "common_max_v": values["common_max"],
+            "atest_mv": values["atest_max"] * 1e3}
+
+
+def bench_codestep(folder):
+    names = ["outp_min", "outn_min", "outp_max", "outn_max", "vdda_level"]
+    values = read_values(os.path.join(folder, "run.log"), names)
+    return {"low_v": min(values["outp_min"], values["outn_min"]),
+            "over_v": max(values["outp_max"], values["outn_max"]) - values["vdda_level"]}
+
+
+BENCHES = {
+    "function": bench_function,
+    "transfer": bench_transfer,
+    "loop": bench_loop,
+    "wakeup": bench_wakeup,
+    "startup": bench_startup,
+    "supply": bench_supply,
+    "powerdown": bench_powerdown,
+    "atest": bench_atest,
+    "bandgap_tc": bench_bandgap_tc,
+    "sequencing": bench_sequencing,
+    "codestep": bench_codestep,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except FigureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,14 @@
+* Bridge clamp for power-down
+.subckt bridge_clamp outp outn pd pd_b vdda vssa
+
+* short across the piezo
+xns outp pd outn vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; about 300 ohm: 10 nF discharges in a few us
+xps outp pd_b outn vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; covers the upper half of the range
+
+* Pull the shorted pair down slowly. The pair's common mode sits on a few picofarads only, so the
+* pull-down is kept near 100 nA to let the short finish first and to keep OUTN above VSSA.
+xnd outn pd tail vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.68 ps=1.68    ; switch only
+xnl1 tail outn mid1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.68 ps=1.68    ; diode-connected, three at the longest L the model has
+xnl2 mid1 outn mid2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.68 ps=1.68
+xnl3 mid2 outn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.68 ps=1.68
+.ends bridge_clamp

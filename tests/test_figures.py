@@ -1,0 +1,411 @@
+"""Tests of the testbench figures"""
+
+import cmath
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
+
+import figures  # noqa: E402
+
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+def table(header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="figures_")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+
+class ReadValues(Folder):
+    def test_reads_meas_and_echo_lines(self):
+        write(self.folder, "run.log", "out_00              =  -5.010000e-01 from=  9.8e-03 to=  1.0e-02\nnoise\n"
+              "out_ff = 1.99\n")
+        values = figures.read_values(os.path.join(self.folder, "run.log"), ["out_00", "out_ff"])
+        self.assertEqual(values, {"out_00": -0.501, "out_ff": 1.99})
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.read_values(os.path.join(self.folder, "run.log"), ["x"])
+
+    def test_missing_name_fails(self):
+        write(self.folder, "run.log", "y = 1\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_values(os.path.join(self.folder, "run.log"), ["x"])
+
+    def test_garbled_value_fails(self):
+        write(self.folder, "run.log", "x = failed\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_values(os.path.join(self.folder, "run.log"), ["x"])
+
+    def test_value_printed_twice_fails(self):
+        write(self.folder, "run.log", "x = 1\nx = 2\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_values(os.path.join(self.folder, "run.log"), ["x"])
+
+
+class ReadTable(Folder):
+    def test_short_row_fails(self):
+        write(self.folder, "t.dat", "a b\n1 2\n3\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_table(os.path.join(self.folder, "t.dat"), 2)
+
+    def test_nan_fails(self):
+        write(self.folder, "t.dat", "a b\n1 2\n3 nan\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_table(os.path.join(self.folder, "t.dat"), 2)
+
+    def test_wrong_column_count_fails(self):
+        write(self.folder, "t.dat", "a b c\n1 2 3\n3 4 5\n")
+        with self.assertRaises(figures.FigureError):
+            figures.read_table(os.path.join(self.folder, "t.dat"), 2)
+
+
+class Function(unittest.TestCase):
+    def test_ideal_outputs_give_zero(self):
+        outputs = {code: figures.ideal_output(code) for code in (0, 0x33, 0x80, 0xCC, 0xFF)}
+        self.assertAlmostEqual(figures.function_error_mv(outputs), 0.0, places=9)
+
+    def test_worst_code_is_taken(self):
+        outputs = {code: figures.ideal_output(code) for code in (0, 0x33, 0x80, 0xCC, 0xFF)}
+        outputs[0x80] += 0.030
+        outputs[0xFF] -= 0.010
+        self.assertAlmostEqual(figures.function_error_mv(outputs), 30.0, places=6)
+
+    def test_half_gain_misses_code_ff_by_half_its_value(self):
+        outputs = {code: figures.ideal_output(code) / 2 for code in (0, 0xFF)}
+        self.assertAlmostEqual(figures.function_error_mv(outputs), 1000.0, places=6)
+
+    def test_endpoints_at_spec(self):
+        self.assertAlmostEqual(figures.ideal_output(0), -0.5)
+        self.assertAlmostEqual(figures.ideal_output(255), 2.0)
+
+    def test_no_outputs_fail(self):
+        with self.assertRaises(figures.FigureError):
+            figures.function_error_mv({})
+
+
+class Linearity(unittest.TestCase):
+    def test_ideal_line(self):
+        codes = list(range(256))
+        inl, dnl, gain = figures.linearity(codes, [figures.ideal_output(c) for c in codes])
+        self.assertAlmostEqual(inl, 0, places=9)
+        self.assertAlmostEqual(dnl, 0, places=9)
+        self.assertAlmostEqual(gain, 0, places=9)
+
+    def test_double_gain_reads_plus_100_percent(self):
+        codes = list(range(256))
+        inl, dnl, gain = figures.linearity(codes, [2 * figures.ideal_output(c) for c in codes])
+        self.assertAlmostEqual(gain, 100.0, places=6)
+        self.assertAlmostEqual(inl, 0, places=6)
+
+    def test_low_gain_is_negative(self):
+        codes = list(range(256))
+        _, _, gain = figures.linearity(codes, [0.97 * figures.ideal_output(c) for c in codes])
+        self.assertAlmostEqual(gain, -3.0, places=6)
+
+    def test_bow_of_half_an_lsb(self):
+        codes = list(range(256))
+        lsb = 2.5 / 255
+        outputs = [figures.ideal_output(c) + 0.5 * lsb * math.sin(math.pi * c / 255) for c in codes]
+        inl, _, _ = figures.linearity(codes, outputs)
+        self.assertAlmostEqual(inl, 0.5, places=3)
+
+    def test_midscale_step_gives_dnl(self):
+        codes = list(range(256))
+        lsb = 2.5 / 255
+        outputs = [figures.ideal_output(c) + (0.6 * lsb if c >= 128 else 0) for c in codes]
+        _, dnl, _ = figures.linearity(codes, outputs)
+        self.assertGreater(dnl, 0.55)
+        self.assertLess(dnl, 0.62)
+
+    def test_order_of_rows_does_not_matter(self):
+        codes = list(range(256))
+        outputs = [figures.ideal_output(c) + 0.001 * (c % 7) for c in codes]
+        forward = figures.linearity(codes, outputs)
+        backward = figures.linearity(codes[::-1], outputs[::-1])
+        self.assertEqual(forward, backward)
+
+    def test_missing_code_fails(self):
+        codes = list(range(255))
+        with self.assertRaises(figures.FigureError):
+            figures.linearity(codes, [figures.ideal_output(c) for c in codes])
+
+    def test_falling_output_fails(self):
+        codes = list(range(256))
+        with self.assertRaises(figures.FigureError):
+            figures.linearity(codes, [-figures.ideal_output(c) for c in codes])
+
+
+def two_pole_ratio(frequency, gain=1000.0, pole1=10.0, pole2=1e4):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+
+
+def analytic_margin(gain=1000.0, pole1=10.0, pole2=1e4):
+    low, high = pole1, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole_ratio(middle, gain, pole1, pole2)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 + math.degrees(cmath.phase(two_pole_ratio(low, gain, pole1, pole2)))
+
+
+class Loop(Folder):
+    def frequencies(self):
+        return [10 ** (k / 40) for k in range(0, 40 * 8 + 1)]
+
+    def write_case(self, name, gain, pole2):
+        rows = []
+        for frequency in self.frequencies():
+            ratio = two_pole_ratio(frequency, gain, 10.0, pole2)
+            # ideal break: gate on the load side, so ib = 0 and va = -T vb with vb - va = 1
+            voltage_b = 1 / (1 + ratio)
+            voltage_a = -ratio * voltage_b
+            rows.append([frequency, voltage_a.real, voltage_a.imag, voltage_b.real, voltage_b.imag])
+        write(self.folder, f"loop_{name}.v.dat", table(["f", "va", "va", "vb", "vb"], rows))
+        write(self.folder, f"loop_{name}.i.dat", table(["f", "ib", "ib"], [[row[0], 0.0, 0.0] for row in rows]))
+
+    def test_margin_of_a_known_two_pole_loop(self):
+        frequencies = self.frequencies()
+        margin, gain = figures.phase_margin(frequencies, [two_pole_ratio(f) for f in frequencies])
+        self.assertAlmostEqual(margin, analytic_margin(), delta=0.5)
+        self.assertAlmostEqual(gain, 60.0, delta=0.1)
+
+    def test_finite_load_at_the_break(self):
+        # forward gain A from b round to a's Thevenin source, source impedance Zs, load Zl at b
+        gain, source, load = 50 + 20j, 1e3 + 0j, 4e3 + 1e3j
+        voltage_b = 1 / (1 + gain + source / load)
+        voltage_a = voltage_b - 1
+        node = 1 / (1 / load + (1 + gain) / source)
+        current_b = node / load
+        expected = gain * load / (source + load)
+        self.assertAlmostEqual(abs(figures.return_ratio(voltage_a, voltage_b, current_b) - expected), 0, places=9)
+
+    def test_worst_case_taken_in_either_order(self):
+        self.write_case("a", 1000.0, 1e4)
+        self.write_case("b", 1000.0, 2e3)
+        first = figures.bench_loop(self.folder)
+        for name in os.listdir(self.folder):
+            os.remove(os.path.join(self.folder, name))
+        self.write_case("a", 1000.0, 2e3)
+        self.write_case("b", 1000.0, 1e4)
+        second = figures.bench_loop(self.folder)
+        self.assertAlmostEqual(first["pm_deg"], analytic_margin(1000.0, 10.0, 2e3), delta=0.5)
+        self.assertAlmostEqual(first["pm_deg"], second["pm_deg"], places=9)
+        self.assertLess(first["pm_deg"], first["pm_a_deg"])
+
+    def test_loop_below_one_fails(self):
+        frequencies = self.frequencies()
+        with self.assertRaises(figures.FigureError):
+            figures.phase_margin(frequencies, [two_pole_ratio(f, gain=0.5) for f in frequencies])
+
+    def test_positive_feedback_fails(self):
+        frequencies = self.frequencies()
+        with self.assertRaises(figures.FigureError):
+            figures.phase_margin(frequencies, [-two_pole_ratio(f) for f in frequencies])
+
+    def test_missing_current_run_fails(self):
+        self.write_case("a", 1000.0, 1e4)
+        os.remove(os.path.join(self.folder, "loop_a.i.dat"))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_loop(self.folder)
+
+    def test_no_case_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.bench_loop(self.folder)
+
+    @unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
+    def test_probe_in_ngspice(self):
+        deck = os.path.join(HERE, "cases", "loop_two_pole.sp")
+        subprocess.run(["ngspice", "-b", deck], cwd=self.folder, check=True, capture_output=True)
+        margin, gain = figures.loop_case(os.path.join(self.folder, "loop_test.v.dat"),
+                                         os.path.join(self.folder, "loop_test.i.dat"))
+        # forward gain gm r1 = 100 with poles at 1 kHz (r1 c1) and 10 kHz (r2 c2), load rl = 10 kohm
+        # after r2 = 1 kohm
+        def ratio(frequency):
+            s = 2j * math.pi * frequency
+            first = 1e-3 * 1e5 / (1 + s * 1e5 * 1.59e-9)
+            source = 1e3 / (1 + s * 1e3 * 15.9e-9)
+            thevenin = first / (1 + s * 1e3 * 15.9e-9)
+            return thevenin * 1e4 / (source + 1e4)
+        frequencies = [10 ** (k / 200) for k in range(0, 200 * 7)]
+        expected, _ = figures.phase_margin(frequencies, [ratio(f) for f in frequencies])
+        self.assertAlmostEqual(margin, expected, delta=1.0)
+        self.assertAlmostEqual(gain, 20 * math.log10(100 * 1e4 / 1.1e4), delta=0.05)
+
+
+class Settling(Folder):
+    def test_exponential_settles_at_known_time(self):
+        tau = 1e-3
+        times = [k * 1e-6 for k in range(20001)]
+        values = [2.0 * (1 - math.exp(-max(t - 1e-3, 0) / tau)) for t in times]
+        settle = figures.settle_time(times, values, 1e-3, 2.0, 0.0049)
+        self.assertAlmostEqual(settle, tau * math.log(2.0 / 0.0049), delta=2e-6)
+
+    def test_never_settled_fails(self):
+        times = [k * 1e-6 for k in range(1000)]
+        values = [t for t in times]
+        with self.assertRaises(figures.FigureError):
+            figures.settle_time(times, values, 0.0, 0.0, 1e-6)
+
+    def test_wakeup_reads_its_files(self):
+        times = [k * 1e-5 for k in range(2001)]
+        values = [1.998 * (1 - math.exp(-max(t - 2e-3, 0) / 1e-3)) for t in times]
+        write(self.folder, "wakeup.dat", table(["time", "diff"], zip(times, values)))
+        write(self.folder, "run.log", "t_enable = 2e-3\n")
+        result = figures.bench_wakeup(self.folder)
+        self.assertAlmostEqual(result["t_settle_ms"], math.log(1.998 / (2.5 / 255 / 2)), delta=0.02)
+
+    def test_wakeup_without_enable_time_fails(self):
+        write(self.folder, "wakeup.dat", table(["time", "diff"], [[0, 0], [1, 1], [2, 1]]))
+        write(self.folder, "run.log", "\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_wakeup(self.folder)
+
+    def test_startup_takes_the_slowest_event(self):
+        times = [k * 1e-5 for k in range(3001)]
+        def vbg(t):
+            if t < 8e-3:
+                return 1.2 * (1 - math.exp(-t / 0.2e-3))
+            if t < 10e-3:
+                return 0.0
+            if t < 18e-3:
+                return 1.2 * (1 - math.exp(-(t - 10e-3) / 0.4e-3))
+            if t < 20e-3:
+                return 0.3
+            return 1.2 * (1 - math.exp(-(t - 20e-3) / 0.1e-3))
+        write(self.folder, "startup.dat", table(["time", "vbg"], [[t, vbg(t)] for t in times]))
+        write(self.folder, "run.log", "t_ramp = 0\nt_disable = 8e-3\nt_enable = 10e-3\nt_dip_start = 18e-3\n"
+              "t_dip = 20e-3\nvbg_final = 1.2\n")
+        result = figures.bench_startup(self.folder)
+        self.assertAlmostEqual(result["enable_ms"], 0.4 * math.log(100), delta=0.02)
+        self.assertAlmostEqual(result["t_start_ms"], result["enable_ms"])
+        self.assertLess(result["dip_ms"], result["ramp_ms"])
+
+
+class Currents(Folder):
+    def test_supply_current_sign(self):
+        write(self.folder, "run.log", "i_vdda = -1.25e-05\n")
+        self.assertAlmostEqual(figures.bench_supply(self.folder)["idd_ua"], 12.5)
+
+    def test_powerdown(self):
+        write(self.folder, "run.log", "i_vdda = -3e-08\ni_startup = 1e-10\nout_min = -0.05\n")
+        result = figures.bench_powerdown(self.folder)
+        self.assertAlmostEqual(result["idd_na"], 30.0)
+        self.assertAlmostEqual(result["out_min_v"], -0.05)
+
+    def test_atest_worst_node(self):
+        write(self.folder, "run.log", "vbg_before = 1.2\nvbg_atest = 1.2004\nvrefl_before = 0.748\n"
+              "vrefl_atest = 0.7468\nvdac_before = 1.5\nvdac_atest = 1.5001\ncore_min = 0.6\ncore_run = 0.65\n")
+        result = figures.bench_atest(self.folder)
+        self.assertAlmostEqual(result["error_mv"], 1.2, places=6)
+        self.assertAlmostEqual(result["vbg_error_mv"], 0.4, places=6)
+
+
+class Drift(Folder):
+    def test_box_method(self):
+        temperatures = list(range(-40, 90, 5))
+        vbg = [1.2 + 1e-4 * (t - 27) ** 2 / 100 for t in temperatures]
+        write(self.folder, "bandgap_tc.dat", table(["temp", "vbg"], zip(temperatures, vbg)))
+        result = figures.bench_bandgap_tc(self.folder)
+        expected = (max(vbg) - min(vbg)) / (sum(vbg) / len(vbg) * 125) * 1e6
+        self.assertAlmostEqual(result["drift_ppm"], expected, places=6)
+        self.assertGreater(result["drift_ppm"], 29.0)
+        self.assertLess(result["drift_ppm"], 30.5)
+
+    def test_narrow_sweep_fails(self):
+        write(self.folder, "bandgap_tc.dat", table(["temp", "vbg"], [[20, 1.2], [30, 1.2], [40, 1.2]]))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_bandgap_tc(self.folder)
+
+
+class Limits(Folder):
+    def test_sequencing_takes_the_larger_current_in_either_window(self):
+        for absent, late in ((-5e-8, -2e-8), (-2e-8, -5e-8)):
+            write(self.folder, "run.log", f"i_absent = {absent}\ni_late = {late}\npiezo_max = 0.02\n"
+                  "common_max = 0.5\natest_max = 0.003\n")
+            result = figures.bench_sequencing(self.folder)
+            self.assertAlmostEqual(result["idd_na"], 50.0)
+            self.assertAlmostEqual(result["piezo_max_v"], 0.02)
+            self.assertAlmostEqual(result["atest_mv"], 3.0)
+
+    def test_codestep_reads_both_rails(self):
+        write(self.folder, "run.log", "outp_min = 1.2\noutn_min = -0.4\noutp_max = 3.3\noutn_max = 1.8\n"
+              "vdda_level = 3.0\n")
+        result = figures.bench_codestep(self.folder)
+        self.assertAlmostEqual(result["low_v"], -0.4)
+        self.assertAlmostEqual(result["over_v"], 0.3)
+
+
+class Staircase(Folder):
+    def write_staircase(self, outputs, start=8e-3, step=0.6e-3):
+        rows = []
+        for code, volts in enumerate(outputs):
+            begin = start + code * step
+            previous = outputs[code - 1] if code else 0.0
+            for share in (0.0, 0.02, 0.3, 0.6, 0.99):
+                settled = previous + (volts - previous) * (1 - math.exp(-share * 12))
+                rows.append([begin + share * step, settled])
+        write(self.folder, "transfer.dat", table(["time", "diff"], rows))
+        write(self.folder, "run.log", f"t_code1 = {start + step}\nt_code2 = {start + 2 * step}\n")
+
+    def test_reads_each_code_once_settled(self):
+        lsb = 2.5 / 255
+        outputs = [figures.ideal_output(c) + 0.3 * lsb * (c == 128) for c in range(256)]
+        self.write_staircase(outputs)
+        result = figures.bench_transfer(self.folder)
+        self.assertAlmostEqual(result["out_00_v"], -0.5, delta=1e-4)
+        self.assertAlmostEqual(result["out_ff_v"], 2.0, delta=1e-4)
+        self.assertAlmostEqual(result["inl_lsb"], 0.3, delta=0.01)
+        self.assertAlmostEqual(result["dnl_lsb"], 0.3, delta=0.01)
+
+    def test_steps_read_late_are_not_shifted_by_one_code(self):
+        outputs = [figures.ideal_output(c) for c in range(256)]
+        self.write_staircase(outputs)
+        times, values = figures.read_table(os.path.join(self.folder, "transfer.dat"), 2)
+        read = figures.staircase(times, values, 8.6e-3, 9.2e-3)
+        self.assertAlmostEqual(read[1] - read[0], 2.5 / 255, delta=1e-4)
+
+    def test_swapped_edges_fail(self):
+        with self.assertRaises(figures.FigureError):
+            figures.staircase([0, 1], [0, 1], 0.5, 0.4)
+
+    def test_staircase_past_the_run_fails(self):
+        outputs = [figures.ideal_output(c) for c in range(128)]
+        self.write_staircase(outputs)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_transfer(self.folder)
+
+
+class Command(Folder):
+    def test_garbled_input_exits_non_zero(self):
+        write(self.folder, "run.log", "t_code1 = 8.6e-3\nt_code2 = 9.2e-3\n")
+        write(self.folder, "transfer.dat", "time diff\n0 x\n1 2\n")
+        script = os.path.join(HERE, "..", "benches", "post", "figures.py")
+        result = subprocess.run([sys.executable, script, "transfer"], env=dict(os.environ, SIGNOFF_DIR=self.folder),
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+
+
+if __name__ == "__main__":
+    unittest.main()
