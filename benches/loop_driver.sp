@@ -30,6 +30,28 @@ vtsel0 tsel0 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* saturation margin of tails and loads, |VDS| - |VDSAT|
+op
+let sat_tail_p = abs(@m.xdut.xdrvp.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xdrvp.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+echo "sat_tail_p_v = $&sat_tail_p"
+let sat_tail_n = abs(@m.xdut.xdrvn.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xdrvn.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+echo "sat_tail_n_v = $&sat_tail_n"
+let sat_load_p = abs(@m.xdut.xdrvp.xml2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xdrvp.xml2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "sat_load_p_v = $&sat_load_p"
+let sat_load_n = abs(@m.xdut.xdrvn.xml2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xdrvn.xml2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "sat_load_n_v = $&sat_load_n"
+let sat_min = sat_tail_p
+if sat_tail_n < sat_min
+  let sat_min = sat_tail_n
+end
+if sat_load_p < sat_min
+  let sat_min = sat_load_p
+end
+if sat_load_n < sat_min
+  let sat_min = sat_load_n
+end
+echo "sat_min_v = $&sat_min"
 save pa pb na nb vinjp#branch vinjn#branch
 
 * drv P alone

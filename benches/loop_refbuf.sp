@@ -29,6 +29,13 @@ vtsel0 tsel0 0 {vdd_logic*select*0}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* saturation margin of tails and loads, |VDS| - |VDSAT|
+op
+let sat_tail = abs(@m.xdut.xrb.xm5_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xrb.xm5_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "sat_tail_v = $&sat_tail"
+let sat_min = sat_tail
+echo "sat_min_v = $&sat_min"
 save probe_a probe_b vinj#branch
 
 * unloaded

@@ -3,7 +3,7 @@
 
 * Code bits from 1.8 V sources through 1 kohm with 10 ns edges. The code steps through k0 to k4 at
 * times t1 to t4; a constant code needs only k0.
-.subckt code_source c7 c6 c5 c4 c3 c2 c1 c0 params: vl=1.8 k0=0 k1=-1 k2=-1 k3=-1 k4=-1 t1=1 t2=1 t3=1 t4=1
+.subckt code_source c7 c6 c5 c4 c3 c2 c1 c0 params: vl=1.8 k0=0 k1=-1 k2=-1 k3=-1 k4=-1 t1=1 t2=2 t3=3 t4=4
 xb7 c7 code_bit k=7 vl={vl} k0={k0} k1={k1} k2={k2} k3={k3} k4={k4} t1={t1} t2={t2} t3={t3} t4={t4}
 xb6 c6 code_bit k=6 vl={vl} k0={k0} k1={k1} k2={k2} k3={k3} k4={k4} t1={t1} t2={t2} t3={t3} t4={t4}
 xb5 c5 code_bit k=5 vl={vl} k0={k0} k1={k1} k2={k2} k3={k3} k4={k4} t1={t1} t2={t2} t3={t3} t4={t4}
@@ -15,7 +15,7 @@ xb0 c0 code_bit k=0 vl={vl} k0={k0} k1={k1} k2={k2} k3={k3} k4={k4} t1={t1} t2={
 .ends code_source
 
 * A phase whose code is -1 keeps the code before it.
-.subckt code_bit out params: k=0 vl=1.8 k0=0 k1=-1 k2=-1 k3=-1 k4=-1 t1=1 t2=1 t3=1 t4=1
+.subckt code_bit out params: k=0 vl=1.8 k0=0 k1=-1 k2=-1 k3=-1 k4=-1 t1=1 t2=2 t3=3 t4=4
 .param q0 = {bit(k0, k)}
 .param q1 = {k1 < 0 ? q0 : bit(k1, k)}
 .param q2 = {k2 < 0 ? q1 : bit(k2, k)}
@@ -34,7 +34,7 @@ cp mid b {c}
 
 * One control input from a 1.8 V source through 1 kohm with 10 ns edges. Levels v0 to v6 are 0 or 1
 * and change at times t1 to t6.
-.subckt logic_source out params: vl=1.8 v0=0 v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 t1=1 t2=1 t3=1 t4=1 t5=1 t6=1
+.subckt logic_source out params: vl=1.8 v0=0 v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 t1=1 t2=2 t3=3 t4=4 t5=5 t6=6
 vlogic drive 0 pwl(0 {vl*v0} {t1} {vl*v0} {t1+10n} {vl*v1} {t2} {vl*v1} {t2+10n} {vl*v2}
 + {t3} {vl*v2} {t3+10n} {vl*v3} {t4} {vl*v3} {t4+10n} {vl*v4} {t5} {vl*v4} {t5+10n} {vl*v5}
 + {t6} {vl*v5} {t6+10n} {vl*v6})

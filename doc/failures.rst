@@ -1,0 +1,133 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by block and kept in the
+order they were met.
+
+Bandgap
+-------
+
+Power-down leak through the input pair
+   Pulling the amplifier output to VDDA in power-down, with the pair inputs at 0 V, turned the input
+   PMOS on backwards and drew 26 uA. The amplifier was changed to a current-mirror amplifier, so its
+   output is no longer a pair drain.
+
+Output swing too small
+   A plain PMOS pair into an NMOS mirror could not rise above its own tail node, below the level the
+   PMOS gates need, and VBG ran to 3.5 V. Fixed by the same current-mirror amplifier.
+
+Zero-drift point at 1.23 V
+   The core has its flat point near 1.23 V, not 1.20 V. VBG is now taken from a 1:40 divider on the
+   core's top node, with 12 um and 20 um trim segments in the resistor legs.
+
+Loop latch at -40 C
+   At the slow corner the operating point latched with the core's top node at VDDA, because the
+   self-biased tail outgrew the PMOS mirror once the common gate went low. A four-unit degeneration
+   resistor under the tail fixed it.
+
+Start-up latched "running" with the core off
+   The first injector pulled the amplifier output down in nanoseconds, the Miller capacitor dragged
+   the core's top node to -1.7 V, the latch flipped and the core stayed off. The injector was limited
+   to about 1 uA (an 80 um stack), the sense device made four units wide and the hold weakened.
+
+Start-up forced to "running" in power-down
+   A zero-current latch held at "running" during power-down stays there after pd is released, so the
+   core never starts. Power-down now arms the start-up (sense node low, injector cut by a series
+   switch), and it fires on the falling edge of pd. It draws no current in power-down.
+
+Bias outputs at 154 nA
+   Five output units also carried the divider current. Seven units brought each output to about
+   110 nA.
+
+Amplifier offset 0.7 mV to 0.8 mV
+   The mirrors, in moderate inversion, dominated the offset rather than the pair. Longer mirrors
+   (stacks of 200 um and 120 um) and a W = 160 um pair brought the sigma to 0.40 mV.
+
+Headroom latch at the fast corner
+   Mirrors at W/L = 1/100 needed 2 V of gate drive at high current and starved the pair. The loop then
+   held VBG at 4.3 V, and start-up took up to 1.6 ms. W/L = 1/40 fixed it.
+
+False operating point
+   One mismatch sample gave VBG = 2.5 V from an operating point, which is not an equilibrium, because
+   a transient started from it settles to 1.2056 V. Operating points of this block are only trusted
+   where a transient agrees.
+
+Reference buffer
+----------------
+
+Phase margin of 48 degrees
+   Large mirror gates put poles near the crossover. Smaller mirrors and an 8 pF Miller capacitor
+   brought it to 69 degrees or more.
+
+Ladder and virtual-ground amplifier
+-----------------------------------
+
+False INL from default tolerances
+   With the default reltol of 1e-3, a DC sweep of the ladder alone showed about 0.04 LSB of INL at
+   the major carries on a perfect ladder. Tight tolerances removed it.
+
+vgamp offset 1.17 mV
+   The folding sinks and the top mirror ran in moderate inversion with a gm close to the pair's. Long
+   strong-inversion stacks (W/L 1/400 and 1/200) and a larger pair brought the sigma to 0.42 mV.
+
+Folded nodes without headroom
+   A diode-stacked cascode bias put the folded nodes near 1.35 V, with no room under the top mirror at
+   3.0 V and the ss corner. The cascode gates are now driven from the NMOS bias node, with wide
+   cascodes in weak inversion.
+
+vgamp phase margin of 47 degrees with the tester load
+   The top mirror's gate area put a pole-zero doublet near 12 kHz. A six-unit nulling resistor in
+   series with the Miller capacitor brought the worst case to 53 degrees.
+
+Bridge drivers
+--------------
+
+Slew windup
+   While drv N sank its limit current, the low-transconductance first stage drove the PMOS gate node
+   to VDDA and took about 0.3 ms to return, which gave 0.38 V of differential overshoot and 3.0 ms of
+   settling into 10 nF. A replica-biased PMOS clamp on that node cut settling to about 2 ms with
+   50 mV of overshoot.
+
+Offset from the load mirror
+   With the first stage at 0.35 uS, a 9% mirror mismatch gave up to 11 mV of input offset. 4 Mohm of
+   source degeneration under each side brought the sigma to 2 mV to 3.5 mV. This is still large and
+   is listed as an open point.
+
+Offset from the clamp's leakage
+   The idle clamp leaked 0.32 nA and added 0.7 mV of systematic offset. A replica twice as wide
+   halved it.
+
+Gain-network unit too short
+   A 0.6 Mohm unit left Ri_n parallel Rs_n at 0.73 Mohm at the low-resistance corner. The unit is now
+   1 Mohm (l = 1000 um).
+
+Level shifters
+--------------
+
+Supply current with the logic supply absent
+   With VDD_LOGIC at 0 V, each shifter's low latch node floated to about 0.55 V, because only leakage
+   held it, and the output buffer on that node drew about 33 nA. The twelve shifters drew 490 nA
+   against the 200 nA power-down limit. A weak cross-coupled NMOS pair now holds the low node at
+   ground, and the sequencing testbench reads 36 nA at the typical corner.
+
+Bridge clamp
+------------
+
+Pull-down longer than the model allows
+   A single 50 um device in the pull-down failed with "could not find a valid modelname", because the
+   5 V models stop at L = 20 um. The pull-down is a stack of three 20 um devices.
+
+Channel testbenches
+-------------------
+
+Whole-channel operating point
+   A DC sweep of the whole channel over the 256 codes failed to converge at each point and fell back
+   to transient operating points, one of which read +33 mV at code 00. The transfer testbench now
+   counts the code up in a transient, 0.6 ms a code, and reads each code at 95% of its step. Reading
+   at 50% gave 0.14 LSB of false INL at the typical corner, and 80% agreed with 95% within
+   0.003 LSB.
+
+Start-up windows
+   The first start-up measure judged each event up to the next event, so the power-down interval and
+   the start of the dip were counted as a failure to settle. Each event is now judged up to the next
+   disturbance (pd rising, VDDA leaving 99% of its level).
