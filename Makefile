@@ -3,16 +3,18 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/jonpzdrv.toml
 
-.PHONY: all function test unit signoff pending sweep-wakeup clean
+.PHONY: all function test unit signoff clean
 
-# Run the channel's function bench at the typical corner
+# Run the channel's function testbench at the typical corner
 all: function
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# Run the project's tests, then the whole sign-off
-test: unit signoff pending
+# Run the project's tests and the whole sign-off, and print the pending list either way
+test: unit
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 unit:
 	$(PYTHON) tests/run_tests.py
@@ -20,9 +22,5 @@ unit:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
-
 clean:
-	rm -rf build spec
+	rm -rf build

@@ -27,8 +27,6 @@ vtsel0 tsel0 0 {vdd_logic*select*1}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * saturation margin of tails and loads, |VDS| - |VDSAT|
 op
@@ -36,31 +34,7 @@ let sat_tail = abs(@m.xdut.xtia.xmt1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@
 echo "sat_tail_v = $&sat_tail"
 let sat_min = sat_tail
 echo "sat_min_v = $&sat_min"
-save probe_a probe_b vinj#branch
-
-* unloaded
-alter @vinj[acmag]=1
-alter @iinj[acmag]=0
-ac dec 20 0.01 100meg
-wrdata loop_unloaded.v.dat v(probe_a) v(probe_b)
-alter @vinj[acmag]=0
-alter @iinj[acmag]=1
-ac dec 20 0.01 100meg
-let ib = -i(vinj)
-wrdata loop_unloaded.i.dat ib
-
-* tester load selected
-alterparam select=1
-reset
-save probe_a probe_b vinj#branch
-alter @vinj[acmag]=1
-alter @iinj[acmag]=0
-ac dec 20 0.01 100meg
-wrdata loop_atest.v.dat v(probe_a) v(probe_b)
-alter @vinj[acmag]=0
-alter @iinj[acmag]=1
-ac dec 20 0.01 100meg
-let ib = -i(vinj)
-wrdata loop_atest.i.dat ib
 .endc
+
+.include loop_cases.spice
 .end

@@ -27,7 +27,7 @@ meas tran vdda_level find v(vdda) at=4m
 meas tran logic_level find v(vdd_logic) at=4m
 let vdda_edge = 0.9 * vdda_level
 let logic_edge = 0.5 * logic_level
-let vdda_top = 0.99 * vdda_level
+let vdda_top = 0.999 * vdda_level
 meas tran t_ramp when v(vdda)=$&vdda_edge rise=1
 meas tran t_disable when v(pd)=$&logic_edge rise=1
 meas tran t_enable when v(pd)=$&logic_edge fall=1

@@ -25,15 +25,14 @@ xgo3 vdac atest gsel_vdac vdda vssa mux_tgate_large
 xpsw ib pre_b ibn vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; passes the 100 nA from the bandgap
 xnb ibn ibn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; 100 nA diode
 xnm pbias ibn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; 1:1 into the PMOS diode
-xpd pbias pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; 100 nA diode
+xpd pbias pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; 100 nA diode, same unit as the tail
 xnoff ibn pre_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.68 ps=1.68    ; holds the NMOS mirror off
 xpoff pbias pre vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.68 ps=1.68    ; holds the tail off
 
 * follower: PMOS pair into an NMOS mirror, unity gain
-xpt1 tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58       ; tail 4 uA (40x in four units)
-xpt2 tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpt3 tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpt4 tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Build the tail from copies of the diode's own unit: a W = 10 um tail under a W = 1 um diode gave
+* 2.9x instead of 10x at the slow corner, because the narrow diode has another threshold.
+xpt tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; tail 4 uA, slews 100 pF by 1.75 V in 50 us
 xpi1 mir fin tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58          ; weak inversion, keeps 1.75 V inputs in range at 3.0 V
 xpi2 fout fout tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnl1 mir mir vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           ; long, so 0.75 V outputs stay saturated

@@ -99,12 +99,13 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - ``function`` at tt: 32 mV worst error over codes 00 to FF.
    * - S1
      - A write from code FF to 00 saturates both drivers while only picofarads hold the common
-       mode, so one output can be pushed beyond a rail.
+       mode, so one output could be pushed beyond a rail.
      - serious
-     - None in the circuit yet. The register interface must ramp CODE by one LSB per 20 us or so
-       while enabled.
-     - ``codestep`` writes FF to 00 in one step at every corner (rows ``codestep_low``,
-       ``codestep_high``). At tt the outputs stay between 0.43 V and 2.77 V.
+     - None needed in this build: the case does not occur with these drivers. Both outputs slew
+       together and stay between 0.43 V and 0.38 V below VDDA at every corner.
+     - ``codestep`` writes FF to 00 in one step at every corner (rows ``codestep_low``, at least
+       -0.2 V, and ``codestep_high``, at most 0.2 V above VDDA). Lowest output 0.428 V (fast),
+       highest 0.38 V below VDDA (slow).
    * - S2
      - The follower needs TSEL to pick its node while TPRE is high, but the register table applied
        TSEL after the precharge.

@@ -110,6 +110,16 @@ Supply current with the logic supply absent
    against the 200 nA power-down limit. A weak cross-coupled NMOS pair now holds the low node at
    ground, and the sequencing testbench reads 36 nA at the typical corner.
 
+ATEST mux
+---------
+
+Follower too slow at the slow corner
+   At ss, -40 C the precharge follower brought ATEST only to 0.97 V of VBG's 1.20 V in 100 us, the
+   gate then pulled VBG down by 0.2 V and ATEST read 15 mV high 200 us after selection. The tail
+   was a W = 10 um device under a W = 1 um diode, which mirrored 2.9 times instead of 10 times,
+   because the narrow diode has another threshold. The tail is now 40 copies of the diode's own
+   unit, about 3.5 uA at the slow corner, and the error is 0.09 mV.
+
 Bridge clamp
 ------------
 
@@ -130,4 +140,5 @@ Whole-channel operating point
 Start-up windows
    The first start-up measure judged each event up to the next event, so the power-down interval and
    the start of the dip were counted as a failure to settle. Each event is now judged up to the next
-   disturbance (pd rising, VDDA leaving 99% of its level).
+   disturbance (pd rising, VDDA leaving 99.9% of its level). At the fast corner VBG follows a fast
+   VDDA edge within 0.1 us, so a cut at 99% still caught the dip's own first samples.

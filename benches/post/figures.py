@@ -252,7 +252,7 @@ def bench_wakeup(folder):
 
 def bench_startup(folder):
     """Worst time for VBG to come within 1% of its final value after the ramp, the enable edge and
-    the supply dip, each judged up to the next disturbance."""
+    the supply dip, each judged up to the start of the next disturbance."""
     windows = {"ramp": ("t_ramp", "t_disable"), "enable": ("t_enable", "t_dip_start"), "dip": ("t_dip", None)}
     names = sorted({name for pair in windows.values() for name in pair if name}) + ["vbg_final"]
     values = read_values(os.path.join(folder, "run.log"), names)
