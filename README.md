@@ -16,30 +16,65 @@ and the ATEST path is precharged by a follower before its gate closes, so a test
 bandgap.
 
 ```
-  VDDA 3.0-4.5 V                                                                    VSSA
-  +---------+ VBG  +---------+ VCM (low Z) --+-----------------+--------------+
-  | bandgap |----->| refbuf  |--------------|-- dump bus      | (+)          | (+)
-  | start-up|      | divider |-- VREFL --+  |                 v              v
-  +---------+      +---------+           |  |   IOUT   +-------+ VDAC  +--------+ OUTP
-      | bias currents to refbuf,         v  v  ------->| vgamp |------>| drv P  |------+
-      | vgamp, drivers, follower   +-----------------+ +-------+   |   +--------+      |
-      v                            | R-2R ladder, Rf |              |   +--------+     piezo
-  CODE[7:0] -> level shifters ---->| switch pairs    |              +-->| drv N  |------+
-  PD, TPRE, TSEL -> level shifters +-----------------+     Ri_n, Rs_n   +--------+ OUTN
-                       bridge clamp (power-down) across OUTP and OUTN
-                       atest_mux: VBG | VREFL | VDAC -> ATEST, precharge follower
+ VDDA 3.0-4.5 V, VSSA
+ +----------+ VBG  +----------+ VCM, low impedance
+ | bandgap  |----->| refbuf   |------+-------------+------------- to drv N (+), Rg_p
+ | start-up |      | divider  |      | dump bus    | (+)
+ +----------+      +----------+      |             v
+   | bias currents     | VREFL       |   IOUT  +-------+  VDAC (+) +-------+ OUTP
+   | to refbuf, vgamp, v             v  ------>| vgamp |-----+---->| drv P |----+
+   | drivers and  +--------------------------+ +-------+     |     +-------+    |
+   | follower     | R-2R ladder, switches, Rf|               | Ri_n           piezo
+   v              +--------------------------+               |     +-------+    |
+ CODE[7:0] -> level shifters -> switch gates                 +---->| drv N |----+
+ PD, TPRE, TSEL[1:0] -> level shifters                 VCM (+) --->|       | OUTN
+                                                                   +-------+
+ gain_network: Rf_p, Rg_p (to VCM), Rf_n, Ri_n, Rs_n (to VREFL)
+ bridge_clamp: power-down short across OUTP and OUTN, then a weak pull-down
+ atest_mux: VBG, VREFL or VDAC to ATEST, precharge follower while TPRE is high
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jonpzdrv.toml` (bench named in the first column) on
-the schematic: every analog block as transistors, code and control through the level shifters, junction
-areas on every MOS and estimated wire loads in `cells/channel.spice`. Nothing is from a model or an
-extracted layout yet. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors
-high) and fast (ff, 4.5 V, 85 C, low). Rows with samples use 10 fixed-seed mismatch samples at each
-corner.
+Every figure below was read on the schematic (every analog block as transistors, code and control
+through the level shifters, junction areas on every MOS and estimated wire loads in
+`cells/channel.spice`), from `signoff sim signoff/jonpzdrv.toml BENCH --corner C` runs of the
+testbench named in the second column, which are the decks, corners and seeds that `signoff run` uses.
+Nothing is from a model or an extracted layout yet. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V,
+-40 C, resistors and capacitors high) and fast (ff, 4.5 V, 85 C, low). Rows with mismatch use 10
+fixed-seed samples at each corner. The rows from `powerdown_entry` down are the project's own checks
+of the design review's cases.
 
-RESULTS_TABLE
+| Row | Testbench | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| function_tt: settled output error, codes 00 33 80 CC FF | function | at most 125 mV | 32.4 mV | tt | met |
+| function: the same at every corner | function | at most 125 mV | 32.4 mV | tt (slow 31.3, fast 24.5) | met |
+| inl: endpoint-fit INL, 256 codes, mismatch | transfer | at most 1 LSB | 0.52 LSB | slow, sample 9 | met |
+| gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | +2.56% | tt, sample 10 (all 30 runs +0.51% to +2.56%) | met |
+| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 9.20 uA | tt | met |
+| powerdown_current: VDDA powered down | powerdown | at most 200 nA | 12.9 nA | fast | met |
+| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.85 ms | slow, 10 nF, 4.5 V | met |
+| atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.13 mV | tt | met |
+| model_agreement: model against transistors, 16 codes | model | at most 5 mV | none | | not built (pending) |
+| stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 108.9 deg | slow | met |
+| stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 79.2 deg | fast | met |
+| stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.8 deg | fast | met |
+| stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 74.2 deg | fast, 10 nF | met |
+| startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.25 ms | slow | met |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | none | | not built (pending) |
+| bandgap_drift (stretch): box method, -40 C to 85 C | bandgap_tc | at most 40 ppm/C | 18.6 ppm/C | slow | met |
+| dnl (stretch): DNL with mismatch | transfer | at most 0.3 LSB | 0.43 LSB | fast, sample 8 | missed (stretch, gates nothing) |
+| powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.2 mV | slow | met |
+| powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 1.06 nA | fast | met |
+| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 50.1 nA | fast, 10 us ramp | met |
+| sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.34 mV | fast, 10 us ramp | met |
+| sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 1.72 mV | fast, 1 ms ramp | met |
+| atest_core: unit-PNP emitter during selections, over its value before | atest | at least 0.95 | 0.9996 | fast | met |
+| codestep_low: lowest output after one write FF to 00 | codestep | at least -0.2 V | 0.428 V | fast | met |
+| codestep_high: highest output above VDDA after one write FF to 00 | codestep | at most 0.2 V | -0.385 V | slow | met |
+| headroom_refbuf: tail VDS - VDSAT | loop_refbuf | at least 0.1 V | 0.51 V | slow | met |
+| headroom_tia: tail VDS - VDSAT | loop_tia | at least 0.1 V | 0.64 V | slow | met |
+| headroom_driver: tails and load mirrors, VDS - VDSAT | loop_driver | at least 0.1 V | 0.33 V | slow | met |
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed in
 `signoff/pending`, which CI prints.
