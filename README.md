@@ -36,14 +36,14 @@ bandgap.
 
 ## Results
 
-Every figure below was read on the schematic (every analog block as transistors, code and control
-through the level shifters, junction areas on every MOS and estimated wire loads in
-`cells/channel.spice`), from `signoff sim signoff/jonpzdrv.toml BENCH --corner C` runs of the
-testbench named in the second column, which are the decks, corners and seeds that `signoff run` uses.
-Nothing is from a model or an extracted layout yet. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V,
--40 C, resistors and capacitors high) and fast (ff, 4.5 V, 85 C, low). Rows with mismatch use 10
-fixed-seed samples at each corner. The rows from `powerdown_entry` down are the project's own checks
-of the design review's cases.
+Every figure below comes from the whole `signoff run signoff/jonpzdrv.toml` that `.ci/run` makes, on
+the schematic (every analog block as transistors, code and control through the level shifters,
+junction areas on every MOS and estimated wire loads in `cells/channel.spice`), and names the
+testbench that made it in the second column. Nothing is from a model or an extracted layout yet.
+Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors high) and fast (ff,
+4.5 V, 85 C, low). Rows with mismatch use 10 fixed-seed samples at each corner. The rows from
+`powerdown_entry` down are the project's own checks of the design review's cases. The whole run takes
+about 28 minutes on 8 cores, of which the 30 transfer runs take the most.
 
 | Row | Testbench | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -51,9 +51,9 @@ of the design review's cases.
 | function: the same at every corner | function | at most 125 mV | 32.4 mV | tt (slow 31.3, fast 24.5) | met |
 | inl: endpoint-fit INL, 256 codes, mismatch | transfer | at most 1 LSB | 0.52 LSB | slow, sample 9 | met |
 | gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | +2.56% | tt, sample 10 (all 30 runs +0.51% to +2.56%) | met |
-| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 9.20 uA | tt | met |
+| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 9.10 uA | tt | met |
 | powerdown_current: VDDA powered down | powerdown | at most 200 nA | 12.9 nA | fast | met |
-| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.85 ms | slow, 10 nF, 4.5 V | met |
+| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.84 ms | slow, 10 nF, 4.5 V | met |
 | atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.13 mV | tt | met |
 | model_agreement: model against transistors, 16 codes | model | at most 5 mV | none | | not built (pending) |
 | stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 108.9 deg | slow | met |
@@ -66,9 +66,9 @@ of the design review's cases.
 | dnl (stretch): DNL with mismatch | transfer | at most 0.3 LSB | 0.43 LSB | fast, sample 8 | missed (stretch, gates nothing) |
 | powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.2 mV | slow | met |
 | powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 1.06 nA | fast | met |
-| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 50.1 nA | fast, 10 us ramp | met |
+| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 50.2 nA | fast, 10 us ramp | met |
 | sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.34 mV | fast, 10 us ramp | met |
-| sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 1.72 mV | fast, 1 ms ramp | met |
+| sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 1.97 mV | fast, 1 ms ramp | met |
 | atest_core: unit-PNP emitter during selections, over its value before | atest | at least 0.95 | 0.9996 | fast | met |
 | codestep_low: lowest output after one write FF to 00 | codestep | at least -0.2 V | 0.428 V | fast | met |
 | codestep_high: highest output above VDDA after one write FF to 00 | codestep | at most 0.2 V | -0.385 V | slow | met |
