@@ -1,7 +1,5 @@
 * Loop probe runs, unloaded and with the tester load selected
 .control
-set wr_singlescale
-set wr_vecnames
 save probe_a probe_b vinj#branch
 
 * unloaded
@@ -18,6 +16,18 @@ wrdata loop_unloaded.i.dat ib
 * tester load selected
 alterparam select=1
 reset
+save xdut.vbg xdut.vcm xdut.vdac outp outn
+op
+let atest_vbg = v(xdut.vbg)
+let atest_vcm = v(xdut.vcm)
+let atest_vdac = v(xdut.vdac)
+let atest_outp = v(outp)
+let atest_outn = v(outn)
+echo "atest_op_vbg = $&atest_vbg"
+echo "atest_op_vcm = $&atest_vcm"
+echo "atest_op_vdac = $&atest_vdac"
+echo "atest_op_outp = $&atest_outp"
+echo "atest_op_outn = $&atest_outn"
 save probe_a probe_b vinj#branch
 alter @vinj[acmag]=1
 alter @iinj[acmag]=0

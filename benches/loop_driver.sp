@@ -2,6 +2,7 @@ jonpzdrv bridge driver loop testbench
 .include ../cells/channel.spice
 .include stimulus.spice
 .param cload=10n
+.param release=1
 
 * supplies
 vdda vdda 0 {vdd}
@@ -19,20 +20,19 @@ iinjp 0 pa dc 0 ac 0
 vinjn nb na dc 0 ac 0
 iinjn 0 na dc 0 ac 0
 
-* enabled at mid-code
+* enabled at 0.1 ms at mid-code
 xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0x80
-vpd pd 0 0
+xpd pd logic_source vl={vdd_logic} v0={release} v1=0 t1=0.1m
 vtpre tpre 0 0
 vtsel1 tsel1 0 0
 vtsel0 tsel0 0 0
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
+.endc
+.include loop_point.spice
+.control
 * saturation margin of tails and loads, |VDS| - |VDSAT|
-op
 let sat_tail_p = abs(@m.xdut.xdrvp.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xdrvp.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 echo "sat_tail_p_v = $&sat_tail_p"
 let sat_tail_n = abs(@m.xdut.xdrvn.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xdrvn.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])

@@ -2,6 +2,7 @@ jonpzdrv virtual-ground amplifier loop testbench
 .include ../cells/channel.spice
 .include stimulus.spice
 .param cload=10n
+.param release=1
 .param select=0
 
 * supplies
@@ -18,18 +19,20 @@ catest atest 0 100p
 vinj probe_b probe_a dc 0 ac 1
 iinj 0 probe_a dc 0 ac 0
 
-* enabled at mid-code; select = 1 closes the VDAC gate onto the tester load
+* enabled at 0.1 ms at mid-code; select = 1 closes the VDAC gate onto the tester load
 xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0x80
-vpd pd 0 0
+xpd pd logic_source vl={vdd_logic} v0={release} v1=0 t1=0.1m
 vtpre tpre 0 0
 vtsel1 tsel1 0 {vdd_logic*select*1}
 vtsel0 tsel0 0 {vdd_logic*select*1}
 
 .control
 set num_threads=1
+.endc
+.include loop_point.spice
+.control
 
 * saturation margin of tails and loads, |VDS| - |VDSAT|
-op
 let sat_tail = abs(@m.xdut.xtia.xmt1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xtia.xmt1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 echo "sat_tail_v = $&sat_tail"
 let sat_min = sat_tail

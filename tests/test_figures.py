@@ -184,6 +184,53 @@ class Loop(Folder):
         write(self.folder, f"loop_{name}.v.dat", table(["f", "va", "va", "vb", "vb"], rows))
         write(self.folder, f"loop_{name}.i.dat", table(["f", "ib", "ib"], [[row[0], 0.0, 0.0] for row in rows]))
 
+    def write_point(self, **changes):
+        settled = {"vbg": 1.2, "vcm": 1.25, "vdac": 1.5, "diff": 0.75}
+        point = {"vbg": 1.2, "vcm": 1.25, "vdac": 1.5, "outp": 1.875, "outn": 1.125}
+        values = {f"tran_{node}": volts for node, volts in settled.items()}
+        values.update({f"{prefix}_{node}": volts for prefix in ("op", "atest_op") for node, volts in point.items()})
+        values.update(changes)
+        write(self.folder, "run.log", "".join(f"{name} = {volts}\n" for name, volts in values.items()))
+
+    def test_point_inside_its_window_passes(self):
+        self.write_case("a", 1000.0, 1e4)
+        self.write_point(op_vbg=1.2 * 1.009, op_outp=1.875 + 0.004)
+        self.assertAlmostEqual(figures.bench_loop(self.folder)["pm_deg"], analytic_margin(), delta=0.5)
+
+    def test_false_point_fails(self):
+        # the point seen at ff, 4.5 V, -40 C from a plain DC solve
+        self.write_case("a", 1000.0, 1e4)
+        self.write_point(op_vbg=2.89, op_vcm=3.03)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_loop(self.folder)
+
+    def test_point_just_outside_fails_on_either_side(self):
+        for changes in ({"op_vcm": 1.25 * 1.011}, {"op_vcm": 1.25 * 0.989}, {"op_vdac": 1.5 * 0.989},
+                        {"op_outn": 1.125 + 0.006}, {"op_outp": 1.875 - 0.006}):
+            self.write_case("a", 1000.0, 1e4)
+            self.write_point(**changes)
+            with self.assertRaises(figures.FigureError, msg=str(changes)):
+                figures.bench_loop(self.folder)
+
+    def test_loaded_point_is_checked_too(self):
+        self.write_case("unloaded", 1000.0, 1e4)
+        self.write_case("atest", 1000.0, 1e4)
+        self.write_point()
+        self.assertIn("pm_atest_deg", figures.bench_loop(self.folder))
+        self.write_point(atest_op_vbg=0.024)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_loop(self.folder)
+
+    def test_missing_point_fails(self):
+        self.write_case("a", 1000.0, 1e4)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_loop(self.folder)
+        self.write_point()
+        text = open(os.path.join(self.folder, "run.log")).read().replace("tran_diff", "tran_spare")
+        write(self.folder, "run.log", text)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_loop(self.folder)
+
     def test_margin_of_a_known_two_pole_loop(self):
         frequencies = self.frequencies()
         margin, gain = figures.phase_margin(frequencies, [two_pole_ratio(f) for f in frequencies])
@@ -203,11 +250,13 @@ class Loop(Folder):
     def test_worst_case_taken_in_either_order(self):
         self.write_case("a", 1000.0, 1e4)
         self.write_case("b", 1000.0, 2e3)
+        self.write_point()
         first = figures.bench_loop(self.folder)
         for name in os.listdir(self.folder):
             os.remove(os.path.join(self.folder, name))
         self.write_case("a", 1000.0, 2e3)
         self.write_case("b", 1000.0, 1e4)
+        self.write_point()
         second = figures.bench_loop(self.folder)
         self.assertAlmostEqual(first["pm_deg"], analytic_margin(1000.0, 10.0, 2e3), delta=0.5)
         self.assertAlmostEqual(first["pm_deg"], second["pm_deg"], places=9)
@@ -225,6 +274,7 @@ class Loop(Folder):
 
     def test_missing_current_run_fails(self):
         self.write_case("a", 1000.0, 1e4)
+        self.write_point()
         os.remove(os.path.join(self.folder, "loop_a.i.dat"))
         with self.assertRaises(figures.FigureError):
             figures.bench_loop(self.folder)
@@ -322,18 +372,40 @@ class Currents(Folder):
 
 
 class Drift(Folder):
-    def test_box_method(self):
+    def write_sweep(self, cold=None, hot=None):
         temperatures = list(range(-40, 90, 5))
         vbg = [1.2 + 1e-4 * (t - 27) ** 2 / 100 for t in temperatures]
         write(self.folder, "bandgap_tc.dat", table(["temp", "vbg"], zip(temperatures, vbg)))
+        write(self.folder, "run.log", f"tran_vbg_cold = {cold or vbg[0]}\ntran_vbg_hot = {hot or vbg[-1]}\n")
+        return vbg
+
+    def test_box_method(self):
+        vbg = self.write_sweep()
         result = figures.bench_bandgap_tc(self.folder)
         expected = (max(vbg) - min(vbg)) / (sum(vbg) / len(vbg) * 125) * 1e6
         self.assertAlmostEqual(result["drift_ppm"], expected, places=6)
         self.assertGreater(result["drift_ppm"], 29.0)
         self.assertLess(result["drift_ppm"], 30.5)
 
+    def test_sweep_end_off_its_settled_value_fails(self):
+        for cold, hot in ((1.2045 * 1.011, None), (None, 1.2034 * 0.989), (2.89, None)):
+            self.write_sweep(cold, hot)
+            with self.assertRaises(figures.FigureError, msg=f"{cold} {hot}"):
+                figures.bench_bandgap_tc(self.folder)
+
+    def test_sweep_end_inside_one_percent_passes(self):
+        self.write_sweep(cold=1.2045 * 0.992, hot=1.2034 * 1.009)
+        self.assertGreater(figures.bench_bandgap_tc(self.folder)["drift_ppm"], 29.0)
+
+    def test_missing_settled_value_fails(self):
+        self.write_sweep()
+        os.remove(os.path.join(self.folder, "run.log"))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_bandgap_tc(self.folder)
+
     def test_narrow_sweep_fails(self):
         write(self.folder, "bandgap_tc.dat", table(["temp", "vbg"], [[20, 1.2], [30, 1.2], [40, 1.2]]))
+        write(self.folder, "run.log", "tran_vbg_cold = 1.2\ntran_vbg_hot = 1.2\n")
         with self.assertRaises(figures.FigureError):
             figures.bench_bandgap_tc(self.folder)
 

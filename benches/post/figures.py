@@ -227,12 +227,37 @@ def bench_transfer(folder):
             "out_00_v": outputs[0], "out_ff_v": outputs[255]}
 
 
+POINT_NODES = ["vbg", "vcm", "vdac"]
+POINT_SHARE = 0.01
+POINT_DIFF_V = LSB_V / 2
+
+
+def check_point(values, prefix):
+    """Raise unless the loop's operating point (prefix_op_*) lies within 1% of the settled transient
+    (tran_*) on every reference node, and its differential output within 0.5 LSB."""
+    for node in POINT_NODES:
+        settled, point = values[f"tran_{node}"], values[f"{prefix}_{node}"]
+        if settled <= 0 or abs(point - settled) > POINT_SHARE * settled:
+            raise FigureError(f"{prefix}: {node.upper()} is {point:.4g} V at the operating point "
+                              f"against {settled:.4g} V settled")
+    diff = values[f"{prefix}_outp"] - values[f"{prefix}_outn"]
+    if abs(diff - values["tran_diff"]) > POINT_DIFF_V:
+        raise FigureError(f"{prefix}: OUTP - OUTN is {diff:.4g} V at the operating point "
+                          f"against {values['tran_diff']:.4g} V settled")
+
+
 def bench_loop(folder):
     suffix = ".v.dat"
     cases = sorted(name[5:-len(suffix)] for name in os.listdir(folder)
                    if name.startswith("loop_") and name.endswith(suffix))
     if not cases:
         raise FigureError(f"{folder}: no loop_*{suffix}")
+    prefixes = ["op"] + (["atest_op"] if "atest" in cases else [])
+    names = [f"tran_{node}" for node in POINT_NODES + ["diff"]]
+    names += [f"{prefix}_{node}" for prefix in prefixes for node in POINT_NODES + ["outp", "outn"]]
+    values = read_values(os.path.join(folder, "run.log"), names)
+    for prefix in prefixes:
+        check_point(values, prefix)
     figures = {}
     for case in cases:
         margin, gain = loop_case(os.path.join(folder, f"loop_{case}.v.dat"), os.path.join(folder, f"loop_{case}.i.dat"))
@@ -289,10 +314,16 @@ def bench_atest(folder):
 
 
 def bench_bandgap_tc(folder):
+    settled = read_values(os.path.join(folder, "run.log"), ["tran_vbg_cold", "tran_vbg_hot"])
     temperatures, vbg = read_table(os.path.join(folder, "bandgap_tc.dat"), 2)
     span = max(temperatures) - min(temperatures)
     if span < 100:
         raise FigureError("temperature sweep spans less than 100 C")
+    ends = {"cold": vbg[temperatures.index(min(temperatures))], "hot": vbg[temperatures.index(max(temperatures))]}
+    for end, swept in ends.items():
+        reference = settled[f"tran_vbg_{end}"]
+        if reference <= 0 or abs(swept - reference) > POINT_SHARE * reference:
+            raise FigureError(f"VBG is {swept:.4g} V in the sweep's {end} end against {reference:.4g} V settled")
     mean = sum(vbg) / len(vbg)
     if mean <= 0:
         raise FigureError("VBG is not positive")
