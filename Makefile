@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/jonpzdrv.toml
 
-.PHONY: all function test unit signoff runs clean
+.PHONY: all function test unit signoff runs clean layout layout_png
 
 # Run the channel's function testbench at the typical corner
 all: function
@@ -12,7 +12,7 @@ function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # Run the project's tests and the whole sign-off, and print the pending list either way
-test: unit
+test: unit layout
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory runs; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -29,6 +29,18 @@ unit:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# Draw the ladder into build/layout/ladder.gds
+layout:
+	@mkdir -p build/layout; rm -f build/layout/ladder.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ladder.tcl \
+	  </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/ladder.gds || { tail -20 build/layout/magic.log; echo "no GDS written"; exit 1; }
+	@echo "wrote build/layout/ladder.gds (log in build/layout/magic.log)"
+
+# Draw the ladder's picture for the documentation
+layout_png: layout
+	klayout -zz -r layout/ladder_png.py
 
 clean:
 	rm -rf build
