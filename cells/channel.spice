@@ -39,7 +39,6 @@ cw_vbg vbg vssa 50f
 cw_vcm vcm vssa 150f
 cw_vrefl vrefl vssa 80f
 cw_vdac vdac vssa 80f
-cw_iout lad_iout vssa 60f
 cw_fbp fbp vssa 30f
 cw_fbn fbn vssa 30f
 cw_outp outp vssa 1p

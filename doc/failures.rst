@@ -142,3 +142,18 @@ Start-up windows
    the start of the dip were counted as a failure to settle. Each event is now judged up to the next
    disturbance (pd rising, VDDA leaving 99.9% of its level). At the fast corner VBG follows a fast
    VDDA edge within 0.1 us, so a cut at 99% still caught the dip's own first samples.
+
+Ladder layout
+-------------
+
+Metal 3 under its minimum area on VDAC
+   VDAC has only one end in the array, at the outer strip of Rf, so its track was a 0.5 um stub of
+   0.2 um², under the 0.24 um² of met3.6. KLayout's deck and Magic's full rules both flagged it. Every
+   track now runs 0.6 um past its outermost stub.
+
+IOUT wiring above its estimate
+   The first cut ran the IOUT track out to the cell's edge for its pin and brought each switch down to
+   metal 4 from mid height, next to its leg's stub. IOUT then carried 73 fF to 87 fF of wiring
+   against the 60 fF that the channel had assumed, about 40 fF of it to the legs. The pins now sit at
+   the track ends, the switch stubs leave near the bottom of the device, and IOUT is the track nearest
+   the switches, which gives 59 fF.
