@@ -111,7 +111,6 @@ proc strip_x {i} {
 }
 
 load ladder -silent
-snap internal
 
 # Draw the array in the kit's resistor cell with its own guard ring, tied on metal top and bottom
 place array 0 0 sky130::sky130_fd_pr__res_high_po_1p41 gen w 1.41 l $seg_l nx $strips viagt 100 viagb 100
@@ -139,6 +138,8 @@ foreach {p name node1 node2} $units {
   dict lappend nets $node1 [list strip $left]
   dict lappend nets $node2 [list strip [expr {$left + 1}]]
 }
+
+# Start the switch row above the end of bit 7's leg (unit 29)
 set fet_x [expr {[strip_x 59] + 1.0}]
 set index 0
 foreach {name drain gate source} $switches {
@@ -150,22 +151,22 @@ foreach {name drain gate source} $switches {
 
 # Join neighbouring strips on metal 1 and give every other net a metal 3 track
 set tracks {}
+set switch_nets {}
 dict for {net ends} $nets {
   if {[llength $ends] == 2 && [lindex $ends 0 0] eq "strip" && [lindex $ends 1 0] eq "strip" &&
       abs([lindex $ends 0 1] - [lindex $ends 1 1]) == 1} {
     set x1 [strip_x [lindex $ends 0 1]]
     set x2 [strip_x [lindex $ends 1 1]]
     rect m1 [expr {min($x1, $x2) - 0.6}] [expr {$seg_l / 2}] [expr {max($x1, $x2) + 0.6}] [expr {$seg_l / 2 + 2.0}]
-  } elseif {[lsearch -index 0 $ends fet] < 0} {
+  } elseif {[lsearch -index 0 $ends fet] >= 0} {
+    lappend switch_nets $net
+  } else {
     lappend tracks $net
   }
 }
-foreach net [dict keys $nets] {
-  if {$net ni [concat $tracks vcm iout] && [lsearch -index 0 [dict get $nets $net] fet] >= 0} {
-    lappend tracks $net
-  }
-}
-lappend tracks vcm iout
+
+# Put iout on the track nearest the switches, to keep its stubs short
+set tracks [concat $tracks [lsearch -all -inline -not -exact $switch_nets iout] iout]
 
 # Draw the tracks, with stubs up from the strips on metal 2 and down from the switches on metal 4
 set track_y [expr {$ring_top + 2.0}]
@@ -228,8 +229,8 @@ rect m1 $bar_left [expr {$ring_top - 0.1}] [expr {$bar_left + 0.5}] [expr {$fet_
 pin vssa m1 $bar_left [expr {$ring_top - 0.1}] [expr {$bar_left + 0.5}] [expr {$ring_top + 0.4}]
 
 # Join the termination pair's gates to bit 0's
-set b0_x [expr {$fet_x + 14 * $fet_pitch}]
-set t0_x [expr {$fet_x + 16 * $fet_pitch}]
+set b0_x [expr {$fet_x + [lsearch $switches xmo0] / 4 * $fet_pitch}]
+set t0_x [expr {$fet_x + [lsearch $switches xmta] / 4 * $fet_pitch}]
 rect m2 [expr {$b0_x - 0.2}] [expr {$gate_top - 1.0}] [expr {$t0_x + 0.2}] [expr {$gate_top - 0.6}]
 foreach x [list $b0_x $t0_x] {
   rect via1 [expr {$x - 0.2}] [expr {$gate_top - 1.05}] [expr {$x + 0.2}] [expr {$gate_top - 0.55}]
