@@ -1,7 +1,7 @@
 # jonpzdrv R-2R ladder
 
-# Draw each 580 um unit as two strips joined at the bottom, so the array is about square.
-# A strip of 289.4 um gives the two segments, with their second head, the unit's 134.06 kohm at tt.
+# Draw each 580 um unit as two strips joined at the bottom, which makes the array 205 um wide and
+# 295 um tall. Two strips of 289.4 um, with the second strip's head, equal one unit (134.06 kohm at tt).
 set seg_l 289.4
 set pitch 1.89
 set strips 108
@@ -123,7 +123,7 @@ for {set p 0} {$p < $strips / 2} {incr p} {
           [expr {[strip_x [expr {2 * $p + 1}]] + 0.6}] [expr {-$seg_l / 2}]
 }
 
-# Collect the top ends of each net; a dummy goes to the guard ring at both ends
+# Collect the top ends of each net, and tie both ends of every dummy to the guard ring
 set nets {}
 foreach {p name node1 node2} $units {
   set left [expr {2 * $p}]
@@ -167,6 +167,7 @@ dict for {net ends} $nets {
 
 # Put iout on the track nearest the switches, to keep its stubs short
 set tracks [concat $tracks [lsearch -all -inline -not -exact $switch_nets iout] iout]
+puts "ladder: [dict size $nets] nets, [llength $tracks] tracks"
 
 # Draw the tracks, with stubs up from the strips on metal 2 and down from the switches on metal 4
 set track_y [expr {$ring_top + 2.0}]
@@ -245,4 +246,5 @@ foreach x [list [expr {$b0_x + $fet_pitch}] [expr {$t0_x + $fet_pitch}]] {
 select top cell
 file mkdir build/layout
 gds write build/layout/ladder.gds
+puts "ladder: wrote build/layout/ladder.gds"
 quit -noprompt
