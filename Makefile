@@ -2,6 +2,8 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/jonpzdrv.toml
+CONFIGS := signoff/ladder.toml $(CONFIG)
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all function test unit signoff runs clean layout layout_png
 
@@ -11,17 +13,21 @@ all: function
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# Run the project's tests and the whole sign-off, and print the pending list either way
+# Run the project's tests and every sign-off configuration whole, and print the pending list either way
 test: unit layout
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory runs; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# Count the simulations of each testbench in the last sign-off run
+# Count the simulations and core minutes of each testbench in the last sign-off runs
 runs:
-	@echo "simulations per testbench:"; \
-	for bench in build/signoff/jonpzdrv/spec/*/; do \
-	  [ -d "$$bench" ] && printf '  %-14s %s\n' "$$(basename $$bench)" "$$(find $$bench -name run.log | wc -l)"; \
+	@echo "simulations and core minutes per testbench:"; \
+	for bench in build/signoff/*/spec/*/; do \
+	  [ -d "$$bench" ] || continue; \
+	  name=$$(basename $$(dirname $$(dirname $$bench)))/$$(basename $$bench); \
+	  find $$bench -name run.log | while read log; do \
+	    echo $$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$log.cmd) )); \
+	  done | awk -v name=$$name '{runs++; seconds+=$$1} END {printf "  %-36s %4d runs %7.1f min\n", name, runs, seconds/60}'; \
 	done; true
 
 unit:
