@@ -143,6 +143,16 @@ Start-up windows
    disturbance (pd rising, VDDA leaving 99.9% of its level). At the fast corner VBG follows a fast
    VDDA edge within 0.1 us, so a cut at 99% still caught the dip's own first samples.
 
+Loop testbenches around a false operating point
+   The loop testbenches held PD low from the start and began with a plain operating point. At ff,
+   -40 C the DC solve failed its gmin and source stepping and fell back to a 10 us transient, and
+   the bandgap loop with the tester load selected was then read at a loop gain of 109 dB and
+   101.6 degrees, against 62.5 dB and 114.5 degrees around the true point. Each loop testbench now
+   runs a settled transient from a PD release, takes the AC runs' point from a 10 ms transient with
+   PD low from the start (ngspice's optran), prints VBG, VCM, VDAC, OUTP and OUTN at that point, and
+   gives no figure when a reference is more than 1% or the bridge more than 0.5 LSB from the
+   settled transient. The bandgap drift sweep has the same check at both ends of its range.
+
 Ladder layout
 -------------
 
