@@ -1,0 +1,49 @@
+jonpzdrv ladder testbench
+.param vcm_level=1.25
+.param vrefl_level={vcm_level - 0.502}
+
+* references
+vcm vcm 0 {vcm_level}
+vrefl vrefl 0 {vrefl_level}
+
+* Hold IOUT at VCM and read the current into the ladder. VDAC sits at VCM too, so Rf carries
+* nothing.
+viout iout 0 {vcm_level}
+vvdac vdac 0 {vcm_level}
+
+* ladder
+xdut vrefl vcm iout vdac b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 ladder
+
+* Decode bit k of the swept code into complementary gate levels at VDDA through 1 kohm. The half
+* code offset keeps floor() clear of the sweep's rounding.
+.subckt gate_pair code b bn params: k=0
+bon on 0 v={vdd} * (floor((v(code) + 0.5) / {pow(2, k)}) - 2 * floor((v(code) + 0.5) / {pow(2, k + 1)}))
+boff off 0 v={vdd} - v(on)
+ron on b 1k
+roff off bn 1k
+.ends gate_pair
+
+* code
+vcode code 0 0
+xg7 code b7 bn7 gate_pair k=7
+xg6 code b6 bn6 gate_pair k=6
+xg5 code b5 bn5 gate_pair k=5
+xg4 code b4 bn4 gate_pair k=4
+xg3 code b3 bn3 gate_pair k=3
+xg2 code b2 bn2 gate_pair k=2
+xg1 code b1 bn1 gate_pair k=1
+xg0 code b0 bn0 gate_pair k=0
+
+* Tighten the tolerances, because the default reltol of 1e-3 leaves about 0.04 LSB of false INL.
+.options reltol=1e-7 abstol=1e-15 vntol=1e-9
+
+.control
+set num_threads=1
+save i(viout)
+dc vcode 0 255 1
+let iout = -i(viout)
+set wr_singlescale
+set wr_vecnames
+wrdata ladder.dat iout
+.endc
+.end
