@@ -396,6 +396,85 @@ class Staircase(Folder):
             figures.bench_transfer(self.folder)
 
 
+class Ladder(Folder):
+    LSB_A = 1.87e-6 / 255
+
+    def write_sweep(self, currents, codes=None):
+        codes = list(range(256)) if codes is None else codes
+        write(self.folder, "ladder.dat", table(["v-sweep", "iout"], zip(codes, currents)))
+
+    def staircase(self, errors):
+        return [self.LSB_A * (code + errors.get(code, 0.0)) for code in range(256)]
+
+    def test_single_code_error_reads_as_inl_and_dnl_of_either_sign(self):
+        for sign in (1, -1):
+            self.write_sweep(self.staircase({60: 0.45 * sign, 200: -0.2 * sign}))
+            result = figures.bench_ladder(self.folder)
+            self.assertAlmostEqual(result["inl_lsb"], 0.45, places=6)
+            self.assertAlmostEqual(result["dnl_lsb"], 0.45, places=6)
+
+    def test_major_carry_step_reads_as_dnl_of_either_sign(self):
+        for step in (0.6, -0.6):
+            self.write_sweep(self.staircase({code: step for code in range(128, 256)}))
+            result = figures.bench_ladder(self.folder)
+            lsb = (255 + step) / 255
+            self.assertAlmostEqual(result["dnl_lsb"], abs((1 + step) / lsb - 1), places=6)
+            self.assertAlmostEqual(result["inl_lsb"], abs(127 * (1 - lsb)) / lsb, places=6)
+            self.assertGreater(result["dnl_lsb"], 0.59)
+            self.assertLess(result["inl_lsb"], 0.31)
+
+    def test_full_scale_current(self):
+        self.write_sweep(self.staircase({}))
+        result = figures.bench_ladder(self.folder)
+        self.assertAlmostEqual(result["ifs_ua"], 1.87, places=6)
+        self.assertAlmostEqual(result["inl_lsb"], 0.0, places=6)
+
+    def test_reversed_sweep_gives_the_same_figures(self):
+        currents = self.staircase({60: 0.45, 128: -0.3})
+        self.write_sweep(currents)
+        forward = figures.bench_ladder(self.folder)
+        self.write_sweep(currents[::-1], codes=list(range(255, -1, -1)))
+        self.assertEqual(figures.bench_ladder(self.folder), forward)
+
+    def test_swapped_columns_fail(self):
+        write(self.folder, "ladder.dat", table(["iout", "v-sweep"], zip(self.staircase({}), range(256))))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_falling_current_fails(self):
+        self.write_sweep([-current for current in self.staircase({})])
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_garbled_line_fails(self):
+        self.write_sweep(self.staircase({}))
+        with open(os.path.join(self.folder, "ladder.dat")) as handle:
+            lines = handle.readlines()
+        lines[100] = "9.9e+01 1.2-e07\n"
+        write(self.folder, "ladder.dat", "".join(lines))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_sweep_without_every_code_fails(self):
+        currents = self.staircase({})
+        for codes in (list(range(255)), list(range(255)) + [254], list(range(1, 257))):
+            self.write_sweep(currents[:len(codes)], codes=codes)
+            with self.assertRaises(figures.FigureError):
+                figures.bench_ladder(self.folder)
+
+    def test_command_exits_non_zero_on_a_short_sweep(self):
+        self.write_sweep(self.staircase({})[:128], codes=list(range(128)))
+        script = os.path.join(HERE, "..", "benches", "post", "figures.py")
+        result = subprocess.run([sys.executable, script, "ladder"], env=dict(os.environ, SIGNOFF_DIR=self.folder),
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+
+
 class Command(Folder):
     def test_garbled_input_exits_non_zero(self):
         write(self.folder, "run.log", "t_code1 = 8.6e-3\nt_code2 = 9.2e-3\n")

@@ -227,6 +227,15 @@ def bench_transfer(folder):
             "out_00_v": outputs[0], "out_ff_v": outputs[255]}
 
 
+def bench_ladder(folder):
+    """Endpoint-fit INL and DNL of the current into IOUT over a DC sweep of the 256 codes, and the
+    full-scale current."""
+    codes, currents = read_table(os.path.join(folder, "ladder.dat"), 2)
+    inl, dnl, _ = linearity(codes, currents)
+    full_scale = currents[codes.index(max(codes))]
+    return {"inl_lsb": inl, "dnl_lsb": dnl, "ifs_ua": full_scale * 1e6}
+
+
 def bench_loop(folder):
     suffix = ".v.dat"
     cases = sorted(name[5:-len(suffix)] for name in os.listdir(folder)
@@ -326,6 +335,7 @@ BENCHES = {
     "bandgap_tc": bench_bandgap_tc,
     "sequencing": bench_sequencing,
     "codestep": bench_codestep,
+    "ladder": bench_ladder,
 }
 
 
