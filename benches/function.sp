@@ -22,7 +22,7 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 
 .control
 set num_threads=1
-save outp outn
+save outp outn xdut.xcore.vcm xdut.xcore.vrefl
 tran 2u 26m 0 20u
 let diff = v(outp) - v(outn)
 meas tran out_00 avg diff from=9.8m to=10m
@@ -30,5 +30,7 @@ meas tran out_33 avg diff from=13.8m to=14m
 meas tran out_80 avg diff from=17.8m to=18m
 meas tran out_cc avg diff from=21.8m to=22m
 meas tran out_ff avg diff from=25.8m to=26m
+let vcm_vrefl = v(xdut.xcore.vcm) - v(xdut.xcore.vrefl)
+meas tran refdiff avg vcm_vrefl from=25.8m to=26m
 .endc
 .end

@@ -101,6 +101,30 @@ class Function(unittest.TestCase):
             figures.function_error_mv({})
 
 
+class FunctionBench(Folder):
+    def write_log(self, refdiff):
+        lines = [f"out_{code:02x} = {figures.ideal_output(code)}" for code in (0x00, 0x33, 0x80, 0xCC, 0xFF)]
+        lines[4] = "out_ff = 2.003"
+        if refdiff is not None:
+            lines.append(f"refdiff              =  {refdiff} from=  2.58e-02 to=  2.6e-02")
+        write(self.folder, "run.log", "\n".join(lines) + "\n")
+
+    def test_reference_difference_in_millivolts(self):
+        self.write_log(0.5115)
+        result = figures.bench_function(self.folder)
+        self.assertAlmostEqual(result["refdiff_mv"], 511.5, places=6)
+        self.assertAlmostEqual(result["error_mv"], 3.0, places=6)
+
+    def test_reference_difference_keeps_its_sign(self):
+        self.write_log(-0.25)
+        self.assertAlmostEqual(figures.bench_function(self.folder)["refdiff_mv"], -250.0, places=6)
+
+    def test_missing_reference_difference_fails(self):
+        self.write_log(None)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_function(self.folder)
+
+
 class Linearity(unittest.TestCase):
     def test_ideal_line(self):
         codes = list(range(256))

@@ -186,9 +186,9 @@ def settle_time(times, values, start, final, tolerance):
 def bench_function(folder):
     codes = [0x00, 0x33, 0x80, 0xCC, 0xFF]
     names = [f"out_{code:02x}" for code in codes]
-    values = read_values(os.path.join(folder, "run.log"), names)
+    values = read_values(os.path.join(folder, "run.log"), names + ["refdiff"])
     outputs = {code: values[name] for code, name in zip(codes, names)}
-    return {"error_mv": function_error_mv(outputs)}
+    return {"error_mv": function_error_mv(outputs), "refdiff_mv": values["refdiff"] * 1e3}
 
 
 def sample(times, values, instant):
