@@ -2,22 +2,21 @@
 
 .subckt refbuf vbg vcm vrefl fb_out fb_in ib pd pd_b vdda vssa
 
-* Divide vcm with the ladder's unit resistor (w=0.35 l=133.6)
+* Divide vcm with the ladder's own unit (res_high_po_1p41 l=580), because the ladder's input
+* resistance loads vrefl and the ratio must hold at every resistor corner
 * Set the upper leg to half a unit
-xra_1 vcm fb_out vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xra_2 vcm fb_out vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
+xra_1 vcm fb_out vssa sky130_fd_pr__res_high_po_1p41 l=580
+xra_2 vcm fb_out vssa sky130_fd_pr__res_high_po_1p41 l=580
 * Set the middle leg to nine times the upper leg
-xrb_1 fb_out rb_1 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrb_2 rb_1 rb_2 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrb_3 rb_2 rb_3 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrb_4 rb_3 rb_4 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrb_5 rb_4 vrefl vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrb_6 rb_4 vrefl vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
+xrb_1 fb_out rb_1 vssa sky130_fd_pr__res_high_po_1p41 l=580
+xrb_2 rb_1 rb_2 vssa sky130_fd_pr__res_high_po_1p41 l=580
+xrb_3 rb_2 rb_3 vssa sky130_fd_pr__res_high_po_1p41 l=580
+xrb_4 rb_3 rb_4 vssa sky130_fd_pr__res_high_po_1p41 l=580
+xrb_5 rb_4 vrefl vssa sky130_fd_pr__res_high_po_1p41 l=580
+xrb_6 rb_4 vrefl vssa sky130_fd_pr__res_high_po_1p41 l=580
 * Sink the divider, ladder and Rs_n currents in the lower leg
-* The lower leg is 0.45% short of two units. That centres VCM - VREFL on 0.502 V x VBG / 1.20 V
-* with the ladder (two units) and Rs_n (2.8 Mohm) drawing their constant currents from vrefl.
-xrc_1 vrefl rc_1 vssa sky130_fd_pr__res_high_po w=0.35 l=133
-xrc_2 rc_1 divider_foot vssa sky130_fd_pr__res_high_po w=0.35 l=133
+xrc_1 vrefl rc_1 vssa sky130_fd_pr__res_high_po_1p41 l=594.3  ; trim: 2.5% over a unit centres VCM - VREFL on 0.502 V x VBG / 1.20 V with the ladder (two units) and Rs_n (5 Mohm) on vrefl
+xrc_2 rc_1 divider_foot vssa sky130_fd_pr__res_high_po_1p41 l=594.3  ; trim: as xrc_1
 xm1 divider_foot pd_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; about 200 ohm, 0.1% of the lower leg
 
 * Mirror the bias from ib

@@ -59,6 +59,15 @@ Phase margin of 48 degrees
    Large mirror gates put poles near the crossover. Smaller mirrors and an 8 pF Miller capacitor
    brought it to 69 degrees or more.
 
+VCM - VREFL off centre
+   VCM - VREFL read 511 mV against 502 mV at the typical corner, a gain error of +1.8% before
+   mismatch. The lower leg's trim assumed an Rs_n of 2.8 Mohm, but the gain network's Rs_n is
+   5 Mohm, so less current flowed in the lower leg. After the ladder unit was widened to 1.41 um the
+   figure also spread with the resistor corner (503.5 mV fast, 516.2 mV slow), because the ladder's
+   input resistance loads VREFL and no longer tracked the divider's 0.35 um units. The divider is now
+   built from the ladder's own unit, with the lower leg trimmed to two 594.3 um segments, and reads
+   500.6 mV to 502.0 mV over tt, slow and fast (0.4181 to 0.4186 of VBG).
+
 Ladder and virtual-ground amplifier
 -----------------------------------
 
