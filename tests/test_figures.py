@@ -499,6 +499,71 @@ class Ladder(Folder):
         self.assertEqual(result.stdout, "")
 
 
+class Swing(Folder):
+    CASES = {"low_00": (0.96, 0), "low_ff": (0.96, 255), "high_00": (1.04, 0), "high_ff": (1.04, 255)}
+
+    def write_log(self, errors=None, rail=3.0, drop=None):
+        errors = errors or {}
+        lines = [f"vdda_level = {rail}"]
+        for case, (scale, code) in self.CASES.items():
+            vcm = 1.25 * scale
+            vrefl = vcm - 0.502 * scale
+            vdac = vcm + 0.502 * scale * code / 256
+            outp, outn = vcm + 2.5 * (vdac - vcm), 2 * vcm - vrefl - 2.5 * (vdac - vcm)
+            levels = {"outp": outp + errors.get(("outp", case), 0.0), "outn": outn + errors.get(("outn", case), 0.0),
+                      "vcm": vcm, "vrefl": vrefl, "vdac": vdac}
+            lines += [f"{node}_{case}              =  {value:.9e} from=  4.8e-03 to=  5.0e-03"
+                      for node, value in levels.items() if f"{node}_{case}" != drop]
+        write(self.folder, "run.log", "\n".join(lines) + "\n")
+
+    def test_ideal_bridge_at_the_plan_levels(self):
+        self.assertEqual(figures.bridge_levels(1.25, 0.748, 1.25), (1.25, 1.752))
+        outp, outn = figures.bridge_levels(1.25, 0.748, 1.25 + 0.502 * 255 / 256)
+        self.assertAlmostEqual(outp - outn, 1.998, delta=1e-3)
+
+    def test_margin_is_the_high_output_at_high_reference(self):
+        self.write_log()
+        result = figures.bench_swing(self.folder)
+        self.assertAlmostEqual(result["margin_v"], 3.0 - (1.3 + 2.5 * 0.502 * 1.04 * 255 / 256), places=6)
+        self.assertAlmostEqual(result["outp_error_mv"], 0.0, places=4)
+        self.assertAlmostEqual(result["outn_error_mv"], 0.0, places=4)
+
+    def test_margin_to_the_lower_rail(self):
+        self.write_log(rail=4.5)
+        result = figures.bench_swing(self.folder)
+        lowest = 2 * 1.2 - (1.2 - 0.502 * 0.96) - 2.5 * 0.502 * 0.96 * 255 / 256
+        self.assertAlmostEqual(result["margin_v"], lowest, places=6)
+
+    def test_worst_error_of_each_output_in_either_order(self):
+        for first, second in ((0.012, -0.004), (-0.004, 0.012)):
+            self.write_log({("outp", "low_00"): first, ("outp", "high_ff"): second, ("outn", "low_ff"): -0.007})
+            result = figures.bench_swing(self.folder)
+            self.assertAlmostEqual(result["outp_error_mv"], 12.0, places=4)
+            self.assertAlmostEqual(result["outn_error_mv"], 7.0, places=4)
+            self.assertAlmostEqual(result["error_mv"], 12.0, places=4)
+
+    def test_clipped_output_shows_in_error_not_in_margin(self):
+        self.write_log({("outp", "high_ff"): -0.2})
+        result = figures.bench_swing(self.folder)
+        self.assertAlmostEqual(result["outp_error_mv"], 200.0, places=4)
+        lowest = 2 * 1.2 - (1.2 - 0.502 * 0.96) - 2.5 * 0.502 * 0.96 * 255 / 256
+        self.assertAlmostEqual(result["margin_v"], lowest, places=6)
+
+    def test_missing_case_fails(self):
+        self.write_log(drop="outn_high_ff")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_swing(self.folder)
+
+    def test_level_beyond_the_supply_fails(self):
+        self.write_log(rail=2.5)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_swing(self.folder)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.bench_swing(self.folder)
+
+
 class Command(Folder):
     def test_garbled_input_exits_non_zero(self):
         write(self.folder, "run.log", "t_code1 = 8.6e-3\nt_code2 = 9.2e-3\n")

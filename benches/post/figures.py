@@ -297,6 +297,35 @@ def bench_atest(folder):
     return figures
 
 
+def bridge_levels(vcm, vrefl, vdac):
+    """Ideal OUTP and OUTN of the bridge for its three input levels."""
+    outp = vcm + 2.5 * (vdac - vcm)
+    outn = vcm + (vcm - vrefl) - 2.5 * (vdac - vcm)
+    return outp, outn
+
+
+def bench_swing(folder):
+    """Worst margin of the settled outputs to either rail, and each output's worst error against
+    its ideal level, over code 00 and code FF with VBG 4% low and 4% high."""
+    cases = ["low_00", "low_ff", "high_00", "high_ff"]
+    names = [f"{node}_{case}" for case in cases for node in ("outp", "outn", "vcm", "vrefl", "vdac")]
+    values = read_values(os.path.join(folder, "run.log"), names + ["vdda_level"])
+    rail = values["vdda_level"]
+    figures = {"outp_error_mv": 0.0, "outn_error_mv": 0.0}
+    margins = []
+    for case in cases:
+        ideal = bridge_levels(values[f"vcm_{case}"], values[f"vrefl_{case}"], values[f"vdac_{case}"])
+        for node, level in zip(("outp", "outn"), ideal):
+            if not 0 < level < rail:
+                raise FigureError(f"ideal {node} level {level:.3f} V at {case} is outside the supply")
+            output = values[f"{node}_{case}"]
+            figures[f"{node}_error_mv"] = max(figures[f"{node}_error_mv"], abs(output - level) * 1e3)
+            margins.append(min(output, rail - output))
+    figures["error_mv"] = max(figures["outp_error_mv"], figures["outn_error_mv"])
+    figures["margin_v"] = min(margins)
+    return figures
+
+
 def bench_bandgap_tc(folder):
     temperatures, vbg = read_table(os.path.join(folder, "bandgap_tc.dat"), 2)
     span = max(temperatures) - min(temperatures)
@@ -336,6 +365,7 @@ BENCHES = {
     "sequencing": bench_sequencing,
     "codestep": bench_codestep,
     "ladder": bench_ladder,
+    "swing": bench_swing,
 }
 
 
