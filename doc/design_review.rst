@@ -65,8 +65,10 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - serious
      - Drivers swing to within 0.3 V of each rail at the slow corner (0.1 V to 2.9 V was read in the
        driver's own block runs).
-     - ``function`` and ``transfer`` at the slow corner. The swing check at VBG +/-4% in a committed
-       driver bench is not written yet (pending).
+     - ``function`` and ``transfer`` at the slow corner. ``swing`` holds both drivers with the gain
+       network and the piezo at codes 00 and FF with every reference 4% low and 4% high (rows
+       ``swing_margin``, at least 0.3 V, and ``swing_level``, at most 20 mV). 0.398 V to the upper
+       rail and 4.7 mV worst error at slow, 0.489 V and 5.6 mV at fast.
    * - R8
      - Scaling by code/256 lands 1 LSB short at code FF.
      - minor
