@@ -115,3 +115,83 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - TSEL changes as TPRE rises and picks the follower's input at once; every output gate stays
        open while TPRE is high; TPRE falling closes the selected gate (decoded in ``atest_mux``).
      - ``atest`` drives that sequence. The register interface must follow it and is not built yet.
+
+Gain error budget
+-----------------
+
+Every voltage that sets the transfer is VBG times a ratio of resistors, so the endpoint gain error is
+the sum of the terms below. The systematic columns are read without mismatch from the function
+testbench's settled operating points at codes 00 and FF (VBG, VCM, VREFL, VDAC, both drivers'
+feedback nodes and both outputs), each term given as its share of the 2.500 V differential span. The
+sigma column is an estimate for each term from its devices' mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 10 33
+
+   * - Term
+     - tt
+     - slow
+     - fast
+     - Sigma
+     - Basis of the sigma
+   * - VBG against 1.200 V
+     - -0.00%
+     - -0.06%
+     - -0.35%
+     - 0.37%
+     - Bandgap amplifier offset, 0.40 mV multiplied by about 11 in the core
+   * - VCM - VREFL against 0.50196 V x VBG / 1.20 V
+     - +0.01%
+     - -0.04%
+     - +0.07%
+     - 0.06%
+     - Reference buffer pair, 0.6 mV on VBG (0.05%), and the divider's units (0.03%)
+   * - Ladder Rf to R, with vgamp's gain
+     - +0.01%
+     - +0.00%
+     - +0.02%
+     - 0.055%
+     - Rf of two units (0.049%) and the ladder's full-scale current (0.024% over 10 samples of the
+       ladder testbench)
+   * - Gain network ratios
+     - +0.00%
+     - +0.00%
+     - +0.00%
+     - 0.05%
+     - 0.11% a unit, drv P 6:4 (0.043%) and drv N 5:2 (0.087%), each on half the span
+   * - Drivers' loop gain
+     - -0.02%
+     - -0.01%
+     - -0.04%
+     - none
+     - Read from the movement of each feedback node between codes 00 and FF
+   * - Offsets
+     - 0
+     - 0
+     - 0
+     - 0.084%
+     - vgamp, 0.42 mV on 502 mV. The drivers' offsets move both endpoints alike and leave the
+       endpoint gain unchanged.
+   * - Total
+     - +0.00%
+     - -0.12%
+     - -0.29%
+     - 0.39%
+     - Root sum of squares
+
+The lower leg of the reference divider is trimmed so that VCM - VREFL is 0.4183 of VBG with its real
+loads: the ladder's input resistance (two of its units) and Rs_n (5 Mohm). The divider is built from
+the ladder's own unit, so the ratio holds at every resistor corner. With the plan's allowance of
+2.3 sigma for the worst of 10 samples, the budget gives about -1.2% at the fast corner against the
+specification's 4%.
+
+The transfer testbench reads the whole term at the slow corner. Without mismatch it gives
+-0.137%. With 10 mismatch samples it gives -1.01% to +0.59% (sigma 0.48%), with INL at most
+0.44 LSB and DNL at most 0.21 LSB. The estimate leaves out the mismatch of the bandgap's PNPs and
+resistors, and a sigma from 10 samples is itself uncertain by about 25%.
+
+The ladder unit's own sigma was read in a block run outside CI: ngspice with the kit's tt_mm section
+and 200 separate instances of each unit at 1 V, seed 1. The res_high_po_1p41 unit with l = 580 um
+reads 0.069% (kit formula 0.072%), and the earlier res_high_po unit with w = 0.35 um and
+l = 133.6 um reads 0.30%. Both have a mean of 133.9 kohm.
