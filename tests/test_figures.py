@@ -101,6 +101,30 @@ class Function(unittest.TestCase):
             figures.function_error_mv({})
 
 
+class FunctionBench(Folder):
+    def write_log(self, refdiff):
+        lines = [f"out_{code:02x} = {figures.ideal_output(code)}" for code in (0x00, 0x33, 0x80, 0xCC, 0xFF)]
+        lines[4] = "out_ff = 2.003"
+        if refdiff is not None:
+            lines.append(f"refdiff              =  {refdiff} from=  2.58e-02 to=  2.6e-02")
+        write(self.folder, "run.log", "\n".join(lines) + "\n")
+
+    def test_reference_difference_in_millivolts(self):
+        self.write_log(0.5115)
+        result = figures.bench_function(self.folder)
+        self.assertAlmostEqual(result["refdiff_mv"], 511.5, places=6)
+        self.assertAlmostEqual(result["error_mv"], 3.0, places=6)
+
+    def test_reference_difference_keeps_its_sign(self):
+        self.write_log(-0.25)
+        self.assertAlmostEqual(figures.bench_function(self.folder)["refdiff_mv"], -250.0, places=6)
+
+    def test_missing_reference_difference_fails(self):
+        self.write_log(None)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_function(self.folder)
+
+
 class Linearity(unittest.TestCase):
     def test_ideal_line(self):
         codes = list(range(256))
@@ -466,6 +490,150 @@ class Staircase(Folder):
         self.write_staircase(outputs)
         with self.assertRaises(figures.FigureError):
             figures.bench_transfer(self.folder)
+
+
+class Ladder(Folder):
+    LSB_A = 1.87e-6 / 255
+
+    def write_sweep(self, currents, codes=None):
+        codes = list(range(256)) if codes is None else codes
+        write(self.folder, "ladder.dat", table(["v-sweep", "iout"], zip(codes, currents)))
+
+    def staircase(self, errors):
+        return [self.LSB_A * (code + errors.get(code, 0.0)) for code in range(256)]
+
+    def test_single_code_error_reads_as_inl_and_dnl_of_either_sign(self):
+        for sign in (1, -1):
+            self.write_sweep(self.staircase({60: 0.45 * sign, 200: -0.2 * sign}))
+            result = figures.bench_ladder(self.folder)
+            self.assertAlmostEqual(result["inl_lsb"], 0.45, places=6)
+            self.assertAlmostEqual(result["dnl_lsb"], 0.45, places=6)
+
+    def test_major_carry_step_reads_as_dnl_of_either_sign(self):
+        for step in (0.6, -0.6):
+            self.write_sweep(self.staircase({code: step for code in range(128, 256)}))
+            result = figures.bench_ladder(self.folder)
+            lsb = (255 + step) / 255
+            self.assertAlmostEqual(result["dnl_lsb"], abs((1 + step) / lsb - 1), places=6)
+            self.assertAlmostEqual(result["inl_lsb"], abs(127 * (1 - lsb)) / lsb, places=6)
+            self.assertGreater(result["dnl_lsb"], 0.59)
+            self.assertLess(result["inl_lsb"], 0.31)
+
+    def test_full_scale_current(self):
+        self.write_sweep(self.staircase({}))
+        result = figures.bench_ladder(self.folder)
+        self.assertAlmostEqual(result["ifs_ua"], 1.87, places=6)
+        self.assertAlmostEqual(result["inl_lsb"], 0.0, places=6)
+
+    def test_reversed_sweep_gives_the_same_figures(self):
+        currents = self.staircase({60: 0.45, 128: -0.3})
+        self.write_sweep(currents)
+        forward = figures.bench_ladder(self.folder)
+        self.write_sweep(currents[::-1], codes=list(range(255, -1, -1)))
+        self.assertEqual(figures.bench_ladder(self.folder), forward)
+
+    def test_swapped_columns_fail(self):
+        write(self.folder, "ladder.dat", table(["iout", "v-sweep"], zip(self.staircase({}), range(256))))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_falling_current_fails(self):
+        self.write_sweep([-current for current in self.staircase({})])
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_garbled_line_fails(self):
+        self.write_sweep(self.staircase({}))
+        with open(os.path.join(self.folder, "ladder.dat")) as handle:
+            lines = handle.readlines()
+        lines[100] = "9.9e+01 1.2-e07\n"
+        write(self.folder, "ladder.dat", "".join(lines))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_ladder(self.folder)
+
+    def test_sweep_without_every_code_fails(self):
+        currents = self.staircase({})
+        for codes in (list(range(255)), list(range(255)) + [254], list(range(1, 257))):
+            self.write_sweep(currents[:len(codes)], codes=codes)
+            with self.assertRaises(figures.FigureError):
+                figures.bench_ladder(self.folder)
+
+    def test_command_exits_non_zero_on_a_short_sweep(self):
+        self.write_sweep(self.staircase({})[:128], codes=list(range(128)))
+        script = os.path.join(HERE, "..", "benches", "post", "figures.py")
+        result = subprocess.run([sys.executable, script, "ladder"], env=dict(os.environ, SIGNOFF_DIR=self.folder),
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+
+
+class Swing(Folder):
+    CASES = {"low_00": (0.96, 0), "low_ff": (0.96, 255), "high_00": (1.04, 0), "high_ff": (1.04, 255)}
+
+    def write_log(self, errors=None, rail=3.0, drop=None):
+        errors = errors or {}
+        lines = [f"vdda_level = {rail}"]
+        for case, (scale, code) in self.CASES.items():
+            vcm = 1.25 * scale
+            vrefl = vcm - 0.502 * scale
+            vdac = vcm + 0.502 * scale * code / 256
+            outp, outn = vcm + 2.5 * (vdac - vcm), 2 * vcm - vrefl - 2.5 * (vdac - vcm)
+            levels = {"outp": outp + errors.get(("outp", case), 0.0), "outn": outn + errors.get(("outn", case), 0.0),
+                      "vcm": vcm, "vrefl": vrefl, "vdac": vdac}
+            lines += [f"{node}_{case}              =  {value:.9e} from=  4.8e-03 to=  5.0e-03"
+                      for node, value in levels.items() if f"{node}_{case}" != drop]
+        write(self.folder, "run.log", "\n".join(lines) + "\n")
+
+    def test_ideal_bridge_at_the_plan_levels(self):
+        self.assertEqual(figures.bridge_levels(1.25, 0.748, 1.25), (1.25, 1.752))
+        outp, outn = figures.bridge_levels(1.25, 0.748, 1.25 + 0.502 * 255 / 256)
+        self.assertAlmostEqual(outp - outn, 1.998, delta=1e-3)
+
+    def test_margin_is_the_high_output_at_high_reference(self):
+        self.write_log()
+        result = figures.bench_swing(self.folder)
+        self.assertAlmostEqual(result["margin_v"], 3.0 - (1.3 + 2.5 * 0.502 * 1.04 * 255 / 256), places=6)
+        self.assertAlmostEqual(result["outp_error_mv"], 0.0, places=4)
+        self.assertAlmostEqual(result["outn_error_mv"], 0.0, places=4)
+
+    def test_margin_to_the_lower_rail(self):
+        self.write_log(rail=4.5)
+        result = figures.bench_swing(self.folder)
+        lowest = 2 * 1.2 - (1.2 - 0.502 * 0.96) - 2.5 * 0.502 * 0.96 * 255 / 256
+        self.assertAlmostEqual(result["margin_v"], lowest, places=6)
+
+    def test_worst_error_of_each_output_in_either_order(self):
+        for first, second in ((0.012, -0.004), (-0.004, 0.012)):
+            self.write_log({("outp", "low_00"): first, ("outp", "high_ff"): second, ("outn", "low_ff"): -0.007})
+            result = figures.bench_swing(self.folder)
+            self.assertAlmostEqual(result["outp_error_mv"], 12.0, places=4)
+            self.assertAlmostEqual(result["outn_error_mv"], 7.0, places=4)
+            self.assertAlmostEqual(result["error_mv"], 12.0, places=4)
+
+    def test_clipped_output_shows_in_error_not_in_margin(self):
+        self.write_log({("outp", "high_ff"): -0.2})
+        result = figures.bench_swing(self.folder)
+        self.assertAlmostEqual(result["outp_error_mv"], 200.0, places=4)
+        lowest = 2 * 1.2 - (1.2 - 0.502 * 0.96) - 2.5 * 0.502 * 0.96 * 255 / 256
+        self.assertAlmostEqual(result["margin_v"], lowest, places=6)
+
+    def test_missing_case_fails(self):
+        self.write_log(drop="outn_high_ff")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_swing(self.folder)
+
+    def test_level_beyond_the_supply_fails(self):
+        self.write_log(rail=2.5)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_swing(self.folder)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.bench_swing(self.folder)
 
 
 class Command(Folder):

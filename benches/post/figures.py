@@ -186,9 +186,9 @@ def settle_time(times, values, start, final, tolerance):
 def bench_function(folder):
     codes = [0x00, 0x33, 0x80, 0xCC, 0xFF]
     names = [f"out_{code:02x}" for code in codes]
-    values = read_values(os.path.join(folder, "run.log"), names)
+    values = read_values(os.path.join(folder, "run.log"), names + ["refdiff"])
     outputs = {code: values[name] for code, name in zip(codes, names)}
-    return {"error_mv": function_error_mv(outputs)}
+    return {"error_mv": function_error_mv(outputs), "refdiff_mv": values["refdiff"] * 1e3}
 
 
 def sample(times, values, instant):
@@ -244,6 +244,14 @@ def check_point(values, prefix):
     if abs(diff - values["tran_diff"]) > POINT_DIFF_V:
         raise FigureError(f"{prefix}: OUTP - OUTN is {diff:.4g} V at the operating point "
                           f"against {values['tran_diff']:.4g} V settled")
+
+def bench_ladder(folder):
+    """Endpoint-fit INL and DNL of the current into IOUT over a DC sweep of the 256 codes, and the
+    full-scale current."""
+    codes, currents = read_table(os.path.join(folder, "ladder.dat"), 2)
+    inl, dnl, _ = linearity(codes, currents)
+    full_scale = currents[codes.index(max(codes))]
+    return {"inl_lsb": inl, "dnl_lsb": dnl, "ifs_ua": full_scale * 1e6}
 
 
 def bench_loop(folder):
@@ -313,6 +321,35 @@ def bench_atest(folder):
     return figures
 
 
+def bridge_levels(vcm, vrefl, vdac):
+    """Ideal OUTP and OUTN of the bridge for its three input levels."""
+    outp = vcm + 2.5 * (vdac - vcm)
+    outn = vcm + (vcm - vrefl) - 2.5 * (vdac - vcm)
+    return outp, outn
+
+
+def bench_swing(folder):
+    """Worst margin of the settled outputs to either rail, and each output's worst error against
+    its ideal level, over code 00 and code FF with VBG 4% low and 4% high."""
+    cases = ["low_00", "low_ff", "high_00", "high_ff"]
+    names = [f"{node}_{case}" for case in cases for node in ("outp", "outn", "vcm", "vrefl", "vdac")]
+    values = read_values(os.path.join(folder, "run.log"), names + ["vdda_level"])
+    rail = values["vdda_level"]
+    figures = {"outp_error_mv": 0.0, "outn_error_mv": 0.0}
+    margins = []
+    for case in cases:
+        ideal = bridge_levels(values[f"vcm_{case}"], values[f"vrefl_{case}"], values[f"vdac_{case}"])
+        for node, level in zip(("outp", "outn"), ideal):
+            if not 0 < level < rail:
+                raise FigureError(f"ideal {node} level {level:.3f} V at {case} is outside the supply")
+            output = values[f"{node}_{case}"]
+            figures[f"{node}_error_mv"] = max(figures[f"{node}_error_mv"], abs(output - level) * 1e3)
+            margins.append(min(output, rail - output))
+    figures["error_mv"] = max(figures["outp_error_mv"], figures["outn_error_mv"])
+    figures["margin_v"] = min(margins)
+    return figures
+
+
 def bench_bandgap_tc(folder):
     settled = read_values(os.path.join(folder, "run.log"), ["tran_vbg_cold", "tran_vbg_hot"])
     temperatures, vbg = read_table(os.path.join(folder, "bandgap_tc.dat"), 2)
@@ -357,6 +394,8 @@ BENCHES = {
     "bandgap_tc": bench_bandgap_tc,
     "sequencing": bench_sequencing,
     "codestep": bench_codestep,
+    "ladder": bench_ladder,
+    "swing": bench_swing,
 }
 
 
