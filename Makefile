@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/jonpzdrv.toml
 
-.PHONY: all function test unit signoff runs clean layout layout_png
+.PHONY: all function test unit signoff runs clean layout layout_png crossed
 
 # Run the channel's function testbench at the typical corner
 all: function
@@ -41,6 +41,11 @@ layout:
 # Draw the ladder's picture for the documentation
 layout_png: layout
 	klayout -zz -r layout/ladder_png.py
+
+# Run each block's shortest testbench at the crossed corners, JOBS ngspice processes at most
+JOBS ?= 6
+crossed:
+	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) sh benches/crossed.sh
 
 clean:
 	rm -rf build
