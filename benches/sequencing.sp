@@ -38,9 +38,12 @@ meas tran vdda_level find v(vdda) at=3.9m
 let vdda_edge = 0.99 * vdda_level
 meas tran t_up when v(vdda)=$&vdda_edge rise=1
 meas tran t_logic when v(vdd_logic)=0.8 rise=1
+* End the absent window as the logic supply leaves 0 V, because the shifters' switching charge
+* on its edge is not a static current.
+meas tran t_logic_start when v(vdd_logic)=0.01 rise=1
 let absent_from = t_up + 0.2m
 let late_from = t_logic + 0.5m
-meas tran i_absent avg i(vdda) from=$&absent_from to=$&t_logic
+meas tran i_absent avg i(vdda) from=$&absent_from to=$&t_logic_start
 meas tran i_late avg i(vdda) from=$&late_from to=4m
 let piezo = abs(v(outp) - v(outn))
 meas tran piezo_max max piezo from=$&t_up to=4m
