@@ -113,3 +113,334 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - TSEL changes as TPRE rises and picks the follower's input at once; every output gate stays
        open while TPRE is high; TPRE falling closes the selected gate (decoded in ``atest_mux``).
      - ``atest`` drives that sequence. The register interface must follow it and is not built yet.
+
+Crossed corners
+---------------
+
+The locked corners pair the slow process with 3.0 V and -40 C and the fast process with 4.5 V and
+85 C. The specification's ranges also allow the crossings below, and each block's shortest testbench
+is run once at each of them with ``make crossed JOBS=6``, outside CI. The target writes one
+configuration for each crossing under ``build/crossed/``, runs the testbenches through ``signoff sim``
+with at most ``JOBS`` ngspice processes, and gathers what signoff printed in
+``build/crossed/summary.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDDA
+     - Temperature
+     - Resistors and capacitors
+     - VDD_LOGIC
+   * - ss_cold_high
+     - ss
+     - 4.5 V
+     - -40 C
+     - high
+     - 1.6 V
+   * - ff_hot_low
+     - ff
+     - 3.0 V
+     - 85 C
+     - low
+     - 1.95 V
+   * - ss_rc_low
+     - ss
+     - 3.0 V
+     - -40 C
+     - low
+     - 1.6 V
+   * - ff_rc_high
+     - ff
+     - 4.5 V
+     - 85 C
+     - high
+     - 1.95 V
+   * - sf_cold_high, fs_cold_high
+     - sf, fs
+     - 4.5 V
+     - -40 C
+     - typical
+     - 1.6 V
+   * - sf_hot_low, fs_hot_low
+     - sf, fs
+     - 3.0 V
+     - 85 C
+     - typical
+     - 1.95 V
+
+Every run below was made once on the circuit of commit a1542d2, with every block from its schematic
+and the ladder from its extraction. The wakeup rows run at both supply ends and both loads at each
+crossing, whatever the crossing's own VDDA, and each cell gives the worst of the four. The loop
+testbenches print the worst phase margin of their probe cases. In the pass every row was met except
+the start-up current at ss_cold_high, which signoff left unmeasured. After two testbench corrections,
+sequencing and powerdown were run again at all eight crossings, and the table gives those runs'
+figures for both testbenches. The driver swing testbench and the ladder's own testbench do
+not exist in this build, so they were not run. The codestep, transfer, supply and bandgap_tc
+testbenches are not part of this set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 11 16 8 8 8 8 8 8 8 8
+
+   * - Block
+     - Testbench
+     - Figure (limit)
+     - ss_cold_high
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - sf_cold_high
+     - sf_hot_low
+     - fs_cold_high
+     - fs_hot_low
+   * - bandgap
+     - startup
+     - VBG within 1%, ms (at most 2)
+     - 0.27 met
+     - 0.18 met
+     - 0.16 met
+     - 0.32 met
+     - 0.22 met
+     - 0.23 met
+     - 0.22 met
+     - 0.23 met
+   * - bandgap
+     - loop_bandgap
+     - phase margin, deg (at least 45)
+     - 109.0 met
+     - 108.6 met
+     - 107.6 met
+     - 108.8 met
+     - 109.0 met
+     - 108.8 met
+     - 108.9 met
+     - 108.9 met
+   * - refbuf
+     - loop_refbuf
+     - phase margin, deg (at least 45)
+     - 83.9 met
+     - 77.7 met
+     - 79.2 met
+     - 82.0 met
+     - 81.9 met
+     - 79.6 met
+     - 82.1 met
+     - 79.8 met
+   * - refbuf
+     - loop_refbuf
+     - tail margin, V (at least 0.1)
+     - 2.01 met
+     - 0.72 met
+     - 0.49 met
+     - 2.25 met
+     - 1.96 met
+     - 0.61 met
+     - 2.12 met
+     - 0.77 met
+   * - vgamp
+     - loop_tia
+     - phase margin, deg (at least 45)
+     - 81.0 met
+     - 70.5 met
+     - 73.7 met
+     - 78.6 met
+     - 76.2 met
+     - 74.6 met
+     - 77.5 met
+     - 75.7 met
+   * - vgamp
+     - loop_tia
+     - tail margin, V (at least 0.1)
+     - 2.13 met
+     - 0.90 met
+     - 0.61 met
+     - 2.43 met
+     - 2.08 met
+     - 0.79 met
+     - 2.25 met
+     - 0.96 met
+   * - drivers
+     - loop_driver, 1 nF
+     - phase margin, deg (at least 45)
+     - 89.8 met
+     - 88.5 met
+     - 89.4 met
+     - 89.2 met
+     - 88.8 met
+     - 88.5 met
+     - 89.9 met
+     - 89.4 met
+   * - drivers
+     - loop_driver, 10 nF
+     - phase margin, deg (at least 45)
+     - 82.2 met
+     - 73.3 met
+     - 78.9 met
+     - 77.0 met
+     - 75.2 met
+     - 73.4 met
+     - 82.6 met
+     - 78.8 met
+   * - drivers
+     - loop_driver
+     - tails and mirrors margin, V (at least 0.1)
+     - 0.33 met
+     - 0.48 met
+     - 0.32 met
+     - 0.47 met
+     - 0.39 met
+     - 0.53 met
+     - 0.31 met
+     - 0.44 met
+   * - drivers
+     - swing
+     - swing at VBG +/-4%
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ladder
+     - ladder
+     - ladder row of its own configuration
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - test mux
+     - atest
+     - ATEST error, mV (at most 1)
+     - 0.13 met
+     - 0.08 met
+     - 0.04 met
+     - 0.17 met
+     - 0.11 met
+     - 0.10 met
+     - 0.13 met
+     - 0.16 met
+   * - level shifters
+     - sequencing
+     - VDDA current, logic supply absent or late, nA (at most 200)
+     - 48 met
+     - 29 met
+     - 18 met
+     - 62 met
+     - 33 met
+     - 49 met
+     - 35 met
+     - 35 met
+   * - level shifters
+     - sequencing
+     - voltage across the piezo, mV (at most 100)
+     - 0.34 met
+     - 0.20 met
+     - 0.21 met
+     - 0.35 met
+     - 0.40 met
+     - 0.23 met
+     - 0.34 met
+     - 0.17 met
+   * - level shifters
+     - sequencing
+     - ATEST level, mV (at most 10)
+     - 1.10 met
+     - 1.56 met
+     - 0.73 met
+     - 1.99 met
+     - 1.12 met
+     - 1.90 met
+     - 1.07 met
+     - 0.98 met
+   * - bridge clamp
+     - powerdown
+     - lowest output, mV (at least -200)
+     - +0.31 met
+     - +0.16 met
+     - +0.14 met
+     - +0.32 met
+     - +0.26 met
+     - +0.17 met
+     - +0.26 met
+     - +0.19 met
+   * - bridge clamp
+     - powerdown
+     - VDDA current, nA (at most 200)
+     - 0.90 met
+     - 8.3 met
+     - 0.61 met
+     - 12.9 met
+     - 0.92 met
+     - 18.3 met
+     - 0.92 met
+     - 1.39 met
+   * - bridge clamp
+     - powerdown
+     - start-up branch current, nA (at most 10)
+     - 0.00003 met
+     - 0.021 met
+     - 1.00 met
+     - 1.76 met
+     - 3.60 met
+     - 0.028 met
+     - 2.00 met
+     - 0.43 met
+   * - channel
+     - function
+     - output error, mV (at most 125)
+     - 53.3 met
+     - 5.2 met
+     - 49.7 met
+     - 6.5 met
+     - 23.4 met
+     - 24.3 met
+     - 29.4 met
+     - 28.7 met
+   * - channel
+     - wakeup
+     - enable to 0.5 LSB of code FF, ms (at most 10)
+     - 2.86 met
+     - 2.35 met
+     - 1.98 met
+     - 3.11 met
+     - 3.23 met
+     - 3.00 met
+     - 2.39 met
+     - 2.17 met
+
+The whole set took 66 minutes of wall time and 270 core-minutes, two crossings at a time with three
+cores each, and the reruns of sequencing and powerdown took 3 minutes and 10 core-minutes. The bridge hold and the re-centred reference divider are not in this circuit, so the
+wakeup figures say nothing about reverse drive, which this build's wakeup testbench does not print.
+
+Two figures of the pass were read wrongly by their testbench, and both testbenches were corrected.
+
+- The sequencing testbench averaged the VDDA current up to the time the logic supply crossed 0.8 V,
+  so the window took in the shifters' switching charge (spikes of about 2 mA in the last 5 us) and
+  read 119 nA and 159 nA at ss_cold_high. The window now ends as the logic supply leaves 0 V, and
+  the rerun reads 48 nA (10 us ramp) and 19 nA (1 ms ramp) there.
+- The start-up branch reads tens of femtoamps at ss_cold_high, which signoff took for a missing unit
+  prefix and left unmeasured. The powerdown testbench now lists ``startup_na`` as printed, and the
+  rerun met the row at 0.035 pA.
+
+The start-up readings of 0.4 nA to 3.6 nA at ss_rc_low, ff_rc_high, sf_cold_high, fs_cold_high and
+fs_hot_low are not a current that the start-up branch can carry. At sf_cold_high the waveforms of the
+same deck show the injector's enable switch off, the sense node within 0.4 mV of VSSA and 24 uV across
+the last device of the hold stack, while that device's drain current reads a steady 3.6 nA, four
+times the whole VDDA current of the window (0.92 nA). The VDDA current itself alternates between
++2.2 uA and -2.2 uA from one time step to the next through the whole power-down, with the sense node
+following, so the solution rings numerically and its average only is meaningful. The row is met at
+every crossing, but its figure should be taken from a branch whose current the solver computes
+directly, for example a 0 V source in series with the start-up's supply, and the powerdown transient
+should be checked for this ringing with Gear integration or a smaller maximum step.
+
+The output error at the cold crossings follows VCM - VREFL, which reads 0.516 V at ss_cold_high and
+0.503 V at ff_hot_low against the 0.502 V target, so the channel's gain moves by about 2.6% between
+those two crossings. The re-centred divider must hold the gain error with this spread.
