@@ -4,7 +4,7 @@ jonpzdrv bandgap drift testbench
 vdda vdda 0 {vdd}
 
 * Bandgap with its loop closed, enabled, each bias output into its consumer's diode
-xbg vbg ib_ref ib_tia ib_drvp ib_drvn ib_test bg_loop bg_loop pd pd_b vdda 0 bandgap
+xbg vbg ib_ref ib_tia ib_drvp ib_drvn ib_test ib_hold armed bg_loop bg_loop pd pd_b vdda 0 bandgap
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 xdref ib_ref ib_ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

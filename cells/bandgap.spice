@@ -1,6 +1,6 @@
 * jonpzdrv bandgap reference
 
-.subckt bandgap vbg ib_ref ib_tia ib_drvp ib_drvn ib_test gate_drive gate pd pd_b vdda vssa
+.subckt bandgap vbg ib_ref ib_tia ib_drvp ib_drvn ib_test ib_hold kick gate_drive gate pd pd_b vdda vssa
 
 * Draw the PNP core 1:8 as a 3x3 common-centroid array
 xq1 vssa vssa core_a sky130_fd_pr__pnp_05v5_W3p40L3p40  ; W3p40 unit, large emitter for VBE matching
@@ -226,6 +226,7 @@ xm11_2 ib_tia gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.5
 xm11_3 ib_drvp gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, about 110 nA
 xm11_4 ib_drvn gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, about 110 nA
 xm11_5 ib_test gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, about 110 nA
+xm11_6 ib_hold gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, about 110 nA
 
 * Sense the core current for start-up
 * The latch flips once xm12 outruns the hold, and then draws no static current. Power-down

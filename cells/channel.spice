@@ -18,7 +18,7 @@ xlss1 tsel1 s1 s1_b vdd_logic vdda vssa level_shifter
 xlss0 tsel0 s0 s0_b vdd_logic vdda vssa level_shifter
 
 * references
-xbg vbg ib_ref ib_tia ib_drvp ib_drvn ib_test bg_drive bg_gate pdn pdn_b vdda vssa bandgap
+xbg vbg ib_ref ib_tia ib_drvp ib_drvn ib_test ib_hold armed bg_drive bg_gate pdn pdn_b vdda vssa bandgap
 xrb vbg vcm vrefl rb_tap rb_inn ib_ref pdn pdn_b vdda vssa refbuf
 
 * ladder and virtual ground
@@ -26,10 +26,12 @@ xlad vrefl vcm lad_iout vdac b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1
 xtia vcm tia_inn vdac ib_tia pdn pdn_b vdda vssa vgamp
 
 * bridge drivers
-xdrvp vdac drvp_inn outp ib_drvp pdn pdn_b vdda vssa driver
-xdrvn vcm drvn_inn outn ib_drvn pdn pdn_b vdda vssa driver
+* The hold keeps the drivers off and the clamp closed until the references are up.
+xhold vcm vbg vdac armed ib_hold hold hold_b pdn pdn_b vdda vssa bridge_hold
+xdrvp vdac drvp_inn outp ib_drvp hold hold_b vdda vssa driver
+xdrvn vcm drvn_inn outn ib_drvn hold hold_b vdda vssa driver
 xgain outp fbp outn fbn vdac vcm vrefl vssa gain_network
-xclamp outp outn pdn pdn_b vdda vssa bridge_clamp
+xclamp outp outn hold hold_b vdda vssa bridge_clamp
 
 * test mux
 xmux vbg vrefl vdac atest pre pre_b s1 s1_b s0 s0_b ib_test vdda vssa atest_mux
@@ -47,6 +49,8 @@ cw_outn outn vssa 1p
 cw_atest atest vssa 1p
 cw_pd pdn vssa 100f
 cw_pdb pdn_b vssa 100f
+cw_hold hold vssa 100f
+cw_holdb hold_b vssa 100f
 .ends channel_core
 
 * The loop-probe pairs are joined here, so channel_core is the channel with its loops closed.
