@@ -21,7 +21,7 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 
 .control
 set num_threads=1
-save vdda vdd_logic pd xdut.xcore.vbg
+save vdda vdd_logic pd xdut.xcore.vbg outp outn
 tran 1u 14m 0 5u
 meas tran vdda_level find v(vdda) at=4m
 meas tran logic_level find v(vdd_logic) at=4m
@@ -38,5 +38,7 @@ let vbg = v(xdut.xcore.vbg)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vbg
+let diff = v(outp) - v(outn)
+wrdata startup_diff.dat diff
 .endc
 .end

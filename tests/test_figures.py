@@ -296,10 +296,99 @@ class Settling(Folder):
         write(self.folder, "startup.dat", table(["time", "vbg"], [[t, vbg(t)] for t in times]))
         write(self.folder, "run.log", "t_ramp = 0\nt_disable = 8e-3\nt_enable = 10e-3\nt_dip_start = 18e-3\n"
               "t_dip = 20e-3\nvbg_final = 1.2\n")
+        write(self.folder, "startup_diff.dat", table(["time", "diff"], [[t, 0.75] for t in times]))
         result = figures.bench_startup(self.folder)
         self.assertAlmostEqual(result["enable_ms"], 0.4 * math.log(100), delta=0.02)
         self.assertAlmostEqual(result["t_start_ms"], result["enable_ms"])
         self.assertLess(result["dip_ms"], result["ramp_ms"])
+
+
+def corners(points, step=1e-5, end=20e-3):
+    """A piecewise-linear waveform through (time, value) points, sampled every step and at each corner."""
+    times = sorted({round(k * step, 12) for k in range(int(end / step) + 1)} | {time for time, _ in points})
+    return times, [figures.sample([time for time, _ in points], [value for _, value in points], time)
+                   for time in times]
+
+
+class Excursion(Folder):
+    def wakeup(self, dip, peak):
+        # a reverse pulse of -1 V before the enable edge at 2 ms must not count
+        return corners([(0, 0), (1e-3, -1.0), (1.5e-3, 0), (2e-3, 0), (2.5e-3, dip), (3e-3, 0),
+                        (4e-3, peak), (5e-3, 2.0), (20e-3, 2.0)])
+
+    def test_wakeup_known_dip_and_overshoot(self):
+        write(self.folder, "wakeup.dat", table(["time", "diff"], zip(*self.wakeup(-0.3, 2.08))))
+        write(self.folder, "run.log", "t_enable = 2e-3\n")
+        result = figures.bench_wakeup(self.folder)
+        self.assertAlmostEqual(result["diff_min_v"], -0.3, places=9)
+        self.assertAlmostEqual(result["overshoot_v"], 0.08, places=9)
+        self.assertAlmostEqual(result["t_settle_ms"], 3.0 - 1.0 * 0.0049 / 0.08, delta=0.011)
+
+    def test_wakeup_without_overshoot_reads_zero(self):
+        write(self.folder, "wakeup.dat", table(["time", "diff"], zip(*self.wakeup(0.0, 2.0))))
+        write(self.folder, "run.log", "t_enable = 2e-3\n")
+        result = figures.bench_wakeup(self.folder)
+        self.assertAlmostEqual(result["diff_min_v"], 0.0, places=9)
+        self.assertAlmostEqual(result["overshoot_v"], 0.0, places=9)
+
+    def test_unsettled_step_fails(self):
+        times, values = corners([(0, 0), (20e-3, 2.0)])
+        with self.assertRaises(figures.FigureError):
+            figures.step_excursion(times, values, 0.0, 20e-3, 0.5e-3)
+
+    def codestep(self, down_past, up_past):
+        # FF to 00 at 12 ms, back to FF at 16 ms, each step going past its settled value
+        return corners([(0, 2.0), (12e-3, 2.0), (13e-3, -0.5 - down_past), (14e-3, -0.5), (16e-3, -0.5),
+                        (17e-3, 2.0 + up_past), (18e-3, 2.0), (20e-3, 2.0)])
+
+    def write_codestep(self, down_past, up_past, t_down="12e-3", t_up="16e-3"):
+        write(self.folder, "codestep.dat", table(["time", "diff"], zip(*self.codestep(down_past, up_past))))
+        write(self.folder, "run.log", "outp_min = 1.2\noutn_min = -0.4\noutp_max = 3.3\noutn_max = 1.8\n"
+              f"vdda_level = 3.0\nt_down = {t_down}\nt_up = {t_up}\n")
+
+    def test_codestep_takes_the_worse_step_in_either_order(self):
+        for down_past, up_past in ((0.06, 0.09), (0.09, 0.06)):
+            self.write_codestep(down_past, up_past)
+            result = figures.bench_codestep(self.folder)
+            self.assertAlmostEqual(result["overshoot_v"], 0.09, places=9)
+            self.assertAlmostEqual(result["down_overshoot_v"], down_past, places=9)
+            self.assertAlmostEqual(result["up_overshoot_v"], up_past, places=9)
+            self.assertAlmostEqual(result["diff_min_v"], -0.5 - down_past, places=9)
+
+    def test_codestep_with_swapped_steps_fails(self):
+        self.write_codestep(0.06, 0.09, t_down="16e-3", t_up="12e-3")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_codestep(self.folder)
+
+    def test_codestep_without_waveform_fails(self):
+        self.write_codestep(0.06, 0.09)
+        os.remove(os.path.join(self.folder, "codestep.dat"))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_codestep(self.folder)
+
+    def test_codestep_garbled_edge_fails(self):
+        self.write_codestep(0.06, 0.09, t_up="nan")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_codestep(self.folder)
+
+    def write_startup(self, diff_points):
+        times, diff = corners(diff_points, end=14e-3)
+        write(self.folder, "startup.dat", table(["time", "vbg"], [[t, 1.2] for t in times]))
+        write(self.folder, "startup_diff.dat", table(["time", "diff"], zip(times, diff)))
+        write(self.folder, "run.log", "t_ramp = 0\nt_disable = 5e-3\nt_enable = 6e-3\nt_dip_start = 10e-3\n"
+              "t_dip = 10.07e-3\nvbg_final = 1.2\n")
+
+    def test_startup_reads_the_dip_only(self):
+        # a reverse pulse of -1 V before the dip must not count
+        self.write_startup([(0, 0.75), (7e-3, -1.0), (8e-3, 0.75), (10e-3, 0.75), (10.5e-3, -0.2),
+                            (11e-3, 0.75), (14e-3, 0.75)])
+        self.assertAlmostEqual(figures.bench_startup(self.folder)["diff_min_v"], -0.2, places=9)
+
+    def test_startup_without_waveform_fails(self):
+        self.write_startup([(0, 0.75), (14e-3, 0.75)])
+        os.remove(os.path.join(self.folder, "startup_diff.dat"))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_startup(self.folder)
 
 
 class Currents(Folder):
@@ -350,7 +439,9 @@ class Limits(Folder):
 
     def test_codestep_reads_both_rails(self):
         write(self.folder, "run.log", "outp_min = 1.2\noutn_min = -0.4\noutp_max = 3.3\noutn_max = 1.8\n"
-              "vdda_level = 3.0\n")
+              "vdda_level = 3.0\nt_down = 12e-3\nt_up = 16e-3\n")
+        write(self.folder, "codestep.dat", table(["time", "diff"], zip(*corners(
+            [(0, 2.0), (12e-3, 2.0), (13e-3, -0.5), (16e-3, -0.5), (17e-3, 2.0), (20e-3, 2.0)]))))
         result = figures.bench_codestep(self.folder)
         self.assertAlmostEqual(result["low_v"], -0.4)
         self.assertAlmostEqual(result["over_v"], 0.3)

@@ -181,6 +181,28 @@ def settle_time(times, values, start, final, tolerance):
     return last_out - start
 
 
+def lowest(times, values, start, stop):
+    """Lowest value from start to stop."""
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if len(inside) < 2:
+        raise FigureError(f"too few points from {start:g} s to {stop:g} s")
+    return min(inside)
+
+
+def step_excursion(times, values, start, stop, window):
+    """Settled value of a step that runs from start to stop (the mean of its last window), and how
+    far the signal went past it in the step's own direction."""
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    tail = [value for time, value in zip(times, values) if stop - window <= time <= stop]
+    if len(inside) < 2 or len(tail) < 2 or stop - start <= window:
+        raise FigureError(f"too few points in the step from {start:g} s to {stop:g} s")
+    if max(tail) - min(tail) > LSB_V:
+        raise FigureError(f"the step from {start:g} s has not settled by {stop:g} s")
+    settled = sum(tail) / len(tail)
+    direction = 1 if settled >= inside[0] else -1
+    return settled, max(direction * (value - settled) for value in inside)
+
+
 # Benches
 
 def bench_function(folder):
@@ -247,7 +269,9 @@ def bench_wakeup(folder):
     times, diff = read_table(os.path.join(folder, "wakeup.dat"), 2)
     final = final_value(times, diff, 0.5e-3)
     settle = settle_time(times, diff, values["t_enable"], final, LSB_V / 2)
-    return {"t_settle_ms": settle * 1e3, "final_v": final}
+    _, overshoot = step_excursion(times, diff, values["t_enable"], times[-1], 0.5e-3)
+    return {"t_settle_ms": settle * 1e3, "final_v": final,
+            "diff_min_v": lowest(times, diff, values["t_enable"], times[-1]), "overshoot_v": overshoot}
 
 
 def bench_startup(folder):
@@ -265,6 +289,8 @@ def bench_startup(folder):
                              values["vbg_final"], 0.01 * values["vbg_final"])
         figures[f"{event}_ms"] = settle * 1e3
     figures["t_start_ms"] = max(figures.values())
+    times, diff = read_table(os.path.join(folder, "startup_diff.dat"), 2)
+    figures["diff_min_v"] = lowest(times, diff, values["t_dip_start"], times[-1])
     return figures
 
 
@@ -308,10 +334,22 @@ def bench_sequencing(folder):
 
 
 def bench_codestep(folder):
-    names = ["outp_min", "outn_min", "outp_max", "outn_max", "vdda_level"]
+    """Lowest and highest bridge output, lowest differential output and the worse overshoot of a
+    step from code FF to 00 and the step back to FF."""
+    names = ["outp_min", "outn_min", "outp_max", "outn_max", "vdda_level", "t_down", "t_up"]
     values = read_values(os.path.join(folder, "run.log"), names)
-    return {"low_v": min(values["outp_min"], values["outn_min"]),
-            "over_v": max(values["outp_max"], values["outn_max"]) - values["vdda_level"]}
+    times, diff = read_table(os.path.join(folder, "codestep.dat"), 2)
+    figures = {"low_v": min(values["outp_min"], values["outn_min"]),
+               "over_v": max(values["outp_max"], values["outn_max"]) - values["vdda_level"]}
+    steps = {"down": (values["t_down"], values["t_up"]), "up": (values["t_up"], times[-1])}
+    settled = {}
+    for name, (start, stop) in steps.items():
+        settled[name], figures[f"{name}_overshoot_v"] = step_excursion(times, diff, start, stop, 0.5e-3)
+    if not settled["down"] < settled["up"]:
+        raise FigureError("the step to code 00 does not settle below the step back to FF")
+    figures["overshoot_v"] = max(figures["down_overshoot_v"], figures["up_overshoot_v"])
+    figures["diff_min_v"] = lowest(times, diff, values["t_down"], times[-1])
+    return figures
 
 
 BENCHES = {
