@@ -9,45 +9,50 @@ xm4 tail_dac bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.
 xm5 tail_cm bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA tail
 
 * Compare vdac with vcm
-* The vcm side has five units against four, so the comparator releases at vdac = vcm - n Ut ln(5/4),
-* about 8 mV, and two more units while released move the hold point to n Ut ln(7/4), about 20 mV.
-* Code 00 sits at vdac = vcm, so the release point must stay clear of the offsets at every sample.
-xm6_1 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit, weak inversion at 55 nA
-xm6_2 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm6_3 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm6_4 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm7_1 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm7_2 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm7_3 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm7_4 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm7_5 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
+* The vcm side has four units against three, so the comparator releases at vdac = vcm - n Ut ln(4/3),
+* about 12 mV, and two more units while released move the hold point to n Ut ln 2, about 30 mV.
+* Code 00 sits at vdac = vcm, so the release point must stay clear of the offsets at every sample,
+* which sets the large pair and load.
+xm6_1 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, weak inversion at 55 nA
+xm6_2 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm6_3 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_1 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_2 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_3 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_4 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
 xm8 dac_h hold tail_dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, on while released
-xm9_1 dac_b vcm dac_h tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit, hysteresis
-xm9_2 dac_b vcm dac_h tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit, hysteresis
-xm10 dac_a dac_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; load diode, large for matching
-xm11 dac_b dac_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matched to xm10
+xm9_1 dac_b vcm dac_h tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
+xm9_2 dac_b vcm dac_h tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
+xm10 dac_a dac_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; load diode, 128 um2 for matching
+xm11 dac_b dac_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matched to xm10
 
 * Flag vdac low, high when out of range
 xm12 dac_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA load
-xm13_1 dac_low dac_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; twice xm10 at twice its current
-xm13_2 dac_low dac_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; twice xm10 at twice its current
+xm13_1 dac_low dac_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm10 at twice its current
+xm13_2 dac_low dac_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm10 at twice its current
 
 * Compare vcm with vbg
-* The vcm side has twice the width, so vcm must stand n Ut ln 2 (20 mV to 30 mV) above vbg. Settled,
-* vcm is 50 mV above vbg.
-xm14_1 cm_a vcm tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm14_2 cm_a vcm tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm14_3 cm_a vcm tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm14_4 cm_a vcm tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm15_1 cm_b vbg tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm15_2 cm_b vbg tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair unit
-xm16 cm_a cm_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; load diode
-xm17 cm_b cm_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matched to xm16
+* The vcm side has three units against two, so vcm must stand n Ut ln 1.5 (about 20 mV) above vbg.
+* Settled, vcm is 50 mV above vbg.
+xm14_1 cm_a vcm tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm14_2 cm_a vcm tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm14_3 cm_a vcm tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm15_1 cm_b vbg tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm15_2 cm_b vbg tail_cm tail_cm sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm16 cm_a cm_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; load diode
+xm17 cm_b cm_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matched to xm16
 
 * Flag vcm low, high when out of range
 xm18 cm_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA load
-xm19_1 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; twice xm16 at twice its current
-xm19_2 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; twice xm16 at twice its current
+xm19_1 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm16 at twice its current
+xm19_2 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm16 at twice its current
+
+* Filter the flags
+* A code step kicks vdac up to 0.35 V below vcm for about 10 us, and vcm below vbg for about 5 us.
+* Each flag charges 8 pF from its 110 nA load, so it asserts after about 60 us and clears at once.
+* The capacitors sit on VDDA, so the flags rise with every supply step and the bridge holds.
+xc1 dac_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
+xc2 cm_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
 
 * Release only with bias and every condition met
 * The release node is pulled up by four bias units and down by 16 Mohm, so it rests at VSSA, in
@@ -91,5 +96,9 @@ xm32 hold_b release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 * Hold the bias off in power-down
 xm33 ib pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, NMOS bias off
 xm34 bias_p pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, PMOS units off
+xm35 dac_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag stage off
+xm36 cm_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag stage off
+xm37 dac_low pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag preset to out of range
+xm38 cm_low pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag preset to out of range
 
 .ends bridge_hold
