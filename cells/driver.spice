@@ -40,10 +40,10 @@ xma1 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=
 xma2 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma3 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sense one output PMOS unit
+* sense four output PMOS units
 * The NMOS side gets 100 x (150 nA - Ip/7), so the idle current settles near 1 uA and the
 * sink limit is 16 uA to 25 uA over the corners.
-xms sense drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms sense drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * return the remainder to the NMOS gate, small 1:1 mirror
 xmx sense sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,7 +63,9 @@ xmr2 clamp clamp replica vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.
 * removes most of the overshoot after a full-scale slew. Idle leakage is 0.15 nA (0.5 mV of offset).
 xmcl drive_p clamp vssa vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output PMOS, seven units for the 1:7 sense ratio
+* output PMOS, 28 units for the 1:7 sense ratio
+* Four times the width of the first cut keeps drive_p within about 0.1 V between idle and the
+* 20 uA that charges 10 nF, so drv N lets go of a code step sooner and overshoots it less.
 xmp1 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp3 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,19 +73,43 @@ xmp4 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 
 xmp5 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp6 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp7 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp8 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp9 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp10 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp11 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp12 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp13 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp14 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp15 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp16 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp17 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp18 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp19 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp20 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp21 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp22 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp23 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp24 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp25 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp26 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp27 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp28 out drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output NMOS, 100 gate-diode widths
 xmn1 out drive_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xmn2 out drive_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* Miller capacitor 20 pF and nulling resistor 125 kohm
-* Cc sets the 5 V/ms internal slew from the 100 nA tail. Rz is far above 1/gm2 (about 2 kohm),
-* so the Miller zero sits in the left half plane near 60 kHz.
+* Miller capacitor 30 pF and nulling resistor 125 kohm
+* Cc sets the 3.3 V/ms internal slew from the 100 nA tail. Rz is far above 1/gm2 (about 2 kohm),
+* so the Miller zero sits in the left half plane near 40 kHz. 30 pF rather than 20 pF halves the
+* differential overshoot after a full-scale step into 10 nF.
 xrz out comp vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
 xcc1 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc3 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc4 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc5 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc6 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * power-down clamps, minimum size for low leakage
 xsb ib pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

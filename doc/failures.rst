@@ -101,6 +101,15 @@ Gain-network unit too short
    A 0.6 Mohm unit left Ri_n parallel Rs_n at 0.73 Mohm at the low-resistance corner. The unit is now
    1 Mohm (l = 1000 um).
 
+Overshoot after a full-scale step into 10 nF
+   A write from code FF to 00 into 10 nF took the differential output 0.107 V past its settled
+   value (to -0.620 V) at tt and 0.123 V (to -0.629 V) at the fast corner. While drv P sinks its
+   limit the piezo current is about 20 uA, and drv N sources it with drive_p about 0.19 V below its
+   idle level. When drv P lets go, drv N needs about 0.3 ms to move drive_p back and OUTN runs on
+   by about 0.1 V. Four times the output PMOS width (with the sense device scaled to keep the 1:7
+   ratio) and a 30 pF Miller capacitor brought the overshoot to 0.045 V at tt in a block run.
+   Raising Gm1 or lowering Cc made it worse, and halving the sink limit only took 17% off it.
+
 Level shifters
 --------------
 
@@ -142,3 +151,37 @@ Start-up windows
    the start of the dip were counted as a failure to settle. Each event is now judged up to the next
    disturbance (pd rising, VDDA leaving 99.9% of its level). At the fast corner VBG follows a fast
    VDDA edge within 0.1 us, so a cut at 99% still caught the dip's own first samples.
+
+Bridge hold
+-----------
+
+Reverse field at wake-up
+   After the enable edge VCM settled in about 0.2 ms and VDAC in about 0.7 ms. While VDAC lagged
+   VCM, drv N drove OUTN up to 2.4 V with OUTP near 0 V, and the differential output reached
+   -2.32 V into 1 nF (ff, 4.5 V, -40 C) and -1.05 V into 10 nF (tt, 4.5 V, 60 C), against -0.50 V
+   at code 00. The drivers and the clamp now take their enable from ``bridge_hold``, which holds
+   the bridge while the channel is powered down, the bandgap start-up is armed, VCM is less than
+   about 20 mV above VBG or VDAC is more than about 15 mV below VCM. The same two cases now read
+   -0.1 mV and 0.0 mV.
+
+Start-up latch does not arm on a supply ramp or dip
+   The bandgap's start-up latch arms only in power-down. On a VDDA ramp and through the startup
+   testbench's dip to 1.0 V its sense node follows VDDA through the sense device, so kick stays
+   low and the core restarts by itself. A hold on the armed latch alone would therefore miss the
+   dip. The level comparators carry it, and their flags sit on capacitors to VDDA, so every
+   supply step sets them out of range until the comparators clear them.
+
+Hold fired on code steps
+   The first hold cut the bridge for about 11 us on the write from code 00 to FF at tt, 10 nF,
+   because vgamp first kicks VDAC about 0.35 V below VCM for about 10 us, and the clamp pulled
+   the differential output from -0.51 V to -0.03 V. A write also pulls VCM below VBG for about
+   5 us. Each flag now charges 8 pF from its 110 nA load, so it asserts after about 60 us and
+   clears at once.
+
+Release point too close to code 00
+   With 16 um2 pair units and 32 um2 loads, the VDAC comparator released between 2.3 mV and
+   9.7 mV below VCM over eight mismatch samples at the slow corner. At code 00 VDAC equals VCM,
+   so a sample with its release point above VCM would never release. Pair units of 32 um2, loads
+   of 128 um2 and a 4:3 ratio put the release point between 8.3 mV and 19.1 mV below VCM over
+   eight samples at each of tt, slow and fast.
+
