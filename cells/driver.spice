@@ -41,8 +41,10 @@ xma2 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=
 xma3 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense four output PMOS units
-* The NMOS side gets 100 x (150 nA - Ip/7), so the idle current settles near 1 uA and the
-* sink limit is 16 uA to 25 uA over the corners.
+* The NMOS side gets 100 x (150 nA - Is), with Is near Ip/7, and the sink limit is 16 uA to
+* 25 uA over the corners. The one wide sense device carries a little more than a seventh of the
+* 28 narrow output units, so the idle current settles near 2 uA (2.0 uA in drv P and 2.2 uA in
+* drv N at tt, code 80).
 xms sense drive_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * return the remainder to the NMOS gate, small 1:1 mirror
