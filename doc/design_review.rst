@@ -113,3 +113,23 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - TSEL changes as TPRE rises and picks the follower's input at once; every output gate stays
        open while TPRE is high; TPRE falling closes the selected gate (decoded in ``atest_mux``).
      - ``atest`` drives that sequence. The register interface must follow it and is not built yet.
+   * - R14
+     - After the enable edge VCM settles in 0.2 ms and VDAC in 0.7 ms, and while VDAC lags, drv N
+       drives OUTN up to 2.4 V with OUTP near 0 V. The differential output reached -2.32 V into
+       1 nF (ff, 4.5 V, -40 C) and -1.05 V into 10 nF (tt, 4.5 V, 60 C). A supply dip with the
+       channel enabled restarts the references and brings the lag back.
+     - serious
+     - ``bridge_hold`` keeps the drivers off and the clamp closed while pd is high, the bandgap
+       start-up is armed, VCM is less than about 20 mV above VBG, or VDAC is more than about
+       15 mV below VCM (30 mV once released). It holds with no bias, no supply or no logic
+       supply. The drivers' output stage is four times wider and their Miller capacitor is
+       30 pF, so a full-scale code step into 10 nF overshoots by less than 0.10 V.
+     - ``wakeup`` (rows ``wakeup_reverse``, at least -0.60 V, and ``wakeup_overshoot``, at most
+       0.10 V, at 3.0 V and 4.5 V, 1 nF and 10 nF), ``codestep`` (FF to 00 and back,
+       ``codestep_reverse`` and ``codestep_overshoot`` at 1 nF and 10 nF) and ``startup``
+       (``startup_reverse`` through the dip at 1 nF and 10 nF), each run with ``signoff sim`` at
+       tt, slow and fast. Lowest differential output -0.15 mV in wakeup, -0.572 V in codestep
+       (fast, 10 nF, code 00 settles at -0.51 V) and -7.8 mV through the dip (fast, 1 nF); largest
+       overshoot 6.1 mV in wakeup and 0.063 V in codestep (fast, 10 nF). The two cases of the
+       finding read -0.15 mV and -0.0002 mV.
+

@@ -106,9 +106,14 @@ Overshoot after a full-scale step into 10 nF
    value (to -0.620 V) at tt and 0.123 V (to -0.629 V) at the fast corner. While drv P sinks its
    limit the piezo current is about 20 uA, and drv N sources it with drive_p about 0.19 V below its
    idle level. When drv P lets go, drv N needs about 0.3 ms to move drive_p back and OUTN runs on
-   by about 0.1 V. Four times the output PMOS width (with the sense device scaled to keep the 1:7
-   ratio) and a 30 pF Miller capacitor brought the overshoot to 0.045 V at tt in a block run.
-   Raising Gm1 or lowering Cc made it worse, and halving the sink limit only took 17% off it.
+   by about 0.1 V. Four times the output PMOS width (with one sense device four units wide) and a
+   30 pF Miller capacitor brought the overshoot to 0.045 V at tt, 0.063 V at fast and 0.016 V at
+   slow. Raising Gm1 or lowering Cc made it worse, and halving the sink limit only took 17% off it.
+   The wide sense device carries a little more than a seventh of the 28 output units, so each
+   driver now idles near 2 uA, and the supply current at tt rose from 9.10 uA to 11.73 uA
+   together with the hold. The outputs that a 10 us VDDA ramp lifts with the logic supply absent
+   now discharge through a larger Miller capacitor and more drain junction, which raised the
+   sequencing current at fast from 50 nA to 84 nA.
 
 Level shifters
 --------------
