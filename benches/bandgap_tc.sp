@@ -4,7 +4,7 @@ jonpzdrv bandgap drift testbench
 vdda vdda 0 {vdd}
 
 * Bandgap with its loop closed, enabled, each bias output into its consumer's diode
-xbg vbg ib_ref ib_tia ib_drvp ib_drvn ib_test bg_loop bg_loop pd pd_b vdda 0 bandgap
+xbg vbg ib_ref ib_tia ib_drvp ib_drvn ib_test ib_hold armed bg_loop bg_loop pd pd_b vdda 0 bandgap
 .param release=1
 vpd pd 0 pwl(0 {vdd*release} 0.1m {vdd*release} 0.10001m 0)
 vpdb pd_b 0 pwl(0 {vdd*(1-release)} 0.1m {vdd*(1-release)} 0.10001m {vdd})
@@ -13,6 +13,7 @@ xdtia ib_tia ib_tia 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=
 xddp ib_drvp ib_drvp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xddn ib_drvn ib_drvn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtest ib_test ib_test 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdhold ib_hold ib_hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_vbg vbg 0 50f
 
 .control
