@@ -116,6 +116,41 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        open while TPRE is high; TPRE falling closes the selected gate (decoded in ``atest_mux``).
      - ``atest`` drives that sequence. The register interface must follow it and is not built yet.
 
+   * - R13
+     - Every loop testbench held PD low from the start and began with a plain operating point. At ff,
+       -40 C the DC solve failed its gmin and source stepping, fell back to a 10 us transient and
+       read the bandgap loop with the tester load at a false point (109 dB of loop gain).
+     - serious
+     - Each loop testbench first runs a 12 ms transient from a PD release and averages VBG, VCM,
+       VDAC and OUTP - OUTN over its last 0.5 ms. The AC runs' point then comes from a 10 ms
+       transient with PD low from the start (ngspice's ``optran 0 0 0 50u 10m 0``), and the
+       testbench prints VBG, VCM, VDAC, OUTP and OUTN at that point, unloaded and with the tester
+       load. The post script gives no figure when VBG, VCM or VDAC is more than 1% from the settled
+       transient or OUTP - OUTN more than 0.5 LSB from it. ``bandgap_tc`` settles VBG from a PD
+       release at -40 C and 85 C and holds both ends of its DC sweep to within 1% of them.
+     - ``loop_bandgap``, ``loop_refbuf``, ``loop_tia``, ``loop_driver`` and ``bandgap_tc`` at every
+       corner, and at the crossed corners below. At ff, -40 C the bandgap loop with the tester load
+       now reads 62.5 dB and 114.5 degrees, against 109.3 dB and 101.6 degrees before.
+   * - R14
+     - After the enable edge VCM settles in 0.2 ms and VDAC in 0.7 ms, and while VDAC lags, drv N
+       drives OUTN up to 2.4 V with OUTP near 0 V. The differential output reached -2.32 V into
+       1 nF (ff, 4.5 V, -40 C) and -1.05 V into 10 nF (tt, 4.5 V, 60 C). A supply dip with the
+       channel enabled restarts the references and brings the lag back.
+     - serious
+     - ``bridge_hold`` keeps the drivers off and the clamp closed while pd is high, the bandgap
+       start-up is armed, VCM is less than about 20 mV above VBG, or VDAC is more than about
+       15 mV below VCM (30 mV once released). It holds with no bias, no supply or no logic
+       supply. The drivers' output stage is four times wider and their Miller capacitor is
+       30 pF, so a full-scale code step into 10 nF overshoots by less than 0.10 V.
+     - ``wakeup`` (rows ``wakeup_reverse``, at least -0.60 V, and ``wakeup_overshoot``, at most
+       0.10 V, at 3.0 V and 4.5 V, 1 nF and 10 nF), ``codestep`` (FF to 00 and back,
+       ``codestep_reverse`` and ``codestep_overshoot`` at 1 nF and 10 nF) and ``startup``
+       (``startup_reverse`` through the dip at 1 nF and 10 nF), each run with ``signoff sim`` at
+       tt, slow and fast. Lowest differential output -0.15 mV in wakeup, -0.572 V in codestep
+       (fast, 10 nF, code 00 settles at -0.51 V) and -7.8 mV through the dip (fast, 1 nF); largest
+       overshoot 6.1 mV in wakeup and 0.063 V in codestep (fast, 10 nF). The two cases of the
+       finding read -0.15 mV and -0.0002 mV.
+
 Gain error budget
 -----------------
 
@@ -526,24 +561,3 @@ should be checked for this ringing with Gear integration or a smaller maximum st
 The output error at the cold crossings follows VCM - VREFL, which reads 0.516 V at ss_cold_high and
 0.503 V at ff_hot_low against the 0.502 V target, so the channel's gain moves by about 2.6% between
 those two crossings. The re-centred divider must hold the gain error with this spread.
-
-   * - R14
-     - After the enable edge VCM settles in 0.2 ms and VDAC in 0.7 ms, and while VDAC lags, drv N
-       drives OUTN up to 2.4 V with OUTP near 0 V. The differential output reached -2.32 V into
-       1 nF (ff, 4.5 V, -40 C) and -1.05 V into 10 nF (tt, 4.5 V, 60 C). A supply dip with the
-       channel enabled restarts the references and brings the lag back.
-     - serious
-     - ``bridge_hold`` keeps the drivers off and the clamp closed while pd is high, the bandgap
-       start-up is armed, VCM is less than about 20 mV above VBG, or VDAC is more than about
-       15 mV below VCM (30 mV once released). It holds with no bias, no supply or no logic
-       supply. The drivers' output stage is four times wider and their Miller capacitor is
-       30 pF, so a full-scale code step into 10 nF overshoots by less than 0.10 V.
-     - ``wakeup`` (rows ``wakeup_reverse``, at least -0.60 V, and ``wakeup_overshoot``, at most
-       0.10 V, at 3.0 V and 4.5 V, 1 nF and 10 nF), ``codestep`` (FF to 00 and back,
-       ``codestep_reverse`` and ``codestep_overshoot`` at 1 nF and 10 nF) and ``startup``
-       (``startup_reverse`` through the dip at 1 nF and 10 nF), each run with ``signoff sim`` at
-       tt, slow and fast. Lowest differential output -0.15 mV in wakeup, -0.572 V in codestep
-       (fast, 10 nF, code 00 settles at -0.51 V) and -7.8 mV through the dip (fast, 1 nF); largest
-       overshoot 6.1 mV in wakeup and 0.063 V in codestep (fast, 10 nF). The two cases of the
-       finding read -0.15 mV and -0.0002 mV.
-
