@@ -34,7 +34,8 @@ xg2 code b2 bn2 gate_pair k=2
 xg1 code b1 bn1 gate_pair k=1
 xg0 code b0 bn0 gate_pair k=0
 
-* Tighten the tolerances, because the default reltol of 1e-3 leaves about 0.04 LSB of false INL.
+* Tighten the tolerances, because the default reltol of 1e-3 accepts errors of up to 2 nA
+* (0.25 LSB) in the 2 uA ladder current.
 .options reltol=1e-7 abstol=1e-15 vntol=1e-9
 
 .control
