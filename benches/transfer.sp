@@ -39,9 +39,10 @@ xtpre tpre logic_source vl={vdd_logic}
 xtsel1 tsel1 logic_source vl={vdd_logic}
 xtsel0 tsel0 logic_source vl={vdd_logic}
 
-* Cap the time step at 100 us. About 30 of the 45 points a code fall within 100 ns of the code
-* edges, and a 20 us cap only added points to the settled tail without moving the figures.
-.tran 2u {t0+256*dt} 0 100u
+* Cap the time step at 50 us. Most points fall within 100 ns of the code edges, so a 20 us cap only
+* added points to the settled tail. A 100 us cap left a false 0.4 LSB step at one code of one
+* mismatch sample at the fast corner.
+.tran 2u {t0+256*dt} 0 50u
 
 .control
 set num_threads=1
