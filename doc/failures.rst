@@ -146,6 +146,13 @@ Whole-channel operating point
    at 50% gave 0.14 LSB of false INL at the typical corner, and 80% agreed with 95% within
    0.003 LSB.
 
+False step at a 100 us time step
+   To shorten the transfer testbench, its maximum time step was raised from 20 us to 100 us. At the
+   slow corner without mismatch the figures moved by 0.001 LSB and 0.002%, but at the fast corner
+   mismatch sample 1 showed a 40 mV dip and a ring after the step into code 75, read as 0.48 LSB of
+   INL and 0.41 LSB of DNL. The same sample reads 0.14 LSB and 0.07 LSB at 20 us and at 50 us, so the
+   step is numerical. The cap is now 50 us.
+
 Start-up windows
    The first start-up measure judged each event up to the next event, so the power-down interval and
    the start of the dip were counted as a failure to settle. Each event is now judged up to the next
