@@ -186,10 +186,31 @@ the ladder's own unit, so the ratio holds at every resistor corner. With the pla
 2.3 sigma for the worst of 10 samples, the budget gives about -1.2% at the fast corner against the
 specification's 4%.
 
-The transfer testbench reads the whole term at the slow corner. Without mismatch it gives
--0.137%. With 10 mismatch samples it gives -1.01% to +0.59% (sigma 0.48%), with INL at most
-0.44 LSB and DNL at most 0.21 LSB. The estimate leaves out the mismatch of the bandgap's PNPs and
-resistors, and a sigma from 10 samples is itself uncertain by about 25%.
+The transfer testbench reads the whole term with 10 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 16 16
+
+   * - Corner
+     - Gain error
+     - Sigma
+     - INL, worst
+     - DNL, worst
+   * - slow
+     - -1.01% to +0.59%
+     - 0.48%
+     - 0.44 LSB
+     - 0.21 LSB
+   * - fast
+     - -1.26% to +0.58%
+     - 0.54%
+     - 0.28 LSB
+     - 0.18 LSB
+
+Without mismatch the slow corner reads -0.139%. The slow samples were run with a 100 us maximum time
+step and the fast samples with the present 50 us. The estimate leaves out the mismatch of the
+bandgap's PNPs and resistors, and a sigma from 10 samples is itself uncertain by about 25%.
 
 The ladder unit's own sigma was read in a block run outside CI: ngspice with the kit's tt_mm section
 and 200 separate instances of each unit at 1 V, seed 1. The res_high_po_1p41 unit with l = 580 um
