@@ -120,10 +120,10 @@ Gain error budget
 -----------------
 
 Every voltage that sets the transfer is VBG times a ratio of resistors, so the endpoint gain error is
-the sum of the terms below. The systematic columns are read without mismatch from the function
-testbench's settled operating points at codes 00 and FF (VBG, VCM, VREFL, VDAC, both drivers'
-feedback nodes and both outputs), each term given as its share of the 2.500 V differential span. The
-sigma column is an estimate for each term from its devices' mismatch.
+the sum of the terms below. The systematic columns are read without mismatch from a copy of the
+function testbench that also probes VBG, VDAC and both drivers' feedback nodes at the settled codes
+00 and FF, each term given as its share of the 2.500 V differential span. The sigma column is an
+estimate for each term from its devices' mismatch.
 
 .. list-table::
    :header-rows: 1
