@@ -208,8 +208,7 @@ The transfer testbench reads the whole term with 10 mismatch samples:
      - 0.28 LSB
      - 0.18 LSB
 
-Without mismatch the slow corner reads -0.139%. The slow samples were run with a 100 us maximum time
-step and the fast samples with the present 50 us. The estimate leaves out the mismatch of the
+Without mismatch the slow corner reads -0.139%. The estimate leaves out the mismatch of the
 bandgap's PNPs and resistors, and a sigma from 10 samples is itself uncertain by about 25%.
 
 The ladder unit's own sigma was read in a block run outside CI: ngspice with the kit's tt_mm section
