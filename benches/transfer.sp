@@ -4,6 +4,7 @@ jonpzdrv transfer testbench
 .param cload=10n
 .param t0=8m
 .param dt=0.6m
+.param edge=10n
 
 * supplies
 vdda vdda 0 {vdd}
@@ -16,21 +17,21 @@ catest atest 0 100p
 
 * Count the code up from 00 to FF, one code every dt after t0. Bit k is a square wave of period
 * 2^(k+1) dt, so all 256 codes pass in one run with 10 ns edges.
-vb0 s0 0 pulse(0 {vdd_logic} {t0+1*dt} 10n 10n {1*dt-10n} {2*dt})
+vb0 s0 0 pulse(0 {vdd_logic} {t0+1*dt} {edge} {edge} {1*dt-edge} {2*dt})
 r0 s0 c0 1k
-vb1 s1 0 pulse(0 {vdd_logic} {t0+2*dt} 10n 10n {2*dt-10n} {4*dt})
+vb1 s1 0 pulse(0 {vdd_logic} {t0+2*dt} {edge} {edge} {2*dt-edge} {4*dt})
 r1 s1 c1 1k
-vb2 s2 0 pulse(0 {vdd_logic} {t0+4*dt} 10n 10n {4*dt-10n} {8*dt})
+vb2 s2 0 pulse(0 {vdd_logic} {t0+4*dt} {edge} {edge} {4*dt-edge} {8*dt})
 r2 s2 c2 1k
-vb3 s3 0 pulse(0 {vdd_logic} {t0+8*dt} 10n 10n {8*dt-10n} {16*dt})
+vb3 s3 0 pulse(0 {vdd_logic} {t0+8*dt} {edge} {edge} {8*dt-edge} {16*dt})
 r3 s3 c3 1k
-vb4 s4 0 pulse(0 {vdd_logic} {t0+16*dt} 10n 10n {16*dt-10n} {32*dt})
+vb4 s4 0 pulse(0 {vdd_logic} {t0+16*dt} {edge} {edge} {16*dt-edge} {32*dt})
 r4 s4 c4 1k
-vb5 s5 0 pulse(0 {vdd_logic} {t0+32*dt} 10n 10n {32*dt-10n} {64*dt})
+vb5 s5 0 pulse(0 {vdd_logic} {t0+32*dt} {edge} {edge} {32*dt-edge} {64*dt})
 r5 s5 c5 1k
-vb6 s6 0 pulse(0 {vdd_logic} {t0+64*dt} 10n 10n {64*dt-10n} {128*dt})
+vb6 s6 0 pulse(0 {vdd_logic} {t0+64*dt} {edge} {edge} {64*dt-edge} {128*dt})
 r6 s6 c6 1k
-vb7 s7 0 pulse(0 {vdd_logic} {t0+128*dt} 10n 10n {128*dt-10n} {256*dt})
+vb7 s7 0 pulse(0 {vdd_logic} {t0+128*dt} {edge} {edge} {128*dt-edge} {256*dt})
 r7 s7 c7 1k
 
 * enabled at 0.2 ms, test mux off

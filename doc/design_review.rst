@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, and a second set of cases
-was read from the plan and the specification later. Each finding below gives the failing case, its
-severity, the fix and the testbench or run that covers it, with its state in this build. Figures are
-from the schematic (every analog block as transistors, code and control through the level shifters).
+The plan was reviewed against the specification before design work started, a second set of cases
+was read from the plan and the specification later, and the first cut was reviewed on cases that its
+own testbenches did not cover (R13 to R20). Each finding below gives the failing case, its severity,
+the fix and the testbench or run that covers it, with its state in this build. Figures are from the
+schematic (every analog block as transistors, code and control through the level shifters), with the
+ladder simulated from its extracted layout.
 "tt" means the figure was read at the typical corner with ``signoff sim``; the corner figures come from
 the whole ``signoff run`` that CI makes, whose table is in the README.
 
@@ -92,8 +94,9 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - PMOS pairs in the reference buffer, vgamp and the atest follower. The drivers keep an NMOS
        pair, because in weak inversion (W = 40 um, L = 2 um at 50 nA) its VGS is about 0.88 V at
        ss, -40 C, which leaves 0.33 V on the tail at 1.25 V.
-     - The tail margin was read in the driver's block runs only. Printing the saturation margins in
-       the loop testbenches is not done yet (pending).
+     - ``loop_refbuf``, ``loop_tia`` and ``loop_driver`` print each amplifier's tail and load margin
+       at its operating point (rows ``headroom_refbuf``, ``headroom_tia`` and ``headroom_driver``,
+       at least 0.1 V) at every corner.
    * - R12
      - Wired as first drawn, OUTP would stay at VCM for every code.
      - minor
@@ -115,7 +118,6 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - TSEL changes as TPRE rises and picks the follower's input at once; every output gate stays
        open while TPRE is high; TPRE falling closes the selected gate (decoded in ``atest_mux``).
      - ``atest`` drives that sequence. The register interface must follow it and is not built yet.
-
    * - R13
      - Every loop testbench held PD low from the start and began with a plain operating point. At ff,
        -40 C the DC solve failed its gmin and source stepping, fell back to a 10 us transient and
@@ -150,6 +152,48 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        (fast, 10 nF, code 00 settles at -0.51 V) and -7.8 mV through the dip (fast, 1 nF); largest
        overshoot 6.1 mV in wakeup and 0.063 V in codestep (fast, 10 nF). The two cases of the
        finding read -0.15 mV and -0.0002 mV.
+
+   * - R15
+     - VCM - VREFL read 0.511 V against 0.502 V at tt, slow and fast, which put the endpoint gain
+       error at +1.4% to +1.9% before mismatch and spent half of the 4% allowance.
+     - minor
+     - The reference divider is built from the ladder's own unit (res_high_po_1p41, l = 580 um), so
+       its ratio holds at every resistor corner, and its lower leg is trimmed (two units of
+       l = 594.3 um) for 0.4183 of VBG with its real loads, the ladder and the 5 Mohm Rs_n. The
+       budget of the gain error's terms is kept below.
+     - ``function`` prints ``refdiff_mv``: 502.02 mV at tt, 501.44 mV at slow and 500.59 mV at fast
+       (511.0, 516.2 and 503.5 mV before). ``transfer`` with 10 mismatch samples reads -1.01% to
+       +0.59% at slow and -1.26% to +0.58% at fast (``signoff sim``), and the whole sign-off run
+       holds row ``gain_error`` at every corner.
+   * - R16
+     - A model fault planted in the ladder's schematic reaches no run once the ladder is extracted.
+     - serious
+     - The model fault goes into a cell that stays a schematic.
+     - Not built yet: the model and its fault are on the pending list.
+   * - R17
+     - A model built from resistor ratios alone misses the transistors by about 5 mV at code FF.
+     - serious
+     - The model takes each driver's closed-loop gain and offset from a block run.
+     - Not built yet: the model is on the pending list.
+   * - R18
+     - The first cut's sign-off run took about 210 core-minutes, 164 of them in the 30 transfer
+       runs, and the added configuration, loop transients and faults add more.
+     - serious
+     - The layout fault is aimed at LVS, the circuit fault at the short powerdown testbench, and
+       the transfer testbench's time step is recovered (see ``doc/failures.rst``). ``make test``
+       prints each testbench's runs and core minutes after the sign-off runs.
+     - ``.ci/run`` on a clean clone (time in the README).
+   * - R19
+     - A read at 400 kHz with a 1 us SCL rise cannot meet its data-valid time.
+     - minor
+     - Fast-mode runs use a 300 ns rise.
+     - Not built yet: the register interface is on the pending list.
+   * - R20
+     - Raising TPRE on a deselect runs the follower from a floating input.
+     - minor
+     - A write of 00 to TEST opens every gate at once, without TPRE. ``atest`` already deselects
+       this way.
+     - The register interface and its bench are on the pending list.
 
 Gain error budget
 -----------------
