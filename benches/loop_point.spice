@@ -5,7 +5,7 @@ set wr_vecnames
 
 * settle from a power-down release
 save xdut.vbg xdut.vcm xdut.vdac outp outn
-tran 10u 12m 0 20u
+tran 10u 12m 0 50u
 let diff = v(outp) - v(outn)
 meas tran tran_vbg avg v(xdut.vbg) from=11.5m to=12m
 meas tran tran_vcm avg v(xdut.vcm) from=11.5m to=12m

@@ -22,6 +22,9 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 .control
 set num_threads=1
 save outp outn i(vdda) @m.xdut.xcore.xbg.xm17.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xbg.xm13_4.msky130_fd_pr__nfet_g5v0d10v5[id]
+* Integrate with Gear, because the trapezoidal rule rings from step to step through power-down and
+* left start-up branch readings of a few nanoamperes that no branch carries.
+option method=gear
 tran 2u 20m 0 20u
 let diff = v(outp) - v(outn)
 meas tran out_ff avg diff from=11.5m to=12m

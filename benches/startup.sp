@@ -22,6 +22,9 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 .control
 set num_threads=1
 save vdda vdd_logic pd xdut.xcore.vbg outp outn
+* Integrate with Gear, because the trapezoidal rule rings from step to step through power-down
+* and crawled past ten minutes at fs, 3.0 V, 85 C.
+option method=gear
 tran 1u 14m 0 5u
 meas tran vdda_level find v(vdda) at=4m
 meas tran logic_level find v(vdd_logic) at=4m

@@ -3,8 +3,12 @@ jonpzdrv transfer testbench
 .include stimulus.spice
 .param cload=10n
 .param t0=8m
-.param dt=0.6m
 .param edge=10n
+
+* Give each code 1.2 ms. The bridge's small-step settling into 10 nF has a time constant near
+* 0.28 ms, and at 0.6 ms a code every code after 00 was read 1.3 mV short (0.15 LSB of false INL).
+* Most time points sit next to the code edges, so the longer step costs little.
+.param dt=1.2m
 
 * supplies
 vdda vdda 0 {vdd}
@@ -42,8 +46,9 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 
 * Cap the time step at 50 us. Most points fall within 100 ns of the code edges, so a 20 us cap only
 * added points to the settled tail. A 100 us cap left a false 0.4 LSB step at one code of one
-* mismatch sample at the fast corner.
+* mismatch sample at the fast corner. KLU solves the channel about a fifth faster than Sparse.
 .tran 2u {t0+256*dt} 0 50u
+.options klu
 
 .control
 set num_threads=1

@@ -167,6 +167,22 @@ False step at a 100 us time step
    INL and 0.41 LSB of DNL. The same sample reads 0.14 LSB and 0.07 LSB at 20 us and at 50 us, so the
    step is numerical. The cap is now 50 us.
 
+Transfer read before the bridge settled
+   With the wider driver output stage and its 30 pF Miller capacitor, a one-code step into 10 nF
+   settles with a time constant near 0.28 ms. At 0.6 ms a code every code after 00 was read 1.3 mV
+   short of its level, while code 00 had settled since the enable edge, so the slow corner read
+   0.154 LSB of INL and 0.134 LSB of DNL at code 01 without mismatch. At 1.2 ms a code it reads
+   0.034 LSB and 0.044 LSB, and the gain error moves from -0.204% to -0.142%.
+
+Transfer run time
+   The 30 transfer runs are the longest part of the sign-off. Three ways to shorten them were tried
+   at the slow corner without mismatch. A shorter step per code saves little, because about 30 of the
+   45 time points a code fall next to the 10 ns code edges. A 100 us cap on the time step gave a false
+   step (above). Edges of 2 us and 20 us on the code bits, to cut the points at each edge, gave
+   1.8 LSB and 2.8 LSB of INL, whose cause was not traced, and were dropped. The 1 nF load read 0.164 LSB against 0.145 LSB at
+   10 nF at 0.6 ms a code. The KLU solver gives about a fifth and is kept. A run still takes about
+   4 minutes, so the transfer's 30 runs take about 120 core-minutes.
+
 Start-up windows
    The first start-up measure judged each event up to the next event, so the power-down interval and
    the start of the dip were counted as a failure to settle. Each event is now judged up to the next
@@ -182,6 +198,20 @@ Loop testbenches around a false operating point
    PD low from the start (ngspice's optran), prints VBG, VCM, VDAC, OUTP and OUTN at that point, and
    gives no figure when a reference is more than 1% or the bridge more than 0.5 LSB from the
    settled transient. The bandgap drift sweep has the same check at both ends of its range.
+
+Loaded loop point lost its transient start
+   At fs, 3.0 V, 85 C the bandgap loop with the tester load read VBG = 0.010 V at its operating
+   point, and the post script refused the figure. ngspice's ``reset`` after selecting the load had
+   returned the transient start to its 10 us default. ``loop_cases.spice`` now sets it again after
+   the reset, and the same case reads VBG = 1.1983 V and 131.8 degrees.
+
+Start-up testbench past its time-out
+   At fs, 3.0 V, 85 C with 1 nF the start-up testbench had not finished after 10 minutes, and the
+   other loads took nearly as long. Through power-down the trapezoidal rule rang from one time step to
+   the next (the VDDA current alternated between +2.2 uA and -2.2 uA), which also left start-up
+   branch readings of 0.4 nA to 3.6 nA in the power-down testbench at some crossed corners. Both
+   testbenches now integrate with Gear. The start-up case then finishes in 3.5 minutes on a loaded
+   machine and reads 0.228 ms, as the 10 nF case did with the trapezoidal rule.
 
 Ladder layout
 -------------

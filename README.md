@@ -11,9 +11,11 @@ pnp_05v5, res_high_po and MIM capacitors.
 The signal path is ratiometric. The ladder takes a constant current from VCM into VREFL, and each leg
 steers its share either into IOUT, which vgamp holds at VCM, or onto the VCM dump bus, so every
 code-dependent current returns through the low-impedance VCM. VDAC, OUTP and OUTN are VBG times ratios
-of like resistors. The bandgap start-up senses the core current and turns itself off once the core runs,
-and the ATEST path is precharged by a follower before its gate closes, so a tester load cannot stop the
-bandgap.
+of like resistors, and the reference divider is built from the ladder's own unit. The bandgap start-up
+senses the core current and turns itself off once the core runs, and the ATEST path is precharged by a
+follower before its gate closes, so a tester load cannot stop the bandgap. A hold keeps the drivers off
+and the bridge shorted until the references are up, so the piezo never sees reverse drive at wake-up or
+after a supply dip.
 
 ```
  VDDA 3.0-4.5 V, VSSA
@@ -23,16 +25,26 @@ bandgap.
  +----------+      +----------+      |             v
    | bias currents     | VREFL       |   IOUT  +-------+  VDAC (+) +-------+ OUTP
    | to refbuf, vgamp, v             v  ------>| vgamp |-----+---->| drv P |----+
-   | drivers and  +--------------------------+ +-------+     |     +-------+    |
-   | follower     | R-2R ladder, switches, Rf|               | Ri_n           piezo
-   v              +--------------------------+               |     +-------+    |
+   | drivers, hold +--------------------------+ +-------+    |     +-------+    |
+   | and follower  | R-2R ladder, switches, Rf|              | Ri_n           piezo
+   v               | (drawn and extracted)    |              |     +-------+    |
  CODE[7:0] -> level shifters -> switch gates                 +---->| drv N |----+
  PD, TPRE, TSEL[1:0] -> level shifters                 VCM (+) --->|       | OUTN
                                                                    +-------+
+ bridge_hold: drivers off and clamp closed while PD is high, the start-up is armed,
+              VCM is not yet above VBG or VDAC is below VCM
  gain_network: Rf_p, Rg_p (to VCM), Rf_n, Ri_n, Rs_n (to VREFL)
- bridge_clamp: power-down short across OUTP and OUTN, then a weak pull-down
+ bridge_clamp: short across OUTP and OUTN while held, then a weak pull-down
  atest_mux: VBG, VREFL or VDAC to ATEST, precharge follower while TPRE is high
 ```
+
+The R-2R ladder with its switches, dummies and Rf is drawn by `layout/ladder.tcl` from the kit's Magic
+device generators: 54 units of two 1.41 um x 289.4 um res_high_po strips in one row, a dummy unit at
+each end, Rf at the centre and the upper bits' legs split in common-centroid order about it, with the
+switch pairs in a row above the leg ends. It is 205 um x 352 um (72,200 um²) and adds 59 fF of wiring to
+IOUT. Every channel testbench simulates the ladder from its extracted layout.
+
+![Ladder layout](doc/ladder_layout.png)
 
 ## Results
 
@@ -81,14 +93,19 @@ Rows that are not met, and the parts of the specification that are not built yet
 
 ## Set-up and use
 
-The machine needs ngspice 45, Python 3 and the project's sign-off command `signoff`, which judges every
-row of `signoff/jonpzdrv.toml`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; a
-last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3, the SKY130 kit under `$PDK_ROOT` and the
+project's sign-off command `signoff`, which judges every row of the configurations in `signoff/`
+(`jonpzdrv.toml` for the channel, `ladder.toml` for the drawn ladder alone). Only a `signoff run` whose
+last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that
+failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the channel's function testbench at the typical corner and prints its figures |
-| `make test` | Runs the project's own tests, then `signoff run signoff/jonpzdrv.toml` whole, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | Runs the project's own tests, draws the ladder, runs `signoff run` whole on `signoff/ladder.toml` and `signoff/jonpzdrv.toml`, prints each testbench's runs and core minutes, then prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make layout` | Draws the ladder into `build/layout/ladder.gds` |
+| `make layout_png` | Draws `doc/ladder_layout.png` from that GDS |
+| `make crossed` | Runs each block's shortest testbench at the eight crossed corners (about 270 core-minutes, outside CI), results in `build/crossed/summary.txt` |
 
 While you design, run one testbench at one corner with
 `signoff sim signoff/jonpzdrv.toml BENCH --corner tt`.
@@ -116,18 +133,29 @@ down with the test mux open.
 | Path | Contents |
 |---|---|
 | `cells/` | One block a file; `channel.spice` wires them (`channel_core` keeps the loop-probe pairs apart, `channel` joins them) |
-| `benches/` | Plain ngspice testbenches, `stimulus.spice` (code and control sources, piezo) and `post/figures.py`, which turns each run's output into its figures |
-| `signoff/` | The sign-off configuration, the specification's locked limits (copied unchanged) and the pending list |
-| `tests/` | Tests of the figure scripts; `tests/cases/` holds their input decks |
-| `doc/` | Design review table and design failure notes |
+| `layout/` | `ladder.tcl`, the Magic script that draws the ladder, and `ladder_png.py`, which draws its picture |
+| `benches/` | Plain ngspice testbenches, `stimulus.spice` (code and control sources, piezo), `loop_point.spice` and `loop_cases.spice` (shared steps of the loop testbenches), `crossed.sh` (crossed corners) and `post/figures.py`, which turns each run's output into its figures |
+| `signoff/` | The two sign-off configurations, the specification's locked limits (copied unchanged) and the pending list |
+| `tests/` | Tests of the figure scripts; `tests/cases/` holds their input decks and `tests/faults/` the planted faults |
+| `doc/` | Design review table with the gain error budget and the crossed corners, design failure notes, and the ladder's picture |
 
 ## Known limits of this build
 
 - The drivers' input offset sigma is 2 mV to 3.5 mV (read on 8 mismatch samples in the driver's block
-  runs). It moves the absolute outputs, up to about 15 mV sigma on OUTN, but not INL.
+  runs before its output stage was widened). It moves the absolute outputs, up to about 15 mV sigma on
+  OUTN, but not INL.
 - vgamp's offset sigma is 0.42 mV against the plan's 0.5 mV, read at tt only.
 - The return ratio read by `loop_tia` levels off near 33 dB at low frequency, because the ladder's
   current into VREFL moves VCM through the reference divider when the loop is broken at IOUT. In closed
   loop vgamp holds IOUT at VCM with its own gain (over 80 dB), which sets the transfer.
-- The transfer testbench counts the code up in a transient, 0.6 ms a code, because a DC sweep of the
-  whole channel did not converge. Each code is read at 95% of its step.
+- The transfer testbench counts the code up in a transient, 1.2 ms a code, because a DC sweep of the
+  whole channel did not converge. Each code is read at 95% of its step. Its 30 runs take about
+  4 minutes each.
+- The hold releases the bridge once VDAC is within about 12 mV to 17 mV of VCM (19 mV at worst over
+  8 mismatch samples at the fast corner). At code 00 VDAC equals VCM, so a wake-up at code 00 has that
+  much less margin against the -0.60 V bound than a wake-up at code FF, which is the case the
+  testbenches run.
+- The start-up branch current in power-down is read from device currents, and at some crossed corners
+  the solution rings from one time step to the next through power-down, which leaves readings of
+  0.4 nA to 3.6 nA that no branch can carry (see the crossed corners in `doc/design_review.rst`). The
+  row is met at every corner and crossing.
