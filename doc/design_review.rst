@@ -179,10 +179,15 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - The first cut's sign-off run took about 210 core-minutes, 164 of them in the 30 transfer
        runs, and the added configuration, loop transients and faults add more.
      - serious
-     - The layout fault is aimed at LVS, the circuit fault at the short powerdown testbench, and
-       the transfer testbench's time step is recovered (see ``doc/failures.rst``). ``make test``
-       prints each testbench's runs and core minutes after the sign-off runs.
-     - ``.ci/run`` on a clean clone (time in the README).
+     - The layout fault is aimed at LVS and the circuit fault at the short powerdown testbench. Rows
+       that share a testbench share its runs (loop_driver, codestep and startup lost one run a
+       corner each). ``make test`` prints each testbench's runs and core minutes after the
+       sign-off runs.
+     - ``.ci/run`` on a clean clone of commit 26b45b0: 47 minutes on 8 cores and 295 core-minutes,
+       212 of them in the 30 transfer runs, while the crossed corners ran beside it. Not met, and
+       listed in ``signoff/pending``. The transfer now takes 1.2 ms a code, which it needs to read
+       settled codes, with KLU and a 50 us step cap. The attempts to shorten it are in
+       ``doc/failures.rst``.
    * - R19
      - A read at 400 kHz with a 1 us SCL rise cannot meet its data-valid time.
      - minor
@@ -351,15 +356,32 @@ with at most ``JOBS`` ngspice processes, and gathers what signoff printed in
      - typical
      - 1.95 V
 
-Every run below was made once on the circuit of commit a1542d2, with every block from its schematic
-and the ladder from its extraction. The wakeup rows run at both supply ends and both loads at each
-crossing, whatever the crossing's own VDDA, and each cell gives the worst of the four. The loop
-testbenches print the worst phase margin of their probe cases. In the pass every row was met except
-the start-up current at ss_cold_high, which signoff left unmeasured. After two testbench corrections,
-sequencing and powerdown were run again at all eight crossings, and the table gives those runs'
-figures for both testbenches. The driver swing testbench and the ladder's own testbench do
-not exist in this build, so they were not run. The codestep, transfer, supply and bandgap_tc
-testbenches are not part of this set.
+Two passes were made. The first ran on the circuit of commit a1542d2, before the bridge hold and the
+re-centred divider, and met every row once two testbench figures were corrected: the sequencing
+testbench's window took in the shifters' switching charge, and the start-up branch's tens of
+femtoamperes at ss_cold_high needed ``as_printed``. It also read VCM - VREFL at 0.516 V at
+ss_cold_high against 0.503 V at ff_hot_low, a 2.6% spread of the gain that the divider built from the
+ladder's unit removed (R15).
+
+The table gives the second pass, on the circuit of commit bb44f8b: the bridge hold, the re-centred
+divider, the extracted ladder and the swing testbench. It was run with ``make crossed JOBS=4
+PER_RUN=2``, and the last three crossings were started by hand with the same configurations to share
+the cores. The wakeup rows run at both supply ends and both loads at each crossing, whatever the
+crossing's own VDDA, and each cell gives the worst of the four. The loop testbenches give the worst
+phase margin of their probe cases, and the ladder its worst of 10 mismatch samples. The codestep,
+transfer, supply and bandgap_tc testbenches are not part of this set.
+
+Two runs at fs_hot_low gave no figure in the pass. The bandgap loop with the tester load was read at a
+false point (VBG = 0.010 V), which the operating-point check refused, because ngspice's ``reset`` had
+returned the transient start to its default, and the start-up testbench at 1 nF passed its 10 minute
+time-out while the trapezoidal rule rang through power-down. Both testbenches were mended (see
+``doc/failures.rst``), and the table gives the reruns of those two at fs_hot_low from commit 26b45b0.
+The other crossings were not run again after the mends, which change only the loaded loop's
+transient start and the integration method of the start-up and power-down testbenches.
+At sf_hot_low a third loop_driver run, a copy of the 10 nF case that the configuration no longer makes,
+was stopped after 14 minutes, and that column's driver headroom is read from the 10 nF run's own
+print of the same operating point. The sf_hot_low column was read from the runs' figures, because
+its ``signoff sim`` was stopped with that run.
 
 .. list-table::
    :header-rows: 1
@@ -379,249 +401,265 @@ testbenches are not part of this set.
    * - bandgap
      - startup
      - VBG within 1%, ms (at most 2)
-     - 0.27 met
-     - 0.18 met
-     - 0.16 met
-     - 0.32 met
-     - 0.22 met
-     - 0.23 met
-     - 0.22 met
-     - 0.23 met
+     - 0.728
+     - 0.182
+     - 0.163
+     - 0.323
+     - 0.223
+     - 0.228
+     - 0.221
+     - 0.228
    * - bandgap
      - loop_bandgap
      - phase margin, deg (at least 45)
-     - 109.0 met
-     - 108.6 met
-     - 107.6 met
-     - 108.8 met
-     - 109.0 met
-     - 108.8 met
-     - 108.9 met
-     - 108.9 met
+     - 109.1
+     - 109.1
+     - 107.3
+     - 108.7
+     - 109.2
+     - 109.0
+     - 108.9
+     - 109.0
    * - refbuf
      - loop_refbuf
      - phase margin, deg (at least 45)
-     - 83.9 met
-     - 77.7 met
-     - 79.2 met
-     - 82.0 met
-     - 81.9 met
-     - 79.6 met
-     - 82.1 met
-     - 79.8 met
+     - 83.13
+     - 77.01
+     - 78.43
+     - 81.38
+     - 81.17
+     - 78.90
+     - 81.42
+     - 79.09
    * - refbuf
      - loop_refbuf
      - tail margin, V (at least 0.1)
-     - 2.01 met
-     - 0.72 met
-     - 0.49 met
-     - 2.25 met
-     - 1.96 met
-     - 0.61 met
-     - 2.12 met
-     - 0.77 met
+     - 2.01
+     - 0.719
+     - 0.487
+     - 2.25
+     - 1.96
+     - 0.611
+     - 2.12
+     - 0.774
    * - vgamp
      - loop_tia
      - phase margin, deg (at least 45)
-     - 81.0 met
-     - 70.5 met
-     - 73.7 met
-     - 78.6 met
-     - 76.2 met
-     - 74.6 met
-     - 77.5 met
-     - 75.7 met
+     - 80.89
+     - 70.50
+     - 73.59
+     - 78.63
+     - 76.36
+     - 74.58
+     - 77.54
+     - 75.68
    * - vgamp
      - loop_tia
      - tail margin, V (at least 0.1)
-     - 2.13 met
-     - 0.90 met
-     - 0.61 met
-     - 2.43 met
-     - 2.08 met
-     - 0.79 met
-     - 2.25 met
-     - 0.96 met
-   * - drivers
-     - loop_driver, 1 nF
-     - phase margin, deg (at least 45)
-     - 89.8 met
-     - 88.5 met
-     - 89.4 met
-     - 89.2 met
-     - 88.8 met
-     - 88.5 met
-     - 89.9 met
-     - 89.4 met
-   * - drivers
-     - loop_driver, 10 nF
-     - phase margin, deg (at least 45)
-     - 82.2 met
-     - 73.3 met
-     - 78.9 met
-     - 77.0 met
-     - 75.2 met
-     - 73.4 met
-     - 82.6 met
-     - 78.8 met
+     - 2.13
+     - 0.896
+     - 0.616
+     - 2.43
+     - 2.08
+     - 0.791
+     - 2.25
+     - 0.963
    * - drivers
      - loop_driver
-     - tails and mirrors margin, V (at least 0.1)
-     - 0.33 met
-     - 0.48 met
-     - 0.32 met
-     - 0.47 met
-     - 0.39 met
-     - 0.53 met
-     - 0.31 met
-     - 0.44 met
+     - phase margin, deg (at least 45)
+     - 85.97
+     - 79.46
+     - 83.97
+     - 82.22
+     - 80.96
+     - 79.40
+     - 86.39
+     - 83.68
+   * - drivers
+     - loop_driver
+     - tail and load margin, V (at least 0.1)
+     - 0.333
+     - 0.42
+     - 0.318
+     - 0.41
+     - 0.385
+     - 0.532
+     - 0.306
+     - 0.377
    * - drivers
      - swing
-     - swing at VBG +/-4%
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - margin to a rail, V (at least 0.3)
+     - 0.493
+     - 0.395
+     - 0.397
+     - 0.497
+     - 0.493
+     - 0.395
+     - 0.493
+     - 0.395
+   * - drivers
+     - swing
+     - output error, mV (at most 20)
+     - 9.71
+     - 10.77
+     - 7.08
+     - 14.31
+     - 9.81
+     - 10.91
+     - 9.9
+     - 11.06
    * - ladder
      - ladder
-     - ladder row of its own configuration
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - INL, 10 samples, LSB (at most 1)
+     - 0.0526
+     - 0.067
+     - 0.0633
+     - 0.0563
+     - 0.0527
+     - 0.0643
+     - 0.0531
+     - 0.0694
    * - test mux
      - atest
      - ATEST error, mV (at most 1)
-     - 0.13 met
-     - 0.08 met
-     - 0.04 met
-     - 0.17 met
-     - 0.11 met
-     - 0.10 met
-     - 0.13 met
-     - 0.16 met
+     - 0.13
+     - 0.083
+     - 0.042
+     - 0.171
+     - 0.108
+     - 0.1
+     - 0.126
+     - 0.156
+   * - test mux
+     - atest
+     - PNP emitter ratio (at least 0.95)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - level shifters
      - sequencing
-     - VDDA current, logic supply absent or late, nA (at most 200)
-     - 48 met
-     - 29 met
-     - 18 met
-     - 62 met
-     - 33 met
-     - 49 met
-     - 35 met
-     - 35 met
+     - VDDA, nA (at most 200)
+     - 94.90
+     - 57.60
+     - 46.38
+     - 110.9
+     - 70.48
+     - 85.26
+     - 75.81
+     - 72.49
    * - level shifters
      - sequencing
-     - voltage across the piezo, mV (at most 100)
-     - 0.34 met
-     - 0.20 met
-     - 0.21 met
-     - 0.35 met
-     - 0.40 met
-     - 0.23 met
-     - 0.34 met
-     - 0.17 met
+     - across the piezo, mV (at most 100)
+     - 0.366
+     - 0.217
+     - 0.213
+     - 0.377
+     - 0.436
+     - 0.236
+     - 0.363
+     - 0.18
    * - level shifters
      - sequencing
-     - ATEST level, mV (at most 10)
-     - 1.10 met
-     - 1.56 met
-     - 0.73 met
-     - 1.99 met
-     - 1.12 met
-     - 1.90 met
-     - 1.07 met
-     - 0.98 met
+     - ATEST, mV (at most 10)
+     - 1.1
+     - 1.6
+     - 0.734
+     - 2.04
+     - 1.12
+     - 2
+     - 1.07
+     - 0.981
+   * - bridge clamp
+     - powerdown
+     - VDDA, nA (at most 200)
+     - 1.17
+     - 8.76
+     - 0.787
+     - 13.51
+     - 1.19
+     - 19.01
+     - 1.19
+     - 1.62
    * - bridge clamp
      - powerdown
      - lowest output, mV (at least -200)
-     - +0.31 met
-     - +0.16 met
-     - +0.14 met
-     - +0.32 met
-     - +0.26 met
-     - +0.17 met
-     - +0.26 met
-     - +0.19 met
+     - 1.11
+     - 0.587
+     - 0.541
+     - 1.15
+     - 1.01
+     - 0.593
+     - 1.01
+     - 0.741
    * - bridge clamp
      - powerdown
-     - VDDA current, nA (at most 200)
-     - 0.90 met
-     - 8.3 met
-     - 0.61 met
-     - 12.9 met
-     - 0.92 met
-     - 18.3 met
-     - 0.92 met
-     - 1.39 met
-   * - bridge clamp
-     - powerdown
-     - start-up branch current, nA (at most 10)
-     - 0.00003 met
-     - 0.021 met
-     - 1.00 met
-     - 1.76 met
-     - 3.60 met
-     - 0.028 met
-     - 2.00 met
-     - 0.43 met
+     - start-up branch, nA (at most 10)
+     - 0.00066
+     - 0.541
+     - 0.018
+     - 0.783
+     - 5.2e-05
+     - 0.151
+     - 4.37
+     - 0.0945
    * - channel
      - function
      - output error, mV (at most 125)
-     - 53.3 met
-     - 5.2 met
-     - 49.7 met
-     - 6.5 met
-     - 23.4 met
-     - 24.3 met
-     - 29.4 met
-     - 28.7 met
+     - 7.56
+     - 13.98
+     - 10.47
+     - 11.32
+     - 14.65
+     - 14.56
+     - 8.17
+     - 10.15
    * - channel
      - wakeup
-     - enable to 0.5 LSB of code FF, ms (at most 10)
-     - 2.86 met
-     - 2.35 met
-     - 1.98 met
-     - 3.11 met
-     - 3.23 met
-     - 3.00 met
-     - 2.39 met
-     - 2.17 met
+     - settling, ms (at most 10)
+     - 2.31
+     - 2.13
+     - 1.86
+     - 3.25
+     - 3.21
+     - 2.75
+     - 2.03
+     - 1.79
+   * - channel
+     - wakeup
+     - lowest output, mV (at least -600)
+     - -0.127
+     - -0.134
+     - -0.144
+     - -0.151
+     - -0.25
+     - -0.217
+     - -0.11
+     - -0.0515
+   * - channel
+     - wakeup
+     - overshoot, mV (at most 100)
+     - 7.33
+     - 6.69
+     - 1.86
+     - 6.36
+     - 2.49
+     - 7.5
+     - 20.16
+     - 22.56
+   * - channel
+     - startup
+     - lowest output in the dip, mV (at least -600)
+     - -1.01
+     - 0.154
+     - 1.94
+     - 0.0196
+     - 0.00017
+     - 0.142
+     - -26.20
+     - 0.162
 
-The whole set took 66 minutes of wall time and 270 core-minutes, two crossings at a time with three
-cores each, and the reruns of sequencing and powerdown took 3 minutes and 10 core-minutes. The bridge hold and the re-centred reference divider are not in this circuit, so the
-wakeup figures say nothing about reverse drive, which this build's wakeup testbench does not print.
-
-Two figures of the pass were read wrongly by their testbench, and both testbenches were corrected.
-
-- The sequencing testbench averaged the VDDA current up to the time the logic supply crossed 0.8 V,
-  so the window took in the shifters' switching charge (spikes of about 2 mA in the last 5 us) and
-  read 119 nA and 159 nA at ss_cold_high. The window now ends as the logic supply leaves 0 V, and
-  the rerun reads 48 nA (10 us ramp) and 19 nA (1 ms ramp) there.
-- The start-up branch reads tens of femtoamps at ss_cold_high, which signoff took for a missing unit
-  prefix and left unmeasured. The powerdown testbench now lists ``startup_na`` as printed, and the
-  rerun met the row at 0.035 pA.
-
-The start-up readings of 0.4 nA to 3.6 nA at ss_rc_low, ff_rc_high, sf_cold_high, fs_cold_high and
-fs_hot_low are not a current that the start-up branch can carry. At sf_cold_high the waveforms of the
-same deck show the injector's enable switch off, the sense node within 0.4 mV of VSSA and 24 uV across
-the last device of the hold stack, while that device's drain current reads a steady 3.6 nA, four
-times the whole VDDA current of the window (0.92 nA). The VDDA current itself alternates between
-+2.2 uA and -2.2 uA from one time step to the next through the whole power-down, with the sense node
-following, so the solution rings numerically and its average only is meaningful. The row is met at
-every crossing, but its figure should be taken from a branch whose current the solver computes
-directly, for example a 0 V source in series with the start-up's supply, and the powerdown transient
-should be checked for this ringing with Gear integration or a smaller maximum step.
-
-The output error at the cold crossings follows VCM - VREFL, which reads 0.516 V at ss_cold_high and
-0.503 V at ff_hot_low against the 0.502 V target, so the channel's gain moves by about 2.6% between
-those two crossings. The re-centred divider must hold the gain error with this spread.

@@ -180,8 +180,9 @@ Transfer run time
    45 time points a code fall next to the 10 ns code edges. A 100 us cap on the time step gave a false
    step (above). Edges of 2 us and 20 us on the code bits, to cut the points at each edge, gave
    1.8 LSB and 2.8 LSB of INL, whose cause was not traced, and were dropped. The 1 nF load read 0.164 LSB against 0.145 LSB at
-   10 nF at 0.6 ms a code. The KLU solver gives about a fifth and is kept. A run still takes about
-   4 minutes, so the transfer's 30 runs take about 120 core-minutes.
+   10 nF at 0.6 ms a code. The KLU solver gives about a fifth and is kept. With 1.2 ms a code a run
+   still takes 4 to 7 minutes, and in the sign-off run of commit 26b45b0 the 30 runs took 212 of
+   295 core-minutes. CI's aim of 200 core-minutes is not met, and the item stays open.
 
 Start-up windows
    The first start-up measure judged each event up to the next event, so the power-down interval and

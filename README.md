@@ -48,48 +48,65 @@ IOUT. Every channel testbench simulates the ladder from its extracted layout.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/jonpzdrv.toml` that `.ci/run` makes, on
-the schematic (every analog block as transistors, code and control through the level shifters,
-junction areas on every MOS and estimated wire loads in `cells/channel.spice`), and names the
-testbench that made it in the second column. Nothing is from a model or an extracted layout yet.
-Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors high) and fast (ff,
-4.5 V, 85 C, low). Rows with mismatch use 10 fixed-seed samples at each corner. The rows from
-`powerdown_entry` down are the project's own checks of the design review's cases. The whole run takes
-about 28 minutes on 8 cores, of which the 30 transfer runs take the most.
+Every figure below comes from the whole `signoff run` of `signoff/jonpzdrv.toml` and `signoff/ladder.toml`
+that `.ci/run` made on a clean clone of commit 26b45b0, and names the testbench that made it. Every
+analog block is simulated as transistors from its schematic (code and control through the level
+shifters, junction areas on every MOS and estimated wire loads in `cells/channel.spice`), except the
+R-2R ladder with its switches and Rf, which every testbench simulates from its extracted layout.
+Nothing is from a model. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors
+high) and fast (ff, 4.5 V, 85 C, low). Rows with mismatch use 10 fixed-seed samples at each corner.
+The rows from `powerdown_entry` down are the project's own checks of the design review's cases.
 
 | Row | Testbench | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function_tt: settled output error, codes 00 33 80 CC FF | function | at most 125 mV | 32.4 mV | tt | met |
-| function: the same at every corner | function | at most 125 mV | 32.4 mV | tt (slow 31.3, fast 24.5) | met |
-| inl: endpoint-fit INL, 256 codes, mismatch | transfer | at most 1 LSB | 0.52 LSB | slow, sample 9 | met |
-| gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | +2.56% | tt, sample 10 (all 30 runs +0.51% to +2.56%) | met |
-| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 9.10 uA | tt | met |
-| powerdown_current: VDDA powered down | powerdown | at most 200 nA | 12.9 nA | fast | met |
-| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.84 ms | slow, 10 nF, 4.5 V | met |
+| function_tt: settled output error, codes 00 33 80 CC FF | function | at most 125 mV | 6.24 mV | tt | met |
+| function: the same at every corner | function | at most 125 mV | 13.9 mV | fast | met |
+| inl: endpoint-fit INL, 256 codes, mismatch, ladder extracted | transfer | at most 1 LSB | 0.30 LSB | slow, sample 5 | met |
+| gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | -1.51% | fast, sample 8 (all 30 runs -1.51% to +0.55%) | met |
+| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 11.7 uA | tt | met |
+| powerdown_current: VDDA powered down | powerdown | at most 200 nA | 13.5 nA | fast | met |
+| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.67 ms | tt, 10 nF, 4.5 V | met |
 | atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.13 mV | tt | met |
 | model_agreement: model against transistors, 16 codes | model | at most 5 mV | none | | not built (pending) |
-| stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 108.9 deg | slow | met |
-| stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 79.2 deg | fast | met |
-| stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.8 deg | fast | met |
-| stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 74.2 deg | fast, 10 nF | met |
+| stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 109.0 deg | slow | met |
+| stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 76.9 deg | fast | met |
+| stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.9 deg | fast | met |
+| stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 80.2 deg | fast, 10 nF | met |
 | startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.25 ms | slow | met |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | none | | not built (pending) |
 | bandgap_drift (stretch): box method, -40 C to 85 C | bandgap_tc | at most 40 ppm/C | 18.6 ppm/C | slow | met |
-| dnl (stretch): DNL with mismatch | transfer | at most 0.3 LSB | 0.43 LSB | fast, sample 8 | missed (stretch, gates nothing) |
-| powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.2 mV | slow | met |
-| powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 1.06 nA | fast | met |
-| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 50.2 nA | fast, 10 us ramp | met |
-| sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.34 mV | fast, 10 us ramp | met |
-| sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 1.97 mV | fast, 1 ms ramp | met |
+| dnl (stretch): DNL with mismatch, ladder extracted | transfer | at most 0.3 LSB | 0.20 LSB | slow, sample 6 | met |
+| ladder_inl: ladder alone, extracted, INL of the IOUT current, 10 samples | ladder (ladder.toml) | at most 1 LSB | 0.057 LSB | tt, sample 7 | met |
+| powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.7 mV | slow | met |
+| powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 0.010 nA | fast | met |
+| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 83.6 nA | slow, 10 us ramp | met |
+| sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.37 mV | fast, 10 us ramp | met |
+| sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 2.0 mV | fast, 1 ms ramp | met |
 | atest_core: unit-PNP emitter during selections, over its value before | atest | at least 0.95 | 0.9996 | fast | met |
-| codestep_low: lowest output after one write FF to 00 | codestep | at least -0.2 V | 0.428 V | fast | met |
-| codestep_high: highest output above VDDA after one write FF to 00 | codestep | at most 0.2 V | -0.385 V | slow | met |
+| codestep_low: lowest output through FF to 00 and back, 1 nF and 10 nF | codestep | at least -0.2 V | 0.474 V | tt, 10 nF | met |
+| codestep_high: highest output above VDDA through the same steps | codestep | at most 0.2 V | -0.478 V | slow, 10 nF | met |
+| codestep_reverse: lowest differential output through the same steps | codestep | at least -0.6 V | -0.569 V | fast, 10 nF (code 00 settles at -0.51 V) | met |
+| codestep_overshoot: differential output past its settled value | codestep | at most 0.1 V | 0.063 V | fast, 10 nF | met |
+| wakeup_reverse: lowest differential output from the enable edge | wakeup | at least -0.6 V | -0.15 mV | tt, 1 nF, 3.0 V | met |
+| wakeup_overshoot: differential output above its settled value | wakeup | at most 0.1 V | 7.3 mV | slow, 10 nF, 4.5 V | met |
+| startup_reverse, startup_reverse_1n: lowest differential output through a supply dip, 10 nF and 1 nF | startup | at least -0.6 V | -1.8 uV | fast, 1 nF | met |
+| swing_margin: drivers at codes 00 and FF with VBG 4% low and high, nearest rail | swing | at least 0.3 V | 0.396 V | slow | met |
+| swing_level: the same cases, output error against the ideal level | swing | at most 20 mV | 8.5 mV | slow | met |
 | headroom_refbuf: tail VDS - VDSAT | loop_refbuf | at least 0.1 V | 0.51 V | slow | met |
 | headroom_tia: tail VDS - VDSAT | loop_tia | at least 0.1 V | 0.64 V | slow | met |
 | headroom_driver: tails and load mirrors, VDS - VDSAT | loop_driver | at least 0.1 V | 0.33 V | slow | met |
 
-Rows that are not met, and the parts of the specification that are not built yet, are listed in
-`signoff/pending`, which CI prints.
+`signoff run signoff/ladder.toml` ends `SIGNOFF PASS`: no DRC violation in KLayout's deck or Magic's
+full rules, an LVS match of 122 devices and 21 ports, and row ladder_inl. `signoff run
+signoff/jonpzdrv.toml` ends `SIGNOFF OPEN` with only the rows of the model, the register interface and
+its flow open, as `signoff/pending` lists. Both planted faults were caught: the ladder's leg unit wired
+to the wrong tap fails LVS, and the start-up enable driven from the wrong phase of PD reads 2276 nA
+against row powerdown_startup's 10 nA.
+
+The whole `.ci/run` took 47 minutes on 8 cores, 295 core-minutes, while the crossed corners ran beside
+it on the same machine. The 30 transfer runs took 212 of them. That is over the 30 minutes and 200
+core-minutes that CI aims at, and is listed in `signoff/pending`. Each block's shortest testbench was
+also run at eight crossed corners outside CI, with every row met (table in `doc/design_review.rst`).
 
 ## Set-up and use
 
@@ -155,7 +172,8 @@ down with the test mux open.
   8 mismatch samples at the fast corner). At code 00 VDAC equals VCM, so a wake-up at code 00 has that
   much less margin against the -0.60 V bound than a wake-up at code FF, which is the case the
   testbenches run.
-- The start-up branch current in power-down is read from device currents, and at some crossed corners
-  the solution rings from one time step to the next through power-down, which leaves readings of
-  0.4 nA to 3.6 nA that no branch can carry (see the crossed corners in `doc/design_review.rst`). The
-  row is met at every corner and crossing.
+- The crossed-corner pass ran before the power-down testbench moved to Gear integration, and at some
+  crossings its start-up branch readings of 0.5 nA to 5.2 nA come from the trapezoidal rule ringing
+  through power-down rather than from a branch current. The row is met there all the same.
+- The sign-off run is over CI's aim of 30 minutes on 8 cores and 200 core-minutes (see Results), and a
+  2-core machine would need about two and a half hours for it.
