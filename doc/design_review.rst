@@ -28,21 +28,22 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        nulling resistor and a first stage degenerated to about 0.35 uS, so the loop crosses near
        1 kHz.
      - ``loop_driver`` probes drv P and drv N in turn in the full bridge at 1 nF and 10 nF, and both
-       together as a common-mode probe (row ``stability_driver``). 77 degrees worst at tt.
+       together as a common-mode probe (row ``stability_driver``). 80.2 degrees worst (fast, 10 nF) in
+       the sign-off run.
    * - R2
      - Pulling both outputs to VSSA at power-down from code FF drives OUTN about 1 V below VSSA.
      - serious
      - ``bridge_clamp``: the drivers turn off and a 300 ohm switch shorts OUTP to OUTN, then a
        pull-down of about 100 nA takes the pair to VSSA.
      - ``powerdown`` enters from code FF at every corner and prints the lowest output voltage (row
-       ``powerdown_entry``, at least -0.2 V). +0.2 mV at tt.
+       ``powerdown_entry``, at least -0.2 V). +0.7 mV worst (slow) in the sign-off run.
    * - R3
      - A start-up that senses missing core current injects all through power-down.
      - serious
      - pd arms the start-up (sense node low) and cuts its injector with a series switch, so it draws
        nothing in power-down and fires at the falling edge of pd.
-     - ``powerdown`` prints the start-up branch current (row ``powerdown_startup``, 0.5 nA at tt);
-       ``startup`` shows recovery from a supply dip with the channel enabled (0.14 ms at tt).
+     - ``powerdown`` prints the start-up branch current (row ``powerdown_startup``, 0.010 nA worst, at fast);
+       ``startup`` shows recovery from a supply dip with the channel enabled (0.25 ms worst, at slow).
    * - R4
      - With VDD_LOGIC absent the shifters keep whatever state the VDDA ramp left.
      - serious
@@ -50,13 +51,13 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        others to 0. A weak cross-coupled NMOS pair holds the low node with no static current.
      - ``sequencing``: VDDA ramps in 10 us and in 1 ms with VDD_LOGIC absent, which arrives 1 ms
        after the ramp (rows ``sequencing_current``, ``sequencing_outputs``, ``sequencing_atest``).
-       36 nA, 0.3 mV across the piezo and 1 mV on ATEST at tt.
+       83.6 nA, 0.37 mV across the piezo and 2.0 mV on ATEST worst in the sign-off run.
    * - R5
      - Closing the VBG gate onto 100 pF at 0 V pulls VBG to tens of millivolts and stops the core.
      - serious
      - A follower, powered only while TPRE is high, precharges ATEST before the gate closes.
-     - ``atest`` selects VBG, VREFL and VDAC in turn (row ``atest``, 0.16 mV worst at tt) and checks
-       the unit PNP's emitter throughout (row ``atest_core``, 0.9996 of its value at tt).
+     - ``atest`` selects VBG, VREFL and VDAC in turn (row ``atest``, 0.13 mV worst in the sign-off run) and checks
+       the unit PNP's emitter throughout (row ``atest_core``, 0.9996 of its value at worst).
    * - R6
      - SDA becomes valid too late for reads at 100 kHz with a 1 MHz clock.
      - serious
@@ -75,14 +76,14 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - Scaling by code/256 lands 1 LSB short at code FF.
      - minor
      - VCM - VREFL = 0.502 V, set by the reference divider with the ladder and Rs_n loads in place
-       (0.50206 V at tt).
+       (502.02 mV at tt after R15).
      - ``transfer`` prints ``gain_error_pct``; ``function`` reads code FF.
    * - R9
      - The gain-error budget left out about -0.8% of systematic terms.
      - minor
      - Bandgap amplifier offset sigma 0.40 mV, drv N loop gain above 50 dB.
      - ``transfer`` with 10 mismatch samples at every corner (row ``gain_error``); ``loop_driver``
-       prints the drivers' low-frequency loop gain (``gain_drvn_db``, 52.6 dB at tt).
+       prints the drivers' low-frequency loop gain (``gain_drvn_db``, 51.9 dB at tt).
    * - R10
      - vgamp offset moves IOUT off the dump bus and bends the transfer.
      - minor
@@ -101,16 +102,16 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - Wired as first drawn, OUTP would stay at VCM for every code.
      - minor
      - VCM feeds vgamp (+), drv N (+) and drv P's Rg_p; drv P (+) is VDAC.
-     - ``function`` at tt: 32 mV worst error over codes 00 to FF.
+     - ``function``: 6.2 mV worst error over codes 00 to FF at tt, 13.9 mV at fast.
    * - S1
      - A write from code FF to 00 saturates both drivers while only picofarads hold the common
        mode, so one output could be pushed beyond a rail.
      - serious
      - None needed in this build: the case does not occur with these drivers. Both outputs slew
-       together and stay between 0.43 V and 0.38 V below VDDA at every corner.
+       together and stay between 0.47 V above VSSA and 0.48 V below VDDA at every corner.
      - ``codestep`` writes FF to 00 in one step at every corner (rows ``codestep_low``, at least
-       -0.2 V, and ``codestep_high``, at most 0.2 V above VDDA). Lowest output 0.428 V (fast),
-       highest 0.38 V below VDDA (slow).
+       -0.2 V, and ``codestep_high``, at most 0.2 V above VDDA). Lowest output 0.474 V (tt, 10 nF),
+       highest 0.478 V below VDDA (slow), through the write to 00 and the write back to FF.
    * - S2
      - The follower needs TSEL to pick its node while TPRE is high, but the register table applied
        TSEL after the precharge.
