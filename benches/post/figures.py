@@ -267,6 +267,7 @@ def check_point(values, prefix):
         raise FigureError(f"{prefix}: OUTP - OUTN is {diff:.4g} V at the operating point "
                           f"against {values['tran_diff']:.4g} V settled")
 
+
 def bench_ladder(folder):
     """Endpoint-fit INL and DNL of the current into IOUT over a DC sweep of the 256 codes, and the
     full-scale current."""
