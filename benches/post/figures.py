@@ -158,14 +158,6 @@ def loop_case(voltage_path, current_path):
 
 # Time-domain settling
 
-def final_value(times, values, window):
-    start = times[-1] - window
-    tail = [value for time, value in zip(times, values) if time >= start]
-    if len(tail) < 2:
-        raise FigureError("too few points in the final window")
-    return sum(tail) / len(tail)
-
-
 def settle_time(times, values, start, final, tolerance):
     """Time from start until the signal last leaves final +/- tolerance."""
     if start >= times[-1]:
@@ -301,9 +293,8 @@ def bench_loop(folder):
 def bench_wakeup(folder):
     values = read_values(os.path.join(folder, "run.log"), ["t_enable"])
     times, diff = read_table(os.path.join(folder, "wakeup.dat"), 2)
-    final = final_value(times, diff, 0.5e-3)
+    final, overshoot = step_excursion(times, diff, values["t_enable"], times[-1], 0.5e-3)
     settle = settle_time(times, diff, values["t_enable"], final, LSB_V / 2)
-    _, overshoot = step_excursion(times, diff, values["t_enable"], times[-1], 0.5e-3)
     return {"t_settle_ms": settle * 1e3, "final_v": final,
             "diff_min_v": lowest(times, diff, values["t_enable"], times[-1]), "overshoot_v": overshoot}
 
