@@ -5,13 +5,17 @@ CONFIG := signoff/jonpzdrv.toml
 CONFIGS := signoff/ladder.toml $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all function test unit signoff runs clean layout layout_png crossed
+.PHONY: all function flow test unit signoff runs clean layout layout_png crossed
 
 # Run the channel's function testbench at the typical corner
 all: function
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# Take the register interface through the stock flow and print its violations and slacks
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # Run the project's tests and every sign-off configuration whole, and print the pending list either way
 test: unit layout

@@ -262,3 +262,12 @@ Release point too close to code 00
    of 128 um2 and a 4:3 ratio put the release point between 8.3 mV and 19.1 mV below VCM over
    eight samples at each of tt, slow and fast.
 
+
+Register interface flow
+-----------------------
+
+Edge pins against the power grid
+   With the flow's default core margin of 1.4 um, the detailed router kept two met3 spacing
+   violations between VDD and the edge pins (rst_n and tsel[1]) through 15 iterations, and routing
+   took 255 s on two threads. The grid's via stacks at the core's edge sat next to the pins. A core
+   margin of 4 um keeps them apart, and routing is clean after four iterations in 27 s.

@@ -1,0 +1,30 @@
+# Register interface on sky130hd
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = jonpzdrv_regs
+export DESIGN_NICKNAME = jonpzdrv_regs
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/jonpzdrv_regs.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Repair timing at the slowest and fastest cells at the logic supply's ends. At 1.60 V the
+# cells are slower at -40 C than at 100 C.
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 30
+# Keep the edge pins on met3 clear of the grid's via stacks at the core's edge
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+# Repair timing once the tree is built, with the port budgets taken from its mean arrival.
+# SDC_FILE is unset by then, so the hook reads the path under its own name.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export REGS_SDC_FILE = $(FLOW_DIR)/constraint.sdc
