@@ -1,7 +1,6 @@
 # Timing repair after the clock tree
 set ::clock_tree_built 1
 read_sdc $::env(REGS_SDC_FILE)
-estimate_parasitics -placement
 repair_timing_helper
 
 # Legalize the repaired cells
