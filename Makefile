@@ -5,13 +5,18 @@ CONFIG := signoff/jonpzdrv.toml
 CONFIGS := signoff/ladder.toml $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all function test unit signoff runs clean layout layout_png crossed
+.PHONY: all function logic test unit signoff runs clean layout layout_png crossed
 
 # Run the channel's function testbench at the typical corner
 all: function
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# Run the register interface's testbench and its reset test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic_bench --corner tt
+	$(SIGNOFF) sim $(CONFIG) logic_reset --corner tt
 
 # Run the project's tests and every sign-off configuration whole, and print the pending list either way
 test: unit layout

@@ -1,0 +1,68 @@
+"""Tests of the register interface runner's output reading"""
+
+import os
+import sys
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "logic"))
+
+import run  # noqa: E402
+
+
+def read_case(name):
+    with open(os.path.join(HERE, "cases", name)) as handle:
+        return handle.read()
+
+
+class ReadFigures(unittest.TestCase):
+    def test_reads_a_passing_run(self):
+        figures = run.read_figures(read_case("logic_bench_pass.log"), "failures")
+        self.assertEqual(figures["failures"], 0)
+        self.assertEqual(figures["sda_valid_us"], 2.206)
+        self.assertEqual(figures["tpre_us"], 105.0)
+
+    def test_reads_a_failing_run(self):
+        figures = run.read_figures(read_case("logic_bench_fault.log"), "failures")
+        self.assertEqual(figures["failures"], 34)
+
+    def test_progress_and_failure_lines_are_not_figures(self):
+        figures = run.read_figures(read_case("logic_bench_fault.log"), "failures")
+        self.assertNotIn("logic_bench", figures)
+        self.assertEqual(set(figures), {"sda_valid_us", "sda_valid_fast_us", "tpre_us", "output_error_mv",
+                                        "checks", "failures"})
+
+    def test_reads_the_reset_count(self):
+        text = "logic_reset: reset asserted: sda_oe 0\noutput_bits = 13\nunknown_outputs = 2\n"
+        self.assertEqual(run.read_figures(text, "unknown_outputs")["unknown_outputs"], 2)
+
+    def test_missing_figure_fails(self):
+        text = read_case("logic_bench_pass.log").replace("failures = 0", "")
+        with self.assertRaises(run.LogicError):
+            run.read_figures(text, "failures")
+
+    def test_empty_output_fails(self):
+        with self.assertRaises(run.LogicError):
+            run.read_figures("", "unknown_outputs")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(run.LogicError):
+            run.read_figures("failures = x\n", "failures")
+
+    def test_fraction_fails(self):
+        with self.assertRaises(run.LogicError):
+            run.read_figures("failures = 0.5\n", "failures")
+
+    def test_negative_count_fails(self):
+        with self.assertRaises(run.LogicError):
+            run.read_figures("failures = -1\n", "failures")
+
+    def test_figure_printed_twice_fails(self):
+        with self.assertRaises(run.LogicError):
+            run.read_figures("failures = 0\nfailures = 3\n", "failures")
+        with self.assertRaises(run.LogicError):
+            run.read_figures("failures = 3\nfailures = 0\n", "failures")
+
+
+if __name__ == "__main__":
+    unittest.main()
