@@ -360,7 +360,6 @@ module jonpzdrv_tb;
   // Register, protection and addressing checks at one speed
   task automatic register_checks();
     logic [7:0] patterns[5] = '{8'hFF, 8'h55, 8'hAA, 8'h49, 8'h00};
-    logic [7:0] stray;
 
     $display("logic_bench: %s, CODE and CONTROL", speed);
     foreach (patterns[i]) begin
@@ -404,8 +403,7 @@ module jonpzdrv_tb;
     check_registers("KEY and TEST in one frame");
 
     $display("logic_bench: %s, TEST without KEY", speed);
-    stray = 8'h03;
-    write_test(1'b0, stray, 1'b0, "stray TEST write");
+    write_test(1'b0, 8'h03, 1'b0, "stray TEST write");
     write_test(1'b0, 8'h00, 1'b0, "stray TEST deselect");
     write_register(KeyAddress, KeyValue);
     write_test(1'b0, 8'h01, 1'b1, "armed TEST write");
@@ -437,6 +435,12 @@ module jonpzdrv_tb;
       for (int i = 0; i < 3; i++)
         check(frame_ack[i] === 1'b0, $sformatf("byte %0d of a write to address %h acknowledged", i, address));
     end
+    start_condition();
+    send_byte({DeviceAddress ^ 7'h01, 1'b1}, frame_ack[0]);
+    receive_byte(1'b0, read_back[0]);
+    stop_condition();
+    check(frame_ack[0] === 1'b0 && read_back[0] === 8'hFF,
+          $sformatf("read from address 48 acknowledged or driven (%h)", read_back[0]));
     foreach (patterns[i]) begin
       frame[0] = patterns[i] == 8'h00 ? 8'h02 : patterns[i];
       frame[1] = 8'h01;
