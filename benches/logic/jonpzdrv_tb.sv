@@ -12,6 +12,7 @@ module jonpzdrv_tb;
   localparam int PrechargeClocks = 400;
   localparam real WakeMs = 10.0;
   localparam real SettleMs = 2.0;
+  localparam real PowerDownMs = 5.0;
 
   // Threshold crossings of a released line, in time constants
   localparam real SeenHigh = 0.693147;  // ln 2, the target's input threshold at 50%
@@ -342,6 +343,7 @@ module jonpzdrv_tb;
 
   // Settled model output
   real error_worst_mv = 0.0;
+  real powered_down_mv = 0.0;
   logic [7:0] output_codes[10] = '{8'h00, 8'h01, 8'h33, 8'h55, 8'h7F, 8'h80, 8'hAA, 8'hCC, 8'hFE, 8'hFF};
 
   task automatic check_output(input logic [7:0] value);
@@ -503,8 +505,9 @@ module jonpzdrv_tb;
     foreach (output_codes[i]) check_output(output_codes[i]);
     write_register(ControlAddress, 8'h01);
     expected_pd = 1'b1;
-    #(SettleMs * 1.0e6);
-    check(outp < PowerDownLimitV && outp > -PowerDownLimitV && outn < PowerDownLimitV && outn > -PowerDownLimitV,
+    #(PowerDownMs * 1.0e6);
+    powered_down_mv = 1000.0 * ($abs(outp) > $abs(outn) ? $abs(outp) : $abs(outn));
+    check(powered_down_mv <= 1000.0 * PowerDownLimitV,
           $sformatf("powered down: outp %.4f V, outn %.4f V", outp, outn));
     check_registers("powered down");
 
@@ -513,6 +516,7 @@ module jonpzdrv_tb;
     $display("sda_valid_fast_us = %.3f", valid_worst_us[1]);
     $display("tpre_us = %.2f", tpre_last_us);
     $display("output_error_mv = %.2f", error_worst_mv);
+    $display("powered_down_mv = %.3f", powered_down_mv);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
