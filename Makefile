@@ -5,13 +5,17 @@ CONFIG := signoff/jonpzdrv.toml
 CONFIGS := signoff/ladder.toml $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all function test unit signoff runs clean layout layout_png crossed
+.PHONY: all function model test unit signoff runs clean layout layout_png crossed
 
 # Run the channel's function testbench at the typical corner
 all: function
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# Measure the model's parameters on the blocks, run the model and compare it with the transistors
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Run the project's tests and every sign-off configuration whole, and print the pending list either way
 test: unit layout

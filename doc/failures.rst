@@ -262,3 +262,19 @@ Release point too close to code 00
    of 128 um2 and a 4:3 ratio put the release point between 8.3 mV and 19.1 mV below VCM over
    eight samples at each of tt, slow and fast.
 
+
+Channel model
+-------------
+
+Model's code 00 read before it settled
+   The model testbench first counted the code up at 2 ms a code straight after its wake-up at code
+   FF, so code 00 followed a full-scale step of 2.5 V, about 1.25 ms of slewing at 2 V/ms and then
+   linear settling from about 0.5 V. Code 00 was read 8.2 mV short of its level, which showed as
+   0.88 LSB of INL and DNL and as 8.2 mV of disagreement with the transistors at the typical corner.
+   The first code now gets 10 ms, and the same corner reads 0.014 LSB, 0.027 LSB and 0.56 mV.
+
+Model too slow in Icarus
+   The first model called automatic functions on every 1 us step (each lag's exponential, an output
+   limit and the ladder's sum over its bits), and the testbench's 784 ms of model time took 32 s in
+   Icarus. The lag shares are now computed once after the parameters are read, the ladder's sum only
+   when the code changes, and the limits are written in line. The same run takes 7 s to 8 s.

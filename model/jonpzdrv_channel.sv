@@ -13,40 +13,40 @@ module jonpzdrv_channel (
   output real        atest
 );
 
-  // Parameters, typical corner until a file replaces them
+  // Parameters that the model testbench measures, at their typical-corner values until a file
+  // replaces them
 
   // references
-  real vbg = 1.20012;
-  real vcm = 1.25008;
-  real vcm_vrefl = 0.50134;
+  real vbg = 1.19999;
+  real vcm = 1.25036;
+  real vcm_vrefl = 0.502046;
 
   // ladder: current of each leg into IOUT at vcm_vrefl, Rf, and VDAC - VCM at code 00
   real ladder_i [0:7];
-  real ladder_rf = 250.0e3;
-  real vdac_offset = 0.0;
+  real ladder_rf = 267.715e3;
+  real vdac_offset = 6.0e-6;
 
   // closed-loop drivers: OUTP = VCM + drvp_gain (VDAC - VCM) + drvp_offset,
   // OUTN = VCM + (VCM - VREFL) - drvn_gain (VDAC - VCM) + drvn_offset
-  real drvp_gain = 2.5;
-  real drvp_offset = 0.0;
-  real drvn_gain = 2.5;
-  real drvn_offset = 0.0;
+  real drvp_gain = 2.49959;
+  real drvp_offset = 5.310e-3;
+  real drvn_gain = 2.49920;
+  real drvn_offset = 9.374e-3;
 
   // bridge settling into the piezo
-  real slew_v_per_ms = 2.0;
-  real tau_ms = 0.28;
+  real slew_v_per_ms = 2.009;
+  real tau_ms = 0.2475;
 
-  // wake-up and power-down
-  real wake_ms = 1.0;
+  // enable edge to the hold's release
+  real wake_ms = 0.450;
+
+  // Estimates that no testbench measures: the references' rise, the clamp, the pull-down, the test
+  // mux and the supply levels below which the channel counts as powered down
   real reference_tau_ms = 0.05;
   real clamp_tau_us = 20.0;
   real pulldown_tau_ms = 0.5;
-
-  // test mux
   real precharge_tau_us = 10.0;
   real gate_tau_us = 2.0;
-
-  // supplies
   real vdda_min = 2.7;
   real vdd_logic_min = 0.9;
 
@@ -252,14 +252,14 @@ module jonpzdrv_channel (
 
   initial begin
     string path;
-    ladder_i[0] = 7.8125e-9;
-    ladder_i[1] = 15.625e-9;
-    ladder_i[2] = 31.25e-9;
-    ladder_i[3] = 62.5e-9;
-    ladder_i[4] = 125.0e-9;
-    ladder_i[5] = 250.0e-9;
-    ladder_i[6] = 500.0e-9;
-    ladder_i[7] = 1000.0e-9;
+    ladder_i[0] = 7.33135e-9;
+    ladder_i[1] = 14.6580e-9;
+    ladder_i[2] = 29.3101e-9;
+    ladder_i[3] = 58.6117e-9;
+    ladder_i[4] = 117.209e-9;
+    ladder_i[5] = 234.392e-9;
+    ladder_i[6] = 468.734e-9;
+    ladder_i[7] = 937.370e-9;
     if ($value$plusargs("model_params=%s", path)) read_parameters(path);
     set_steps(step_us * 1e-6);
     update;

@@ -12,7 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
-from figures import (LSB_V, FigureError, linearity, read_table, read_values,  # noqa: E402
+from figures import (LSB_V, FigureError, linearity, read_table, read_values, sample,  # noqa: E402
                      settle_time, step_excursion)
 
 MODEL = os.path.join(ROOT, "model", "jonpzdrv_channel.sv")
@@ -54,19 +54,14 @@ def check_log(path):
 
 
 def window_mean(times, values, start, stop):
-    """Mean of the samples from start to stop, weighted by time."""
+    """Time average of the waveform from start to stop, interpolated at both ends."""
     if not times[0] <= start < stop <= times[-1]:
         raise FigureError(f"no data from {start:g} s to {stop:g} s")
-    inside = [index for index, time in enumerate(times) if start <= time <= stop]
-    if len(inside) < 2:
-        raise FigureError(f"too few points from {start:g} s to {stop:g} s")
-    area = 0.0
-    for low, high in zip(inside, inside[1:]):
-        area += 0.5 * (values[low] + values[high]) * (times[high] - times[low])
-    span = times[inside[-1]] - times[inside[0]]
-    if span <= 0:
-        raise FigureError(f"no time span from {start:g} s to {stop:g} s")
-    return area / span
+    points = [(start, sample(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, sample(times, values, stop)))
+    area = sum(0.5 * (low[1] + high[1]) * (high[0] - low[0]) for low, high in zip(points, points[1:]))
+    return area / (stop - start)
 
 
 def crossing(times, values, start, level):
