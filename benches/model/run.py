@@ -33,7 +33,7 @@ DRIVER_SMALL = 9.5e-3
 DRIVER_END = 11e-3
 DRIVER_WINDOW = 0.2e-3
 
-# Model settling shares of the slew reading
+# Shares of a large step between which its slew is read
 SLEW_FROM = 0.1
 SLEW_TO = 0.7
 
@@ -334,11 +334,13 @@ def main():
                   f"difference {(model[code] - level) * 1e3:+.3f} mV")
         agree, worst = agreement_mv(model, transistors)
     except (FigureError, subprocess.CalledProcessError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    finally:
         for process in running:
             if process.poll() is None:
                 process.kill()
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+                process.wait()
 
     print(f"inl_lsb = {inl:.6g}")
     print(f"dnl_lsb = {dnl:.6g}")
