@@ -1,13 +1,13 @@
 """Tests of the register interface runner's output reading"""
 
+import importlib.util
 import os
-import sys
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches", "logic"))
-
-import run  # noqa: E402
+SPEC = importlib.util.spec_from_file_location("logic_run", os.path.join(HERE, "..", "benches", "logic", "run.py"))
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
 
 
 def read_case(name):
@@ -21,6 +21,7 @@ class ReadFigures(unittest.TestCase):
         self.assertEqual(figures["failures"], 0)
         self.assertEqual(figures["sda_valid_us"], 2.206)
         self.assertEqual(figures["tpre_us"], 105.0)
+        self.assertEqual(figures["output_error_mv"], 4.89)
 
     def test_reads_a_failing_run(self):
         figures = run.read_figures(read_case("logic_bench_fault.log"), "failures")
@@ -30,7 +31,7 @@ class ReadFigures(unittest.TestCase):
         figures = run.read_figures(read_case("logic_bench_fault.log"), "failures")
         self.assertNotIn("logic_bench", figures)
         self.assertEqual(set(figures), {"sda_valid_us", "sda_valid_fast_us", "tpre_us", "output_error_mv",
-                                        "checks", "failures"})
+                                        "powered_down_mv", "checks", "failures"})
 
     def test_reads_the_reset_count(self):
         text = "logic_reset: reset asserted: sda_oe 0\noutput_bits = 13\nunknown_outputs = 2\n"
