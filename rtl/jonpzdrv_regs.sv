@@ -89,10 +89,10 @@ module jonpzdrv_regs (
                         || shift == TestAddress;
 
   // Byte engine
-  // Bit_count counts SCL rising edges in a frame of nine clocks. A byte is complete on the falling
-  // edge after its eighth bit, so a START or STOP before that edge leaves every register unchanged.
-  // The register address advances after every data byte written or read, and a byte written to an
-  // address outside the map is not acknowledged.
+  // The bit count follows SCL's rising edges in a frame of nine clocks. A byte is complete on the
+  // falling edge after its eighth bit, so a START or STOP before that edge leaves every register
+  // unchanged. The register address advances after every data byte written or read. A byte written
+  // to an address outside the map is not acknowledged, and KEY and such addresses read 00.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= Idle;
