@@ -5,13 +5,22 @@ CONFIG := signoff/jonpzdrv.toml
 CONFIGS := signoff/ladder.toml $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all function flow test unit signoff runs clean layout layout_png crossed
+.PHONY: all function logic model flow test unit signoff runs clean layout layout_png crossed
 
 # Run the channel's function testbench at the typical corner
 all: function
 
 function:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# Run the register interface's testbench and its reset test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic_bench --corner tt
+	$(SIGNOFF) sim $(CONFIG) logic_reset --corner tt
+
+# Measure the model's parameters on the blocks, run the model and compare it with the transistors
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Take the register interface through the stock flow and print its violations and slacks
 flow:
