@@ -283,7 +283,9 @@ Register interface flow
 -----------------------
 
 Edge pins against the power grid
-   With the flow's default core margin of 1.4 um, the detailed router kept two met3 spacing
-   violations between VDD and the edge pins (rst_n and tsel[1]) through 15 iterations, and routing
-   took 255 s on two threads. The grid's via stacks at the core's edge sat next to the pins. A core
-   margin of 4 um keeps them apart, and routing is clean after four iterations in 27 s.
+   A 154-cell trial netlist with the interface's ports was routed on an 85 um die with the flow's
+   default core margin of 1.4 um. The detailed router kept two met3 spacing violations between VDD
+   and the edge pins (rst_n and tsel[1]) through 15 iterations and took 255 s on two threads,
+   because the grid's via stacks at the core's edge sat next to the pins. A core margin of 4 um
+   keeps them apart, and the same netlist routed clean after four iterations in 27 s. The
+   interface itself (303 cells, 110 um die) routes clean in four iterations with either margin.

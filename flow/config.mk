@@ -19,7 +19,8 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
 export CORE_UTILIZATION = 30
-# Keep the edge pins on met3 clear of the grid's via stacks at the core's edge
+# Keep the met3 edge pins clear of the grid's via stacks at the core's edge, which held the
+# router on a smaller die
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
