@@ -176,6 +176,21 @@ class Linearity(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.linearity(codes, [-figures.ideal_output(c) for c in codes])
 
+    def test_inl_profile_keeps_sign_and_code_order(self):
+        codes = list(range(256))
+        lsb = 2.5 / 255
+        outputs = [figures.ideal_output(c) + (0.4 * lsb if c == 60 else -0.2 * lsb if c == 200 else 0) for c in codes]
+        profile = figures.inl_profile(codes[::-1], outputs[::-1])
+        self.assertEqual(len(profile), 256)
+        self.assertAlmostEqual(profile[60], 0.4, places=6)
+        self.assertAlmostEqual(profile[200], -0.2, places=6)
+        self.assertAlmostEqual(profile[0], 0.0, places=9)
+        self.assertAlmostEqual(profile[255], 0.0, places=9)
+
+    def test_inl_profile_with_missing_code_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.inl_profile(list(range(200)), [figures.ideal_output(c) for c in range(200)])
+
 
 def two_pole_ratio(frequency, gain=1000.0, pole1=10.0, pole2=1e4):
     s = 2j * math.pi * frequency

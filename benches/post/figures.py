@@ -83,8 +83,8 @@ def function_error_mv(outputs):
     return max(abs(volts - ideal_output(code)) for code, volts in outputs.items()) * 1e3
 
 
-def linearity(codes, outputs):
-    """Endpoint-fit INL, DNL (in LSB of the endpoint fit) and gain error (%) over all 256 codes."""
+def endpoint_fit(codes, outputs):
+    """Outputs in code order and the LSB of their endpoint fit; the sweep holds each code 0 to 255 once."""
     pairs = sorted(zip(codes, outputs))
     rounded = [round(code) for code, _ in pairs]
     if rounded != list(range(256)) or any(abs(code - whole) > 1e-6 for (code, _), whole in zip(pairs, rounded)):
@@ -93,10 +93,21 @@ def linearity(codes, outputs):
     span = volts[255] - volts[0]
     if span <= 0:
         raise FigureError("output does not rise from code 00 to code FF")
-    lsb = span / 255
-    inl = max(abs(volts[code] - (volts[0] + lsb * code)) / lsb for code in range(256))
+    return volts, span / 255
+
+
+def inl_profile(codes, outputs):
+    """Signed endpoint-fit INL of each code 0 to 255, in LSB of the endpoint fit."""
+    volts, lsb = endpoint_fit(codes, outputs)
+    return [(volts[code] - (volts[0] + lsb * code)) / lsb for code in range(256)]
+
+
+def linearity(codes, outputs):
+    """Endpoint-fit INL, DNL (in LSB of the endpoint fit) and gain error (%) over all 256 codes."""
+    volts, lsb = endpoint_fit(codes, outputs)
+    inl = max(abs(error) for error in inl_profile(codes, outputs))
     dnl = max(abs((volts[code] - volts[code - 1]) / lsb - 1) for code in range(1, 256))
-    gain_error = (span / CODE_SPAN_V - 1) * 100
+    gain_error = ((volts[255] - volts[0]) / CODE_SPAN_V - 1) * 100
     return inl, dnl, gain_error
 
 
@@ -232,10 +243,15 @@ def staircase(times, values, first_step, second_step, codes=256, point=0.95):
     return [sample(times, values, start + (code + point) * step) for code in range(codes)]
 
 
-def bench_transfer(folder):
+def transfer_outputs(folder):
+    """Settled differential output of each code 0 to 255 from a transfer run."""
     edges = read_values(os.path.join(folder, "run.log"), ["t_code1", "t_code2"])
     times, diff = read_table(os.path.join(folder, "transfer.dat"), 2)
-    outputs = staircase(times, diff, edges["t_code1"], edges["t_code2"])
+    return staircase(times, diff, edges["t_code1"], edges["t_code2"])
+
+
+def bench_transfer(folder):
+    outputs = transfer_outputs(folder)
     inl, dnl, gain_error = linearity(list(range(256)), outputs)
     return {"inl_lsb": inl, "dnl_lsb": dnl, "gain_error_pct": gain_error,
             "out_00_v": outputs[0], "out_ff_v": outputs[255]}
