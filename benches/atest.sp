@@ -37,5 +37,8 @@ meas tran vdac_before find v(xdut.xcore.vdac) at=4.99m
 meas tran vdac_atest find v(atest) at=5.2m
 meas tran core_run find v(xdut.xcore.xbg.core_a) at=2.9m
 meas tran core_min min v(xdut.xcore.xbg.core_a) from=2.9m to=5.4m
+set wr_singlescale
+set wr_vecnames
+wrdata atest.dat v(atest) v(xdut.xcore.vbg) v(xdut.xcore.vrefl) v(xdut.xcore.vdac)
 .endc
 .end
