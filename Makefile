@@ -5,7 +5,7 @@ CONFIG := signoff/jonpzdrv.toml
 CONFIGS := signoff/ladder.toml $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all function model test unit signoff runs clean layout layout_png crossed
+.PHONY: all function model test unit signoff runs clean layout layout_png crossed curves
 
 # Run the channel's function testbench at the typical corner
 all: function
@@ -51,6 +51,18 @@ layout:
 # Draw the ladder's picture for the documentation
 layout_png: layout
 	klayout -zz -r layout/ladder_png.py
+
+# Draw the datasheet's typical curves into doc/curves from runs at the typical corner, CURVES_JOBS
+# ngspice processes at most. matplotlib comes into a virtual environment under build/.
+CURVES_JOBS ?= 2
+VENV := build/venv
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib numpy
+	touch $@
+
+curves: layout $(VENV)/.installed
+	SIGNOFF=$(SIGNOFF) $(VENV)/bin/python benches/post/curves.py --jobs $(CURVES_JOBS)
 
 # Run each block's shortest testbench at the crossed corners, JOBS ngspice processes at most
 JOBS ?= 6
