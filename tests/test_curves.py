@@ -2,9 +2,7 @@
 
 import math
 import os
-import shutil
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -14,23 +12,7 @@ import curves  # noqa: E402
 import figures  # noqa: E402
 
 
-def write(folder, name, text):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(text)
-
-
-def table(header, rows):
-    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
-    return "\n".join(lines) + "\n"
-
-
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp(prefix="curves_")
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
+from support import Folder, table, write  # noqa: E402,F401
 
 
 class PlannedRuns(unittest.TestCase):

@@ -6,7 +6,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -15,22 +14,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
 import figures  # noqa: E402
 
 
-def write(folder, name, text):
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(text)
-
-
-def table(header, rows):
-    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
-    return "\n".join(lines) + "\n"
-
-
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp(prefix="figures_")
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
+from support import Folder, table, write  # noqa: E402,F401
 
 
 class ReadValues(Folder):
