@@ -62,7 +62,10 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - SDA becomes valid too late for reads at 100 kHz with a 1 MHz clock.
      - serious
      - A 4 MHz system clock.
-     - Not built yet: the register interface and its bench are on the pending list.
+     - ``logic_bench`` reads every register at 100 kHz with a 1 us SCL rise and a system clock 5%
+       slow, and measures SDA against the master's 70% threshold on every bit that the target
+       drives: 2.21 us after SCL falls at worst (three clocks and the 1.42 us rise), against
+       3.45 us. Row ``logic_bench`` counts a late bit as a failure.
    * - R7
      - At 3.0 V, OUTP at code FF with 4% high gain reaches 2.595 V.
      - serious
@@ -170,12 +173,17 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - A model fault planted in the ladder's schematic reaches no run once the ladder is extracted.
      - serious
      - The model fault goes into a cell that stays a schematic.
-     - Not built yet: the model and its fault are on the pending list.
+     - Fault ``model_gain_five_units`` sets drv P's Rf_p to five units in ``cells/gain_network.spice``,
+       which every testbench simulates from its schematic. With it the model testbench at tt reads
+       a drv P gain of 2.250 and a model gain error of -5.03%, so row ``model_gain_error`` fails.
    * - R17
      - A model built from resistor ratios alone misses the transistors by about 5 mV at code FF.
      - serious
      - The model takes each driver's closed-loop gain and offset from a block run.
-     - Not built yet: the model is on the pending list.
+     - The ``model`` testbench measures both drivers with the gain network at two input points at
+       the corner (tt: drv P 2.4996, drv N 2.4992, against 2.5 from the ratios) and compares the
+       model with the transistor channel at 16 codes. Row ``model_agreement`` reads 0.56 mV at tt,
+       0.26 mV at slow and 0.88 mV at fast with ``signoff sim``.
    * - R18
      - The first cut's sign-off run took about 210 core-minutes, 164 of them in the 30 transfer
        runs, and the added configuration, loop transients and faults add more.
@@ -193,13 +201,17 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - A read at 400 kHz with a 1 us SCL rise cannot meet its data-valid time.
      - minor
      - Fast-mode runs use a 300 ns rise.
-     - Not built yet: the register interface is on the pending list.
+     - ``logic_bench`` writes and reads every register at 100 kHz with a 1 us rise and at 400 kHz
+       with 300 ns. At 400 kHz SDA is valid 1.21 us after SCL falls. The target samples SDA one
+       system clock before it sees SCL rise, so it needs about 300 ns of data setup, more than
+       Fast-mode I2C's 100 ns; the datasheet states this.
    * - R20
      - Raising TPRE on a deselect runs the follower from a floating input.
      - minor
      - A write of 00 to TEST opens every gate at once, without TPRE. ``atest`` already deselects
        this way.
-     - The register interface and its bench are on the pending list.
+     - ``logic_bench`` writes 00 to TEST after a selection, armed and unarmed, and checks that no
+       TPRE pulse follows and that TSEL reads 00.
 
 Gain error budget
 -----------------

@@ -184,6 +184,28 @@ Transfer run time
    still takes 4 to 7 minutes, and in the sign-off run of commit 26b45b0 the 30 runs took 212 of
    295 core-minutes. CI's aim of 200 core-minutes is not met, and the item stays open.
 
+   A second set of attempts was made on a 40-code copy of the transfer testbench at tt, against the
+   same copy with the deck's own settings (2762 accepted time points, 12,501 Newton iterations, 21.7 s
+   of analysis with the machine otherwise idle). About 210 of the 280 iterations a code fall in the
+   first 100 ns after each code edge, while the level shifters and ladder switches move, and the
+   settled tail costs about two iterations a point.
+
+   * Gear integration took 16,905 iterations and 30 s. With a 300 us cap it cut the points by a
+     quarter but not the time, and read 0.067 LSB of INL against 0.029 LSB.
+   * trtol = 20 cut the iterations to 10,750 but moved the settled level of code 00 by 0.75 mV in a
+     mismatch sample, so it was dropped. Loosening abstol and vntol, device bypass and a damped
+     trapezoidal rule (xmu = 0.4) each changed the count by 5% or less.
+   * Merging the parallel units of each device into one wide device cut the transistors from 435 to
+     352, but the wider devices took 18,225 iterations, and the mismatch draws changed.
+   * A DC sweep of the code, started from a transient operating point, fell back to gmin stepping
+     and a transient operating point at every code, because each code edge flips a level-shifter
+     latch, and the sweep had not passed code 31 after 10 minutes.
+
+   The same 40-code deck took 21.7 s of analysis at the start of these attempts and 51.5 s an hour
+   later, with the machine idle both times and the same when eight copies ran at once. The machine's
+   own speed therefore moves each run's minutes by a factor of about 2.4, and CI's core-minutes
+   follow it.
+
 Start-up windows
    The first start-up measure judged each event up to the next event, so the power-down interval and
    the start of the dip were counted as a failure to settle. Each event is now judged up to the next

@@ -1,0 +1,357 @@
+jonpzdrv datasheet
+==================
+
+jonpzdrv is a micropower 8-bit piezo positioning driver for SKY130. It holds a small multilayer piezo
+actuator at a programmed position between two bridge outputs, draws about 12 uA from an analog supply
+of 3.0 V to 4.5 V, and works from -40 C to 85 C. It has its own bandgap and references, so you need
+to supply only VDDA, the 1.8 V logic supply and the code. A serial register interface at 7-bit
+address 49 hex holds the code, the power-down bit and a test register that routes VBG, VREFL or VDAC
+to the ATEST pin for a production tester.
+
+The differential output is
+
+   OUTP - OUTN = -0.50 V + 2.50 V x CODE / 255
+
+so code 00 gives -0.50 V, code FF gives +2.00 V and 1 LSB is 9.80 mV. Every voltage that sets the
+transfer is VBG times a ratio of like resistors, and nothing is trimmed.
+
+Block diagram
+-------------
+
+::
+
+    VDDA 3.0-4.5 V, VSSA
+    +----------+ VBG  +----------+ VCM, low impedance
+    | bandgap  |----->| refbuf   |------+-------------+------------- to drv N (+), Rg_p
+    | start-up |      | divider  |      | dump bus    | (+)
+    +----------+      +----------+      |             v
+      | bias currents     | VREFL       |   IOUT  +-------+  VDAC (+) +-------+ OUTP
+      | to refbuf, vgamp, v             v  ------>| vgamp |-----+---->| drv P |----+
+      | drivers, hold +--------------------------+ +-------+    |     +-------+    |
+      | and follower  | R-2R ladder, switches, Rf|              | Ri_n           piezo
+      v               +--------------------------+              |     +-------+    |
+    CODE[7:0] -> level shifters -> switch gates                 +---->| drv N |----+
+    PD, TPRE, TSEL[1:0] -> level shifters                 VCM (+) --->|       | OUTN
+                                                                      +-------+
+    SCL, SDA -> register interface (4 MHz system clock) -> CODE, PD, TPRE, TSEL
+    atest_mux: VBG, VREFL or VDAC to ATEST, precharge follower while TPRE is high
+
+The bandgap feeds the reference buffer, which drives VCM at 1.25 V and the ladder reference VREFL
+0.502 V below it. The R-2R ladder steers a constant 2 uA from VCM into VREFL either into IOUT, which
+the virtual-ground amplifier (vgamp) holds at VCM, or onto the VCM dump bus. drv P amplifies VDAC by
+2.5 about VCM, and drv N inverts it about VCM with an offset of VCM - VREFL. A hold keeps both drivers
+off and shorts the bridge until the references are up, so the piezo never sees reverse drive at
+wake-up or after a supply dip.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - 3.0 V to 4.5 V
+     - Analog supply and ground
+   * - VDD_LOGIC
+     - supply
+     - 1.8 V
+     - Logic supply of the register interface and the low side of the level shifters
+   * - CODE[7:0]
+     - in
+     - 1.8 V
+     - Position code, from the CODE register
+   * - PD
+     - in
+     - 1.8 V
+     - Power-down, active high, set by reset
+   * - TPRE
+     - in
+     - 1.8 V
+     - ATEST precharge phase, from the register interface
+   * - TSEL[1:0]
+     - in
+     - 1.8 V
+     - ATEST select: 00 none, 01 VBG, 10 VREFL, 11 VDAC
+   * - OUTP, OUTN
+     - out
+     - VDDA
+     - Bridge outputs, the piezo connects between them
+   * - ATEST
+     - out
+     - VDDA
+     - Analog test pin
+   * - SCL, SDA
+     - in, open drain
+     - 1.8 V
+     - Serial register interface; SDA is driven low only
+
+The analog channel's inputs CODE, PD, TPRE and TSEL come from the register interface
+(``rtl/jonpzdrv_regs.sv``), which you place in the chip's 1.8 V logic and clock from the 4 MHz system
+clock.
+
+Register interface
+------------------
+
+The target answers at 7-bit address 49 hex and ignores every other address. A write sends the
+register address and then data bytes, and a read returns the register at the current address. The
+address moves on by one after every data byte, in both directions. A byte takes effect only after its
+eighth bit, so a START or STOP in the middle of a byte returns the target to idle and changes nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 8 16 54
+
+   * - Address
+     - Register
+     - Reset
+     - Access
+     - Contents
+   * - 00
+     - CODE
+     - 00
+     - read/write
+     - Position code
+   * - 01
+     - CONTROL
+     - 01
+     - read/write
+     - Bit 0 is PD. The channel is powered down after reset.
+   * - 0E
+     - KEY
+     - 00
+     - write
+     - Writing A5 arms exactly one write of TEST. Any other write disarms it. Reads 00.
+   * - 0F
+     - TEST
+     - 00
+     - read, write once armed
+     - Bits 1:0 are TSEL. A write without KEY is acknowledged and ignored.
+
+SCL and SDA pass through two-stage synchronizers on the system clock. The target changes SDA
+within three system clocks of SCL falling, so with a 1 us bus rise at 100 kHz SDA is valid 2.2 us
+after SCL falls. The target samples SDA one system clock before it
+sees SCL rise, so it needs at least 300 ns of data setup before SCL rises. That is more than the
+100 ns of Fast-mode I2C, so at 400 kHz your master must hold data for at least 300 ns before SCL
+rises.
+
+Reading a node on ATEST
+~~~~~~~~~~~~~~~~~~~~~~~
+
+To connect a node, write A5 to KEY and then the node's select code to TEST, in one frame or two. The
+interface raises TPRE together with the new TSEL. While TPRE is high, every output gate stays open
+and a precharge follower drives ATEST to within a few millivolts of the chosen node. TPRE falls
+100 us (400 system clocks) later and closes the node's gate. Measure ATEST 200 us after the write or
+later. To release ATEST, write A5 to KEY and then 00 to TEST: every gate opens at once and TPRE stays
+low.
+
+Electrical characteristics
+--------------------------
+
+The table gives each row of the specification with its limit, the figure at the typical corner and
+the worst figure over the corners. Every figure comes from a transistor-level simulation in ngspice,
+with every analog block simulated from its schematic and the R-2R ladder with its switches and Rf
+from its extracted layout, except the rows marked as model, logic or flow. The corners are tt
+(3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors high) and fast (ff, 4.5 V, 85 C,
+low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" means the whole
+``signoff run`` that CI makes on a clean clone, and "curves" means the tt runs of ``make curves``
+(no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 24 20
+
+   * - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst, and where
+     - Run, source
+   * - Resolution
+     - 8 bits
+     - 9.80 mV a code
+     -
+     - by design
+   * - Output, code 00 and code FF
+     - -0.50 V, +2.00 V
+     - -0.5057 V, +1.9937 V
+     -
+     - transfer, curves, schematic and extracted ladder
+   * - Settled output error at codes 00 33 80 CC FF
+     - 125 mV
+     - 6.24 mV
+     - 13.9 mV (fast)
+     - function, sign-off
+   * - INL, endpoint fit, 256 codes, with mismatch
+     - 1 LSB
+     - 0.029 LSB (no mismatch)
+     - 0.30 LSB (slow)
+     - transfer, sign-off
+   * - DNL, with mismatch (stretch)
+     - 0.3 LSB
+     - 0.038 LSB (no mismatch)
+     - 0.20 LSB (slow)
+     - transfer, sign-off
+   * - Gain error, endpoint, bandgap included
+     - +/-4%
+     - -0.025% (no mismatch)
+     - -1.51% (fast)
+     - transfer, sign-off
+   * - Supply current, 3.6 V, 27 C, code 80
+     - 25 uA
+     - 11.7 uA
+     - 12.14 uA (tt at 4.5 V)
+     - supply, sign-off and curves
+   * - Power-down current, 4.5 V, 85 C, fast
+     - 200 nA
+     -
+     - 13.5 nA (fast)
+     - powerdown, sign-off
+   * - Wake-up, PD edge to 0.5 LSB of code FF, 1 nF and 10 nF
+     - 10 ms
+     - 1.58 ms (1 nF), 2.56 ms (10 nF) at 3.6 V
+     - 2.67 ms (tt, 10 nF, 4.5 V)
+     - wakeup, sign-off and curves
+   * - Reverse drive from the PD edge (project row)
+     - -0.60 V
+     - -0.13 mV (1 nF)
+     - -0.15 mV (tt, 1 nF, 3.0 V)
+     - wakeup, sign-off
+   * - ATEST against the node, 200 us after selection, 100 pF
+     - 1 mV
+     - 0.13 mV (VDAC)
+     - 0.13 mV (tt)
+     - atest, sign-off
+   * - Bandgap start-up, enable, slow ramp and supply dip
+     - 2 ms
+     -
+     - 0.25 ms (slow)
+     - startup, sign-off
+   * - Phase margin, bandgap, refbuf, vgamp, drivers
+     - 45 deg
+     -
+     - 109.0, 76.9, 69.9, 80.2 deg
+     - loop testbenches, sign-off
+   * - Bandgap drift, -40 C to 85 C (stretch)
+     - 40 ppm/C
+     -
+     - 18.6 ppm/C (slow)
+     - bandgap_tc, sign-off, schematic
+   * - Model against transistors, 16 codes
+     - 5 mV
+     - 0.56 mV
+     - 0.88 mV (fast)
+     - model, model and schematic
+   * - Model INL and gain error, 256 codes
+     - 1 LSB, +/-4%
+     - 0.014 LSB, -0.027%
+     - 0.018 LSB (slow), -0.33% (fast)
+     - model, model
+   * - Register interface testbench
+     - 0 failures
+     - 0
+     -
+     - logic_bench, logic
+   * - SDA valid after SCL falls, 100 kHz, 1 us rise
+     - 3.45 us
+     - 2.21 us
+     -
+     - logic_bench, logic
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     - logic_reset, logic
+   * - Stock flow: violations, setup and hold slack with 5% derate
+     - 0, 0 ns, 0 ns
+     - 0, 197.1 ns, 0.165 ns
+     -
+     - flow, sky130_fd_sc_hd
+
+The drivers' input offset (a sigma of 2 mV to 3.5 mV) sets most of a single part's output offset.
+In one of the tt mismatch samples it moved the output at code 00 by 40 mV. The endpoint fit of INL
+and gain error removes this offset, so those rows do not show it.
+
+Typical curves
+--------------
+
+Every curve below is drawn by ``make curves`` from runs of the channel's testbenches at tt without
+mismatch, with the ladder simulated from its extracted layout.
+
+.. figure:: curves/transfer.png
+
+   Differential output and INL against code (transfer testbench, 10 nF).
+
+.. figure:: curves/wakeup.png
+
+   Differential output from the PD edge at code FF into 1 nF and 10 nF (wakeup testbench, 3.6 V).
+
+.. figure:: curves/supply.png
+
+   VDDA current at code 80 against VDDA at 27 C and against temperature at 3.6 V (supply testbench).
+
+.. figure:: curves/atest.png
+
+   ATEST and the selected node while VBG, VREFL and VDAC are selected in turn into 100 pF (atest
+   testbench).
+
+.. figure:: ladder_layout.png
+
+   The R-2R ladder with its switches, dummies and Rf, drawn by ``layout/ladder.tcl``
+   (205 um x 352 um).
+
+Application notes
+-----------------
+
+Piezo range
+~~~~~~~~~~~
+
+The channel drives a piezo of 1 nF to 10 nF between OUTP and OUTN. The outputs stay between about
+VCM - 0.75 V and VCM + 1.25 V. At the slow corner and VDDA = 3.0 V, with VBG moved 4% up or down,
+both outputs keep at least 0.39 V from either rail at codes 00 and FF (swing testbench), so the
+full range holds at the lowest supply. Code 00 puts -0.50 V across
+the piezo. If your actuator tolerates no reverse field at all, keep the code at 33 or above, which
+gives 0 V or more.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+Reset sets PD, and the channel then draws about 14 nA at 4.5 V and 85 C. On entry to power-down the
+drivers turn off and a switch across OUTP and OUTN discharges the piezo near the common mode before a
+weak pull-down takes both outputs to VSSA, so no output goes below VSSA. When you clear PD, the
+bandgap starts within 0.25 ms and the bridge stays shorted until the references are up. The output
+then slews and settles to 0.5 LSB within 2.7 ms into 10 nF at every corner, against 10 ms. Write the
+code before you clear PD, so that the output moves only once.
+
+Supply sequencing
+~~~~~~~~~~~~~~~~~
+
+VDDA and VDD_LOGIC can come up in either order. While VDD_LOGIC is absent or late, every level
+shifter holds its power-up state: the channel stays powered down, the test mux stays open, VDDA draws
+less than 100 nA and the piezo sees less than 1 mV. A dip of VDDA with PD low restarts the bandgap,
+and the hold shorts the bridge again until the references are back.
+
+Production test with ATEST
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A tester can read VBG (1.20 V), VREFL (VCM - 0.502 V) and VDAC (VCM + 0.502 V x CODE / 256) on ATEST
+through the KEY and TEST sequence above, with up to 100 pF on the pin. The precharge follower copies
+the node before its gate closes, so the tester load does not pull the node or stop the bandgap. Read
+ATEST 200 us after the TEST write or later. It then lies within 1 mV of the node. To check the
+ladder, step the code with VDAC selected and read VDAC at each code; to check the bridge, read OUTP
+and OUTN directly. Release ATEST with a write of 00 to TEST before you return the part to normal
+use.
+
+Model for chip simulation
+-------------------------
+
+``model/jonpzdrv_channel.sv`` is a real-number SystemVerilog model of the channel with the same pins
+(analog ones as ``real``). It computes the transfer from the eight leg currents of the ladder, VCM -
+VREFL and each driver's closed-loop gain and offset, settles with the drivers' slew limit and
+closed-loop time constant, and models the wake-up hold, power-down and the ATEST precharge. Its
+built-in parameters are the tt figures. The ``model`` testbench measures them on the blocks at any
+corner and writes a file that you pass with ``+model_params=FILE``.

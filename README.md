@@ -38,6 +38,11 @@ after a supply dip.
  atest_mux: VBG, VREFL or VDAC to ATEST, precharge follower while TPRE is high
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the pins, the register map and test sequence, the electrical
+characteristics and the typical curves. The register interface (`rtl/jonpzdrv_regs.sv`) is an
+I2C-style target at 7-bit address 49 hex on the 4 MHz system clock, taken through the stock OpenROAD
+flow on sky130_fd_sc_hd, and `model/jonpzdrv_channel.sv` is the channel's real-number model.
+
 The R-2R ladder with its switches, dummies and Rf is drawn by `layout/ladder.tcl` from the kit's Magic
 device generators: 54 units of two 1.41 um x 289.4 um res_high_po strips in one row, a dummy unit at
 each end, Rf at the centre and the upper bits' legs split in common-centroid order about it, with the
@@ -67,16 +72,23 @@ The rows from `powerdown_entry` down are the project's own checks of the design 
 | powerdown_current: VDDA powered down | powerdown | at most 200 nA | 13.5 nA | fast | met |
 | wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.67 ms | tt, 10 nF, 4.5 V | met |
 | atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.13 mV | tt | met |
-| model_agreement: model against transistors, 16 codes | model | at most 5 mV | none | | not built (pending) |
+| model_agreement: model against transistors, settled output at 16 codes (model and schematic) | model | at most 5 mV | 0.88 mV | fast (tt 0.56, slow 0.26, `signoff sim`) | met |
 | stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 109.0 deg | slow | met |
 | stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 76.9 deg | fast | met |
 | stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.9 deg | fast | met |
 | stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 80.2 deg | fast, 10 nF | met |
 | startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.25 ms | slow | met |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | none | | not built (pending) |
+| logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners (`signoff sim`) | met |
+| logic_reset: outputs unknown after reset in Icarus | logic_reset | 0 | 0 | no corners (`signoff sim`) | met |
+| flow_violations: stock flow on sky130_fd_sc_hd, routing and antenna | flow | 0 | 0 | no corners (`signoff sim`) | met |
+| flow_setup_slack: worst of slow and fast Liberty, 5% derate | flow | at least 0 ns | 197.1 ns | slow | met |
+| flow_hold_slack: the same, hold | flow | at least 0 ns | 0.165 ns | fast | met |
 | bandgap_drift (stretch): box method, -40 C to 85 C | bandgap_tc | at most 40 ppm/C | 18.6 ppm/C | slow | met |
 | dnl (stretch): DNL with mismatch, ladder extracted | transfer | at most 0.3 LSB | 0.20 LSB | slow, sample 6 | met |
 | ladder_inl: ladder alone, extracted, INL of the IOUT current, 10 samples | ladder (ladder.toml) | at most 1 LSB | 0.057 LSB | tt, sample 7 | met |
+| model_inl: the model over 256 codes, endpoint-fit INL (model) | model | at most 1 LSB | 0.018 LSB | slow (`signoff sim`) | met |
+| model_gain_error: the model over 256 codes, endpoint gain error (model) | model | -4% to +4% | -0.33% | fast (`signoff sim`) | met |
+| model_dnl (stretch): the model over 256 codes, DNL (model) | model | at most 0.3 LSB | 0.035 LSB | slow (`signoff sim`) | met |
 | powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.7 mV | slow | met |
 | powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 0.010 nA | fast | met |
 | sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 83.6 nA | slow, 10 us ramp | met |
@@ -110,7 +122,8 @@ also run at eight crossed corners outside CI, with every row met (table in `doc/
 
 ## Set-up and use
 
-The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3, the SKY130 kit under `$PDK_ROOT` and the
+The machine needs ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3, the SKY130 kit under `$PDK_ROOT` and the
 project's sign-off command `signoff`, which judges every row of the configurations in `signoff/`
 (`jonpzdrv.toml` for the channel, `ladder.toml` for the drawn ladder alone). Only a `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that
@@ -122,6 +135,8 @@ failed is on the pending list, `signoff/pending`.
 | `make test` | Runs the project's own tests, draws the ladder, runs `signoff run` whole on `signoff/ladder.toml` and `signoff/jonpzdrv.toml`, prints each testbench's runs and core minutes, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make layout` | Draws the ladder into `build/layout/ladder.gds` |
 | `make layout_png` | Draws `doc/ladder_layout.png` from that GDS |
+| `make model`, `make logic`, `make flow` | Run the model testbench at tt, the register interface's testbench and reset test, and the stock flow, each through `signoff sim` |
+| `make curves` | Runs the testbenches behind the datasheet's curves at tt and draws `doc/curves/*.png` (installs matplotlib into `build/venv`; outside CI) |
 | `make crossed` | Runs each block's shortest testbench at the eight crossed corners (about 270 core-minutes, outside CI), results in `build/crossed/summary.txt` |
 
 While you design, run one testbench at one corner with
@@ -153,8 +168,12 @@ down with the test mux open.
 | `layout/` | `ladder.tcl`, the Magic script that draws the ladder, and `ladder_png.py`, which draws its picture |
 | `benches/` | Plain ngspice testbenches, `stimulus.spice` (code and control sources, piezo), `loop_point.spice` and `loop_cases.spice` (shared steps of the loop testbenches), `crossed.sh` (crossed corners) and `post/figures.py`, which turns each run's output into its figures |
 | `signoff/` | The two sign-off configurations, the specification's locked limits (copied unchanged) and the pending list |
-| `tests/` | Tests of the figure scripts; `tests/cases/` holds their input decks and `tests/faults/` the planted faults |
-| `doc/` | Design review table with the gain error budget and the crossed corners, design failure notes, and the ladder's picture |
+| `model/` | `jonpzdrv_channel.sv`, the channel's real-number SystemVerilog model |
+| `rtl/` | `jonpzdrv_regs.sv`, the serial register interface |
+| `flow/` | The stock OpenROAD flow script for the register interface, its configuration, constraints and report readers |
+| `benches/model/`, `benches/logic/` | The model testbench (block decks, the model's 256-code run, the 16-code transistor run) and the register interface's testbench and reset test |
+| `tests/` | Tests of the scripts that read and compare results; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | Datasheet (`datasheet.rst`) with its curves (`curves/`, drawn by `make curves`), design review table with the gain error budget and the crossed corners, design failure notes, and the ladder's picture |
 
 ## Known limits of this build
 
@@ -175,5 +194,10 @@ down with the test mux open.
 - The crossed-corner pass ran before the power-down testbench moved to Gear integration, and at some
   crossings its start-up branch readings of 0.5 nA to 5.2 nA come from the trapezoidal rule ringing
   through power-down rather than from a branch current. The row is met there all the same.
+- The register interface samples SDA one system clock before it sees SCL rise, so it needs about
+  300 ns of data setup, more than the 100 ns of Fast-mode I2C. The datasheet states this for 400 kHz.
+- The model's parameters come from one load (10 nF) without mismatch, its slew from a rising step
+  only, and seven of its time constants and supply levels are estimates that no testbench measures
+  (listed in the model's source).
 - The sign-off run is over CI's aim of 30 minutes on 8 cores and 200 core-minutes (see Results), and a
   2-core machine would need about two and a half hours for it.
