@@ -135,10 +135,11 @@ eighth bit, so a START or STOP in the middle of a byte returns the target to idl
 
 SCL and SDA pass through two-stage synchronizers on the system clock. The target changes SDA
 within three system clocks of SCL falling, so with a 1 us bus rise at 100 kHz SDA is valid 2.2 us
-after SCL falls. The target samples SDA one system clock before it
-sees SCL rise, so it needs at least 300 ns of data setup before SCL rises. That is more than the
-100 ns of Fast-mode I2C, so at 400 kHz your master must hold data for at least 300 ns before SCL
-rises.
+after SCL falls. The target reads START and STOP from SDA one
+system clock later than SCL, so that a master with no data hold after SCL falls is never taken for a
+START or STOP. A data bit that reaches the input threshold less than one system clock before SCL can
+therefore be read as a STOP. Give SDA at least 300 ns of setup before SCL rises. That is more than
+the 100 ns of Fast-mode I2C, so check it for your master at 400 kHz.
 
 Reading a node on ATEST
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -202,9 +202,11 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - minor
      - Fast-mode runs use a 300 ns rise.
      - ``logic_bench`` writes and reads every register at 100 kHz with a 1 us rise and at 400 kHz
-       with 300 ns. At 400 kHz SDA is valid 1.21 us after SCL falls. The target samples SDA one
-       system clock before it sees SCL rise, so it needs about 300 ns of data setup, more than
-       Fast-mode I2C's 100 ns; the datasheet states this.
+       with 300 ns. At 400 kHz SDA is valid 1.21 us after SCL falls. The target reads START and
+       STOP from SDA one system clock later than SCL, so a data bit that settles less than one
+       clock before SCL rises can be taken for a STOP (tried on a copy with SDA released 100 ns
+       ahead of SCL, which failed). It needs about 300 ns of data setup, more than Fast-mode I2C's
+       100 ns, and the datasheet states this.
    * - R20
      - Raising TPRE on a deselect runs the follower from a floating input.
      - minor

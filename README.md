@@ -194,8 +194,11 @@ down with the test mux open.
 - The crossed-corner pass ran before the power-down testbench moved to Gear integration, and at some
   crossings its start-up branch readings of 0.5 nA to 5.2 nA come from the trapezoidal rule ringing
   through power-down rather than from a branch current. The row is met there all the same.
-- The register interface samples SDA one system clock before it sees SCL rise, so it needs about
-  300 ns of data setup, more than the 100 ns of Fast-mode I2C. The datasheet states this for 400 kHz.
+- The register interface reads START and STOP from SDA one system clock later than SCL, to ride
+  through a master with no data hold. A data bit that settles less than one clock (about 260 ns)
+  before SCL rises can then be taken for a STOP, so the target needs about 300 ns of data setup,
+  more than the 100 ns of Fast-mode I2C. A 4 MHz clock cannot meet both 100 ns of setup and no hold.
+  The datasheet states this for 400 kHz.
 - The model's parameters come from one load (10 nF) without mismatch, its slew from a rising step
   only, and seven of its time constants and supply levels are estimates that no testbench measures
   (listed in the model's source).
