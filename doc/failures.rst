@@ -301,6 +301,18 @@ Model too slow in Icarus
    Icarus. The lag shares are now computed once after the parameters are read, the ladder's sum only
    when the code changes, and the limits are written in line. The same run takes 7 s to 8 s.
 
+Register interface
+------------------
+
+False STOP with a short data setup
+   On a copy of the logic testbench whose 400 kHz master released SDA only 100 ns ahead of SCL,
+   every frame failed with both the design and a variant that read data bits from SDA at SCL's
+   latency. START and STOP are read from SDA one system clock later than SCL, to ride through a
+   master with no data hold, so an SDA rise that reaches the target less than one clock before SCL
+   is seen with SCL already high and is read as a STOP. A 4 MHz clock (262 ns at 5% slow) cannot
+   serve both 100 ns of setup and no hold. The design is unchanged, and the datasheet asks for
+   300 ns of data setup at 400 kHz.
+
 Register interface flow
 -----------------------
 
