@@ -32,16 +32,17 @@ test: unit layout
 	$(MAKE) --no-print-directory runs; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# Count the simulations and core minutes of each testbench in the last sign-off runs
+# Count the simulations and core minutes of each testbench and planted fault in the last sign-off runs
 runs:
 	@echo "simulations and core minutes per testbench:"; \
-	for bench in build/signoff/*/spec/*/; do \
-	  [ -d "$$bench" ] || continue; \
-	  name=$$(basename $$(dirname $$(dirname $$bench)))/$$(basename $$bench); \
-	  find $$bench -name run.log | while read log; do \
+	for folder in build/signoff/*/spec/*/ build/signoff/*/faults/*/; do \
+	  [ -d "$$folder" ] || continue; \
+	  name=$$(echo $$folder | sed 's|build/signoff/||; s|/spec/|/|; s|/$$||'); \
+	  find $$folder \( -name run.log -o -name command.log \) | while read log; do \
 	    echo $$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$log.cmd) )); \
-	  done | awk -v name=$$name '{runs++; seconds+=$$1} END {printf "  %-36s %4d runs %7.1f min\n", name, runs, seconds/60}'; \
-	done; true
+	  done | awk -v name=$$name '{runs++; seconds+=$$1} END {printf "  %-40s %4d runs %7.1f min\n", name, runs, seconds/60}'; \
+	done | tee build/runs.txt; \
+	awk '{runs+=$$2; minutes+=$$4} END {printf "  %-40s %4d runs %7.1f min\n", "all", runs, minutes}' build/runs.txt
 
 unit:
 	$(PYTHON) tests/run_tests.py

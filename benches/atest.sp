@@ -28,7 +28,7 @@ xtsel0 tsel0 logic_source vl={vdd_logic} v0=0 v1=1 v2=0 v3=1 v4=0 t1=3m t2=3.3m 
 .control
 set num_threads=1
 save atest xdut.xcore.vbg xdut.xcore.vrefl xdut.xcore.vdac xdut.xcore.xbg.core_a
-tran 1u 5.4m 0 2u
+tran 1u 5.4m 0 5u
 meas tran vbg_before find v(xdut.xcore.vbg) at=2.99m
 meas tran vbg_atest find v(atest) at=3.2m
 meas tran vrefl_before find v(xdut.xcore.vrefl) at=3.99m

@@ -16,7 +16,7 @@ wrdata loop_unloaded.i.dat ib
 * tester load selected
 alterparam select=1
 reset
-optran 0 0 0 50u 10m 0
+optran 0 0 0 50u 6m 0
 save xdut.vbg xdut.vcm xdut.vdac outp outn
 op
 let atest_vbg = v(xdut.vbg)

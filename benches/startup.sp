@@ -25,7 +25,9 @@ save vdda vdd_logic pd xdut.xcore.vbg outp outn
 * Integrate with Gear, because the trapezoidal rule rings from step to step through power-down
 * and crawled past ten minutes at fs, 3.0 V, 85 C.
 option method=gear
-tran 1u 14m 0 5u
+
+* Cap the step at 10 us. Each settling time is read to the step, which is 0.5% of the 2 ms limit.
+tran 1u 14m 0 10u
 meas tran vdda_level find v(vdda) at=4m
 meas tran logic_level find v(vdd_logic) at=4m
 let vdda_edge = 0.9 * vdda_level

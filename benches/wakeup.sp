@@ -23,7 +23,7 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 .control
 set num_threads=1
 save outp outn pd vdd_logic
-tran 2u 20m 0 10u
+tran 2u 12m 0 10u
 meas tran logic_level find v(vdd_logic) at=0.1m
 let logic_edge = 0.5 * logic_level
 meas tran t_enable when v(pd)=$&logic_edge fall=1

@@ -127,9 +127,10 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        -40 C the DC solve failed its gmin and source stepping, fell back to a 10 us transient and
        read the bandgap loop with the tester load at a false point (109 dB of loop gain).
      - serious
-     - Each loop testbench first runs a 12 ms transient from a PD release and averages VBG, VCM,
-       VDAC and OUTP - OUTN over its last 0.5 ms. The AC runs' point then comes from a 10 ms
-       transient with PD low from the start (ngspice's ``optran 0 0 0 50u 10m 0``), and the
+     - Each loop testbench first runs an 8 ms transient from a PD release and averages VBG, VCM,
+       VDAC and OUTP - OUTN over its last 0.5 ms. The AC runs' point then comes from a 6 ms
+       transient with PD low from the start (ngspice's ``optran 0 0 0 50u 6m 0``, over twice the
+       longest wake-up), and the
        testbench prints VBG, VCM, VDAC, OUTP and OUTN at that point, unloaded and with the tester
        load. The post script gives no figure when VBG, VCM or VDAC is more than 1% from the settled
        transient or OUTP - OUTN more than 0.5 LSB from it. ``bandgap_tc`` settles VBG from a PD

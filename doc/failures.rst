@@ -217,8 +217,8 @@ Loop testbenches around a false operating point
    -40 C the DC solve failed its gmin and source stepping and fell back to a 10 us transient, and
    the bandgap loop with the tester load selected was then read at a loop gain of 109 dB and
    101.6 degrees, against 62.5 dB and 114.5 degrees around the true point. Each loop testbench now
-   runs a settled transient from a PD release, takes the AC runs' point from a 10 ms transient with
-   PD low from the start (ngspice's optran), prints VBG, VCM, VDAC, OUTP and OUTN at that point, and
+   runs a settled transient from a PD release, takes the AC runs' point from a transient with
+   PD low from the start (ngspice's optran, now 6 ms), prints VBG, VCM, VDAC, OUTP and OUTN at that point, and
    gives no figure when a reference is more than 1% or the bridge more than 0.5 LSB from the
    settled transient. The bandgap drift sweep has the same check at both ends of its range.
 
