@@ -206,6 +206,19 @@ Transfer run time
    own speed therefore moves each run's minutes by a factor of about 2.4, and CI's core-minutes
    follow it.
 
+   The clean-clone run of commit 963fddd, with the model, the register interface, the flow and four
+   faults added, took 31.7 minutes on 8 cores and 234 core-minutes, 125 of them in the 30 transfer
+   runs (4.2 minutes each). A damped trapezoidal rule with a 100 us cap, run beside the unchanged
+   transfer at fast on four mismatch samples, saved 5% and moved INL by up to 0.01 LSB, so the
+   transfer was left as it is. The other testbenches were trimmed instead, each checked at every
+   corner against that run's figures. The loop testbenches take their point from a 6 ms transient
+   instead of 10 ms, and compare it with an 8 ms settled transient instead of 12 ms (59.5 to
+   39.2 core-minutes, every margin the same). The wake-up run ends at 12 ms instead of 20 ms, the
+   code steps come at 6 ms and 10 ms instead of 12 ms and 16 ms, the ATEST run caps its step at
+   5 us instead of 2 us and the start-up run at 10 us instead of 5 us. Start-up times then read up
+   to 10 us earlier. Every other figure of these testbenches moved by less than 0.002 mV or not at
+   all.
+
 Start-up windows
    The first start-up measure judged each event up to the next event, so the power-down interval and
    the start of the dip were counted as a failure to settle. Each event is now judged up to the next
