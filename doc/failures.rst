@@ -216,8 +216,8 @@ Transfer run time
    39.2 core-minutes, every margin the same). The wake-up run ends at 12 ms instead of 20 ms, the
    code steps come at 6 ms and 10 ms instead of 12 ms and 16 ms, the ATEST run caps its step at
    5 us instead of 2 us and the start-up run at 10 us instead of 5 us. Start-up times then read up
-   to 10 us earlier. Every other figure of these testbenches moved by less than 0.002 mV or not at
-   all.
+   to 10 us earlier and the lowest output through the dip up to 3 mV lower. Every figure of the
+   other trimmed testbenches moved by less than 0.002 mV or not at all.
 
 Start-up windows
    The first start-up measure judged each event up to the next event, so the power-down interval and
