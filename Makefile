@@ -35,9 +35,9 @@ test: unit layout
 # Count the simulations and core minutes of each testbench and planted fault in the last sign-off runs
 runs:
 	@echo "simulations and core minutes per testbench:"; \
-	for folder in build/signoff/*/spec/*/ build/signoff/*/faults/*/; do \
+	for folder in build/signoff/*/spec/*/ build/signoff/*/faults/*/run/spec/; do \
 	  [ -d "$$folder" ] || continue; \
-	  name=$$(echo $$folder | sed 's|build/signoff/||; s|/spec/|/|; s|/$$||'); \
+	  name=$$(echo $$folder | sed 's|build/signoff/||; s|/run/spec/$$||; s|/spec/|/|; s|/$$||'); \
 	  find $$folder \( -name run.log -o -name command.log \) | while read log; do \
 	    echo $$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$log.cmd) )); \
 	  done | awk -v name=$$name '{runs++; seconds+=$$1} END {printf "  %-40s %4d runs %7.1f min\n", name, runs, seconds/60}'; \

@@ -160,8 +160,8 @@ with every analog block simulated from its schematic and the R-2R ladder with it
 from its extracted layout, except the rows marked as model, logic or flow. The corners are tt
 (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors high) and fast (ff, 4.5 V, 85 C,
 low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" means the whole
-``signoff run`` that CI makes on a clean clone, and "curves" means the tt runs of ``make curves``
-(no mismatch).
+``signoff run`` that CI made on a clean clone of commit b59e3f6, and "curves" means the tt runs of
+``make curves`` (no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -246,32 +246,32 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
      - 5 mV
      - 0.56 mV
      - 0.88 mV (fast)
-     - model, model and schematic
+     - model, sign-off, model and schematic
    * - Model INL and gain error, 256 codes
      - 1 LSB, +/-4%
      - 0.014 LSB, -0.027%
      - 0.018 LSB (slow), -0.33% (fast)
-     - model, model
+     - model, sign-off, model
    * - Register interface testbench
      - 0 failures
      - 0
      -
-     - logic_bench, logic
+     - logic_bench, sign-off, logic
    * - SDA valid after SCL falls, 100 kHz, 1 us rise
      - 3.45 us
      - 2.21 us
      -
-     - logic_bench, logic
+     - logic_bench, sign-off, logic
    * - Outputs unknown after reset
      - 0
      - 0
      -
-     - logic_reset, logic
+     - logic_reset, sign-off, logic
    * - Stock flow: violations, setup and hold slack with 5% derate
      - 0, 0 ns, 0 ns
      - 0, 197.1 ns, 0.165 ns
      -
-     - flow, sky130_fd_sc_hd
+     - flow, sign-off, sky130_fd_sc_hd
 
 The drivers' input offset (a sigma of 2 mV to 3.5 mV) sets most of a single part's output offset.
 In one of the tt mismatch samples it moved the output at code 00 by 40 mV. The endpoint fit of INL

@@ -193,11 +193,14 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        that share a testbench share its runs (loop_driver, codestep and startup lost one run a
        corner each). ``make test`` prints each testbench's runs and core minutes after the
        sign-off runs.
-     - ``.ci/run`` on a clean clone of commit 26b45b0: 47 minutes on 8 cores and 295 core-minutes,
-       212 of them in the 30 transfer runs, while the crossed corners ran beside it. Not met, and
-       listed in ``signoff/pending``. The transfer now takes 1.2 ms a code, which it needs to read
-       settled codes, with KLU and a 50 us step cap. The attempts to shorten it are in
-       ``doc/failures.rst``.
+     - ``.ci/run`` on a clean clone of commit 26b45b0 took 47 minutes on 8 cores and
+       295 core-minutes, 212 of them in the 30 transfer runs. The transfer could not be made
+       cheaper without moving its figures (attempts in ``doc/failures.rst``), so the loop, wake-up,
+       code-step, start-up and ATEST testbenches were trimmed, each checked at every corner against
+       the run before. On a clean clone of commit b59e3f6, with the model, the register interface,
+       the flow and all four faults, ``.ci/run`` took 25.4 minutes and 184 core-minutes, 100 of
+       them in the transfer. Met in that run, but the machine's own speed was seen to vary by a
+       factor of 2.4, and the README says so.
    * - R19
      - A read at 400 kHz with a 1 us SCL rise cannot meet its data-valid time.
      - minor

@@ -54,11 +54,12 @@ IOUT. Every channel testbench simulates the ladder from its extracted layout.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/jonpzdrv.toml` and `signoff/ladder.toml`
-that `.ci/run` made on a clean clone of commit 26b45b0, and names the testbench that made it. Every
+that `.ci/run` made on a clean clone of commit b59e3f6, and names the testbench that made it. Every
 analog block is simulated as transistors from its schematic (code and control through the level
 shifters, junction areas on every MOS and estimated wire loads in `cells/channel.spice`), except the
 R-2R ladder with its switches and Rf, which every testbench simulates from its extracted layout.
-Nothing is from a model. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors
+Rows marked (model) come from the real-number model with its parameters measured on the blocks at
+the same corner, rows of the register interface from Icarus and the stock flow. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors
 high) and fast (ff, 4.5 V, 85 C, low). Rows with mismatch use 10 fixed-seed samples at each corner.
 The rows from `powerdown_entry` down are the project's own checks of the design review's cases.
 
@@ -72,23 +73,23 @@ The rows from `powerdown_entry` down are the project's own checks of the design 
 | powerdown_current: VDDA powered down | powerdown | at most 200 nA | 13.5 nA | fast | met |
 | wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.67 ms | tt, 10 nF, 4.5 V | met |
 | atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.13 mV | tt | met |
-| model_agreement: model against transistors, settled output at 16 codes (model and schematic) | model | at most 5 mV | 0.88 mV | fast (tt 0.56, slow 0.26, `signoff sim`) | met |
+| model_agreement: model against transistors, settled output at 16 codes (model and schematic) | model | at most 5 mV | 0.88 mV | fast (0.26 to 0.88 over the corners) | met |
 | stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 109.0 deg | slow | met |
 | stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 76.9 deg | fast | met |
 | stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.9 deg | fast | met |
 | stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 80.2 deg | fast, 10 nF | met |
 | startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.25 ms | slow | met |
-| logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners (`signoff sim`) | met |
-| logic_reset: outputs unknown after reset in Icarus | logic_reset | 0 | 0 | no corners (`signoff sim`) | met |
-| flow_violations: stock flow on sky130_fd_sc_hd, routing and antenna | flow | 0 | 0 | no corners (`signoff sim`) | met |
+| logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners | met |
+| logic_reset: outputs unknown after reset in Icarus | logic_reset | 0 | 0 | no corners | met |
+| flow_violations: stock flow on sky130_fd_sc_hd, routing and antenna | flow | 0 | 0 | no corners | met |
 | flow_setup_slack: worst of slow and fast Liberty, 5% derate | flow | at least 0 ns | 197.1 ns | slow | met |
 | flow_hold_slack: the same, hold | flow | at least 0 ns | 0.165 ns | fast | met |
 | bandgap_drift (stretch): box method, -40 C to 85 C | bandgap_tc | at most 40 ppm/C | 18.6 ppm/C | slow | met |
 | dnl (stretch): DNL with mismatch, ladder extracted | transfer | at most 0.3 LSB | 0.20 LSB | slow, sample 6 | met |
 | ladder_inl: ladder alone, extracted, INL of the IOUT current, 10 samples | ladder (ladder.toml) | at most 1 LSB | 0.057 LSB | tt, sample 7 | met |
-| model_inl: the model over 256 codes, endpoint-fit INL (model) | model | at most 1 LSB | 0.018 LSB | slow (`signoff sim`) | met |
-| model_gain_error: the model over 256 codes, endpoint gain error (model) | model | -4% to +4% | -0.33% | fast (`signoff sim`) | met |
-| model_dnl (stretch): the model over 256 codes, DNL (model) | model | at most 0.3 LSB | 0.035 LSB | slow (`signoff sim`) | met |
+| model_inl: the model over 256 codes, endpoint-fit INL (model) | model | at most 1 LSB | 0.018 LSB | slow | met |
+| model_gain_error: the model over 256 codes, endpoint gain error (model) | model | -4% to +4% | -0.33% | fast | met |
+| model_dnl (stretch): the model over 256 codes, DNL (model) | model | at most 0.3 LSB | 0.035 LSB | slow | met |
 | powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.7 mV | slow | met |
 | powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 0.010 nA | fast | met |
 | sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 83.6 nA | slow, 10 us ramp | met |
@@ -110,14 +111,22 @@ The rows from `powerdown_entry` down are the project's own checks of the design 
 
 `signoff run signoff/ladder.toml` ends `SIGNOFF PASS`: no DRC violation in KLayout's deck or Magic's
 full rules, an LVS match of 122 devices and 21 ports, and row ladder_inl. `signoff run
-signoff/jonpzdrv.toml` ends `SIGNOFF OPEN` with only the rows of the model, the register interface and
-its flow open, as `signoff/pending` lists. Both planted faults were caught: the ladder's leg unit wired
-to the wrong tap fails LVS, and the start-up enable driven from the wrong phase of PD reads 2276 nA
-against row powerdown_startup's 10 nA.
+signoff/jonpzdrv.toml` ends `SIGNOFF PASS` with every row met and `signoff/pending` empty. All four
+planted faults were caught:
 
-The whole `.ci/run` took 47 minutes on 8 cores, 295 core-minutes, while the crossed corners ran beside
-it on the same machine. The 30 transfer runs took 212 of them. That is over the 30 minutes and 200
-core-minutes that CI aims at, and is listed in `signoff/pending`. Each block's shortest testbench was
+| Fault | Slip | Caught by |
+|---|---|---|
+| `ladder_wrong_tap` | a leg unit of bit 3 wired to the neighbouring tap in `layout/ladder.tcl` | LVS of the ladder |
+| `startup_enable_phase` | the bandgap start-up's enable taken from PD instead of PD_B | row powerdown_startup, 2276 nA against 10 nA |
+| `model_gain_five_units` | drv P's Rf_p of five units instead of six in `cells/gain_network.spice` | row model_gain_error, -5.31% at fast (-5.03% to -5.31% over the corners) |
+| `key_stays_armed` | the armed TEST write leaves KEY armed in `rtl/jonpzdrv_regs.sv` | row logic_bench, 34 failures |
+
+The whole `.ci/run` took 25.4 minutes on 8 cores and 184 core-minutes (user and system time), within
+CI's aim of 30 minutes and 200 core-minutes. The 30 transfer runs took 100 of them, 3.3 minutes each.
+`make test` prints each testbench's runs and minutes after the sign-off runs. The machine's own
+speed moves these minutes: the same transfer run took 4.2 minutes in the run before, and a short
+copy of it took 2.4 times longer an hour after a first timing with the machine idle both times. On a
+2-core machine of today's speed CI would take about 95 minutes (184 core-minutes over 2 cores). Each block's shortest testbench was
 also run at eight crossed corners outside CI, with every row met (table in `doc/design_review.rst`).
 
 ## Set-up and use
@@ -185,8 +194,8 @@ down with the test mux open.
   current into VREFL moves VCM through the reference divider when the loop is broken at IOUT. In closed
   loop vgamp holds IOUT at VCM with its own gain (over 80 dB), which sets the transfer.
 - The transfer testbench counts the code up in a transient, 1.2 ms a code, because a DC sweep of the
-  whole channel did not converge. Each code is read at 95% of its step. Its 30 runs take about
-  4 minutes each.
+  whole channel did not converge. Each code is read at 95% of its step. Its 30 runs take 3.3 to
+  4.2 minutes each.
 - The hold releases the bridge once VDAC is within about 12 mV to 17 mV of VCM (19 mV at worst over
   8 mismatch samples at the fast corner). At code 00 VDAC equals VCM, so a wake-up at code 00 has that
   much less margin against the -0.60 V bound than a wake-up at code FF, which is the case the
@@ -202,5 +211,5 @@ down with the test mux open.
 - The model's parameters come from one load (10 nF) without mismatch, its slew from a rising step
   only, and seven of its time constants and supply levels are estimates that no testbench measures
   (listed in the model's source).
-- The sign-off run is over CI's aim of 30 minutes on 8 cores and 200 core-minutes (see Results), and a
-  2-core machine would need about two and a half hours for it.
+- CI's time depends on the machine's speed, which was seen to vary by a factor of 2.4 on an idle
+  machine. At the slowest speed seen, the 184 core-minutes of the last run would be over 400.
