@@ -230,7 +230,7 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
    * - Bandgap start-up, enable, slow ramp and supply dip
      - 2 ms
      -
-     - 0.25 ms (slow)
+     - 0.245 ms (slow)
      - startup, sign-off
    * - Phase margin, bandgap, refbuf, vgamp, drivers
      - 45 deg

@@ -43,7 +43,7 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - pd arms the start-up (sense node low) and cuts its injector with a series switch, so it draws
        nothing in power-down and fires at the falling edge of pd.
      - ``powerdown`` prints the start-up branch current (row ``powerdown_startup``, 0.010 nA worst, at fast);
-       ``startup`` shows recovery from a supply dip with the channel enabled (0.25 ms worst, at slow).
+       ``startup`` shows recovery from a supply dip with the channel enabled (0.245 ms worst, at slow).
    * - R4
      - With VDD_LOGIC absent the shifters keep whatever state the VDDA ramp left.
      - serious

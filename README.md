@@ -78,7 +78,7 @@ The rows from `powerdown_entry` down are the project's own checks of the design 
 | stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 76.9 deg | fast | met |
 | stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.9 deg | fast | met |
 | stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 80.2 deg | fast, 10 nF | met |
-| startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.25 ms | slow | met |
+| startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.245 ms | slow | met |
 | logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners | met |
 | logic_reset: outputs unknown after reset in Icarus | logic_reset | 0 | 0 | no corners | met |
 | flow_violations: stock flow on sky130_fd_sc_hd, routing and antenna | flow | 0 | 0 | no corners | met |
