@@ -160,7 +160,7 @@ with every analog block simulated from its schematic and the R-2R ladder with it
 from its extracted layout, except the rows marked as model, logic or flow. The corners are tt
 (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors high) and fast (ff, 4.5 V, 85 C,
 low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" means the whole
-``signoff run`` that CI made on a clean clone of commit b59e3f6, and "curves" means the tt runs of
+``signoff run`` that CI made on a clean clone of commit c07be60, and "curves" means the tt runs of
 ``make curves`` (no mismatch).
 
 .. list-table::

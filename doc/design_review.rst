@@ -197,9 +197,9 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        295 core-minutes, 212 of them in the 30 transfer runs. The transfer could not be made
        cheaper without moving its figures (attempts in ``doc/failures.rst``), so the loop, wake-up,
        code-step, start-up and ATEST testbenches were trimmed, each checked at every corner against
-       the run before. On a clean clone of commit b59e3f6, with the model, the register interface,
-       the flow and all four faults, ``.ci/run`` took 25.4 minutes and 184 core-minutes, 100 of
-       them in the transfer. Met in that run, but the machine's own speed was seen to vary by a
+       the run before. On clean clones of commits b59e3f6 and c07be60, with the model, the register
+       interface, the flow and all four faults, ``.ci/run`` took 25.4 and 24.2 minutes and 184 and
+       177 core-minutes, 100 and 99 of them in the transfer. Met in that run, but the machine's own speed was seen to vary by a
        factor of 2.4, and the README says so.
    * - R19
      - A read at 400 kHz with a 1 us SCL rise cannot meet its data-valid time.

@@ -54,7 +54,7 @@ IOUT. Every channel testbench simulates the ladder from its extracted layout.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/jonpzdrv.toml` and `signoff/ladder.toml`
-that `.ci/run` made on a clean clone of commit b59e3f6, and names the testbench that made it. Every
+that `.ci/run` made on a clean clone of commit c07be60, and names the testbench that made it. Every
 analog block is simulated as transistors from its schematic (code and control through the level
 shifters, junction areas on every MOS and estimated wire loads in `cells/channel.spice`), except the
 R-2R ladder with its switches and Rf, which every testbench simulates from its extracted layout.
@@ -121,12 +121,12 @@ planted faults were caught:
 | `model_gain_five_units` | drv P's Rf_p of five units instead of six in `cells/gain_network.spice` | row model_gain_error, -5.31% at fast (-5.03% to -5.31% over the corners) |
 | `key_stays_armed` | the armed TEST write leaves KEY armed in `rtl/jonpzdrv_regs.sv` | row logic_bench, 34 failures |
 
-The whole `.ci/run` took 25.4 minutes on 8 cores and 184 core-minutes (user and system time), within
-CI's aim of 30 minutes and 200 core-minutes. The 30 transfer runs took 100 of them, 3.3 minutes each.
+The whole `.ci/run` took 24.2 minutes on 8 cores and 177 core-minutes (user and system time), within
+CI's aim of 30 minutes and 200 core-minutes. The 30 transfer runs took 99 of them, 3.3 minutes each.
 `make test` prints each testbench's runs and minutes after the sign-off runs. The machine's own
-speed moves these minutes: the same transfer run took 4.2 minutes in the run before, and a short
+speed moves these minutes: the same transfer run took 4.2 minutes in the clean-clone run of commit 963fddd, and a short
 copy of it took 2.4 times longer an hour after a first timing with the machine idle both times. On a
-2-core machine of today's speed CI would take about 95 minutes (184 core-minutes over 2 cores). Each block's shortest testbench was
+2-core machine of today's speed CI would take about 90 minutes (177 core-minutes over 2 cores). Each block's shortest testbench was
 also run at eight crossed corners outside CI, with every row met (table in `doc/design_review.rst`).
 
 ## Set-up and use
@@ -212,4 +212,4 @@ down with the test mux open.
   only, and seven of its time constants and supply levels are estimates that no testbench measures
   (listed in the model's source).
 - CI's time depends on the machine's speed, which was seen to vary by a factor of 2.4 on an idle
-  machine. At the slowest speed seen, the 184 core-minutes of the last run would be over 400.
+  machine. At the slowest speed seen, the 177 core-minutes of the last run would be over 400.
