@@ -96,16 +96,20 @@ def endpoint_fit(codes, outputs):
     return volts, span / 255
 
 
+def fit_errors(volts, lsb):
+    """Signed deviation of each code's output from the endpoint line, in LSB of the fit."""
+    return [(volts[code] - (volts[0] + lsb * code)) / lsb for code in range(256)]
+
+
 def inl_profile(codes, outputs):
     """Signed endpoint-fit INL of each code 0 to 255, in LSB of the endpoint fit."""
-    volts, lsb = endpoint_fit(codes, outputs)
-    return [(volts[code] - (volts[0] + lsb * code)) / lsb for code in range(256)]
+    return fit_errors(*endpoint_fit(codes, outputs))
 
 
 def linearity(codes, outputs):
     """Endpoint-fit INL, DNL (in LSB of the endpoint fit) and gain error (%) over all 256 codes."""
     volts, lsb = endpoint_fit(codes, outputs)
-    inl = max(abs(error) for error in inl_profile(codes, outputs))
+    inl = max(abs(error) for error in fit_errors(volts, lsb))
     dnl = max(abs((volts[code] - volts[code - 1]) / lsb - 1) for code in range(1, 256))
     gain_error = ((volts[255] - volts[0]) / CODE_SPAN_V - 1) * 100
     return inl, dnl, gain_error
