@@ -1,7 +1,9 @@
 // jonpzdrv channel, real-number model
 `timescale 1ns / 1ps
 
-module jonpzdrv_channel (
+module jonpzdrv_channel #(
+  parameter real PIEZO_NF = 10.0
+) (
   input  real        vdda,
   input  real        vdd_logic,
   input  logic [7:0] code,
@@ -33,15 +35,26 @@ module jonpzdrv_channel (
   real drvn_gain = 2.49920;
   real drvn_offset = 9.374e-3;
 
-  // bridge settling into the piezo
-  real slew_v_per_ms = 2.009;
-  real tau_ms = 0.2475;
+  // Bridge settling into the piezo, characterized at 1 nF and 10 nF. Each time constant is the one
+  // that, after the slew, brings a wake-up from the hold's release to within 0.5 LSB of code FF as
+  // late as the drivers' block run does, so it also covers their slow tail and the references'
+  // arrival after the release.
+  real slew_1n_v_per_ms = 4.0;
+  real slew_10n_v_per_ms = 2.0;
+  real tau_1n_ms = 0.17;
+  real tau_10n_ms = 0.24;
+
+  // piezo capacitance
+  real piezo_nf = PIEZO_NF;
 
   // enable edge to the hold's release
   real wake_ms = 0.450;
 
-  // Estimates that no testbench measures: the references' rise, the clamp, the pull-down, the test
-  // mux and the supply levels below which the channel counts as powered down
+  // Estimates that no testbench measures. The references' rise is folded into the wake-up delay and
+  // tau, because the bridge waits for the hold. The clamp, the pull-down and the test mux act only in
+  // the hold, in power-down and on ATEST, which no row of the model judges. The supply levels below
+  // which the channel counts as powered down are the level shifters' and the hold's, whose edges no
+  // model figure depends on.
   real reference_tau_ms = 0.05;
   real clamp_tau_us = 20.0;
   real pulldown_tau_ms = 0.5;
@@ -68,7 +81,9 @@ module jonpzdrv_channel (
   real vbg_node, vcm_node, vrefl_node, vdac_node;
   logic power_down, held;
 
-  // Step shares of the lags and the slew, set once the parameters are read
+  // Slew and time constant at the piezo, then the step shares of the lags and the slew, set once the
+  // parameters are read
+  real slew_v_per_ms, tau_ms;
   real reference_share, clamp_share, pulldown_share, settle_share, precharge_share, gate_share;
   real slew_step;
 
@@ -93,8 +108,11 @@ module jonpzdrv_channel (
     else if (name == "drvp_offset") drvp_offset = value;
     else if (name == "drvn_gain") drvn_gain = value;
     else if (name == "drvn_offset") drvn_offset = value;
-    else if (name == "slew_v_per_ms") slew_v_per_ms = value;
-    else if (name == "tau_ms") tau_ms = value;
+    else if (name == "slew_1n_v_per_ms") slew_1n_v_per_ms = value;
+    else if (name == "slew_10n_v_per_ms") slew_10n_v_per_ms = value;
+    else if (name == "tau_1n_ms") tau_1n_ms = value;
+    else if (name == "tau_10n_ms") tau_10n_ms = value;
+    else if (name == "piezo_nf") piezo_nf = value;
     else if (name == "wake_ms") wake_ms = value;
     else if (name == "reference_tau_ms") reference_tau_ms = value;
     else if (name == "clamp_tau_us") clamp_tau_us = value;
@@ -150,10 +168,24 @@ module jonpzdrv_channel (
     $fclose(file);
 
     // Check the values that divide or scale time
-    if (ladder_rf <= 0.0 || tau_ms <= 0.0 || slew_v_per_ms <= 0.0 || wake_ms < 0.0 ||
-        reference_tau_ms <= 0.0 || clamp_tau_us <= 0.0 || pulldown_tau_ms <= 0.0 ||
-        precharge_tau_us <= 0.0 || gate_tau_us <= 0.0 || step_us <= 0.0)
+    if (ladder_rf <= 0.0 || tau_1n_ms <= 0.0 || tau_10n_ms <= 0.0 || slew_1n_v_per_ms <= 0.0 ||
+        slew_10n_v_per_ms <= 0.0 || wake_ms < 0.0 || reference_tau_ms <= 0.0 || clamp_tau_us <= 0.0 ||
+        pulldown_tau_ms <= 0.0 || precharge_tau_us <= 0.0 || gate_tau_us <= 0.0 || step_us <= 0.0)
       $fatal(1, "jonpzdrv_channel: %s holds a time, slew or resistance that is not positive", path);
+  endtask
+
+  // Slew and time constant at the piezo. The slew is the drivers' own limit in series with the
+  // current they push into the piezo, so 1/slew is linear in the capacitance, and so is the time
+  // constant. Both lines run through the two characterized loads.
+  task automatic set_load;
+    real share, ms_per_volt;
+    if (piezo_nf <= 0.0) $fatal(1, "jonpzdrv_channel: piezo_nf %g is not positive", piezo_nf);
+    share = (piezo_nf - 1.0) / (10.0 - 1.0);
+    ms_per_volt = (1.0 - share) / slew_1n_v_per_ms + share / slew_10n_v_per_ms;
+    tau_ms = (1.0 - share) * tau_1n_ms + share * tau_10n_ms;
+    if (ms_per_volt <= 0.0 || tau_ms <= 0.0)
+      $fatal(1, "jonpzdrv_channel: no positive slew or time constant at %g nF", piezo_nf);
+    slew_v_per_ms = 1.0 / ms_per_volt;
   endtask
 
   // Equations
@@ -252,6 +284,7 @@ module jonpzdrv_channel (
 
   initial begin
     string path;
+    real load;
     ladder_i[0] = 7.33135e-9;
     ladder_i[1] = 14.6580e-9;
     ladder_i[2] = 29.3101e-9;
@@ -261,6 +294,8 @@ module jonpzdrv_channel (
     ladder_i[6] = 468.734e-9;
     ladder_i[7] = 937.370e-9;
     if ($value$plusargs("model_params=%s", path)) read_parameters(path);
+    if ($value$plusargs("piezo_nf=%f", load)) piezo_nf = load;
+    set_load;
     set_steps(step_us * 1e-6);
     update;
     forever begin

@@ -1,5 +1,4 @@
 jonpzdrv model channel on transistors
-.param cload=10n
 
 * supplies
 vdda vdda 0 {vdd}
@@ -10,8 +9,8 @@ xdut vdda 0 vdd_logic c7 c6 c5 c4 c3 c2 c1 c0 pd tpre tsel1 tsel0 outp outn ates
 xpiezo outp outn piezo c={cload}
 catest atest 0 100p
 
-* enabled at 0.2 ms, test mux off; the code bits come from the sources above
-xpd pd logic_source vl={vdd_logic} v0=1 v1=0 t1=0.2m
+* enabled at t_enable, test mux off; the code bits come from the sources above
+xpd pd logic_source vl={vdd_logic} v0=1 v1=0 t1={t_enable}
 xtpre tpre logic_source vl={vdd_logic}
 xtsel1 tsel1 logic_source vl={vdd_logic}
 xtsel0 tsel0 logic_source vl={vdd_logic}

@@ -19,13 +19,15 @@ module model_tb;
   localparam real CODE_STEP_MS = 2.0;
 
   integer file;
+  string wakeup_file = "model_wakeup.dat";
 
   initial begin
     if (!$value$plusargs("vdda=%f", vdda)) $fatal(1, "model_tb: no +vdda");
     if (!$value$plusargs("vdd_logic=%f", vdd_logic)) $fatal(1, "model_tb: no +vdd_logic");
 
     // Wake up at code FF, sampling the differential output every 10 us
-    file = $fopen("model_wakeup.dat", "w");
+    void'($value$plusargs("wakeup_file=%s", wakeup_file));
+    file = $fopen(wakeup_file, "w");
     $fdisplay(file, "time diff");
     $display("t_enable = %.9e", ENABLE_MS * 1e-3);
     fork
@@ -37,6 +39,8 @@ module model_tb;
     join
     $fclose(file);
     $display("model_tb: wake-up written");
+    $display("piezo_nf = %.9e", dut.piezo_nf);
+    if ($test$plusargs("wakeup_only")) $finish;
 
     // Count the code up from 00 to FF and read each settled code; the first step is full scale
     file = $fopen("model_transfer.dat", "w");

@@ -18,9 +18,9 @@ rdrvp ib_drvp 0 1meg
 rdrvn ib_drvn 0 1meg
 rtest ib_test 0 1meg
 
-* code FF until 4 ms, then code 00, at VDDA through 1 kohm
-von on 0 pwl(0 {vdd} 4m {vdd} {4m+edge} 0)
-voff off 0 pwl(0 0 4m 0 {4m+edge} {vdd})
+* code FF until 5 ms, then code 00, at VDDA through 1 kohm
+von on 0 pwl(0 {vdd} 5m {vdd} {5m+edge} 0)
+voff off 0 pwl(0 0 5m 0 {5m+edge} {vdd})
 rb7 on b7 1k
 rb6 on b6 1k
 rb5 on b5 1k
@@ -63,18 +63,21 @@ cw_holdb hold_b 0 100f
 set num_threads=1
 save vbg vcm vrefl vdac hold pd vdd_logic vdda
 option method=gear
-tran 1u 5m 0 5u
+tran 1u 6m 0 5u
 meas tran logic_level find v(vdd_logic) at=0.1m
 meas tran vdda_level find v(vdda) at=0.1m
 let logic_edge = 0.5 * logic_level
 let hold_edge = 0.5 * vdda_level
 meas tran t_enable when v(pd)=$&logic_edge fall=1
 meas tran t_release when v(hold)=$&hold_edge fall=1
-meas tran vbg_level avg v(vbg) from=3.6m to=4m
-meas tran vcm_level avg v(vcm) from=3.6m to=4m
-meas tran vrefl_level avg v(vrefl) from=3.6m to=4m
-meas tran vdac_ff avg v(vdac) from=3.6m to=4m
-meas tran vdac_00 avg v(vdac) from=4.6m to=5m
-meas tran hold_max max v(hold) from=3m to=5m
+meas tran vbg_level avg v(vbg) from=4.6m to=5m
+meas tran vcm_level avg v(vcm) from=4.6m to=5m
+meas tran vrefl_level avg v(vrefl) from=4.6m to=5m
+meas tran vdac_ff avg v(vdac) from=4.6m to=5m
+meas tran vdac_00 avg v(vdac) from=5.6m to=6m
+meas tran hold_max max v(hold) from=3m to=6m
+set wr_singlescale
+set wr_vecnames
+wrdata references.dat v(vcm) v(vrefl) v(vdac)
 .endc
 .end

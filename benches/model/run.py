@@ -13,13 +13,14 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 from figures import (LSB_V, FigureError, linearity, read_table, read_values, sample,  # noqa: E402
-                     settle_time, step_excursion)
+                     step_excursion)
 
 MODEL = os.path.join(ROOT, "model", "jonpzdrv_channel.sv")
 MODEL_BENCH = os.path.join(HERE, "model_tb.sv")
 
-# Channel on transistors: code 00 through the wake-up, then 15 more codes 17 apart
-CHANNEL_CODES = list(range(0, 256, 17))
+# Channel on transistors: code FF from the enable edge through the wake-up into 10 nF, then 15 more
+# codes 17 apart down to 00
+CHANNEL_CODES = list(range(255, -1, -17))
 CHANNEL_ENABLE = 0.2e-3
 CHANNEL_FIRST = 7e-3
 CHANNEL_STEP = 2e-3
@@ -27,15 +28,31 @@ CHANNEL_WINDOW = 0.1e-3
 CHANNEL_DRIFT_V = 0.5e-3
 EDGE = 10e-9
 
-# Drivers with the gain network: two DC points, a full-scale step and a one-code step
-DRIVER_STEP = 4e-3
-DRIVER_SMALL = 9.5e-3
-DRIVER_END = 11e-3
+# Piezo loads (nF) at which the drivers' settling is measured; the channel run uses the heavy one
+LIGHT_NF = 1
+HEAVY_NF = 10
+
+# Wake-up into the light load on transistors, code FF from the same enable edge
+LIGHT_END = 4e-3
+
+# Drivers with the gain network: the references run replayed, code FF until its code step at 5 ms,
+# then code 00 until the end (the heavy load only)
+DRIVER_CODE_STEP = 5e-3
+DRIVER_END = 8.5e-3
 DRIVER_WINDOW = 0.2e-3
+
+# Largest step of a replayed reference from its straight segments, 0.1 mV on the differential output
+REPLAY_TOLERANCE_V = 20e-6
+
+# Last stretch of a wake-up whose mean is its settled value
+WAKEUP_WINDOW = 0.5e-3
 
 # Shares of a large step between which its slew is read
 SLEW_FROM = 0.1
 SLEW_TO = 0.7
+
+# Bisection steps of the fitted time constant, each halving its bracket
+FIT_STEPS = 100
 
 # ngspice log lines that void a run
 SPICE_FAILURE = re.compile(r"error|failed|aborted|singular matrix|timestep too small", re.IGNORECASE)
@@ -124,10 +141,9 @@ def driver_parameters(low, high, vcm, vcm_vrefl):
             "drvn_gain": drvn_gain, "drvn_offset": drvn_offset}
 
 
-def slew_rate(times, values, start, stop, window):
-    """Average rate (V/s) of a large step from SLEW_FROM to SLEW_TO of its swing."""
-    initial = window_mean(times, values, start - window, start)
-    final = window_mean(times, values, stop - window, stop)
+def slew_rate(times, values, start, initial, final):
+    """Average rate (V/s) of a large step from initial to final, read from SLEW_FROM to SLEW_TO of its
+    swing after start."""
     swing = final - initial
     if abs(swing) < 10 * LSB_V:
         raise FigureError("the large step moves less than 10 LSB")
@@ -138,13 +154,81 @@ def slew_rate(times, values, start, stop, window):
     return (SLEW_TO - SLEW_FROM) * abs(swing) / (late - early)
 
 
-def time_constant(times, values, start, stop, window):
-    """Time from start until a small step covers 1 - 1/e of its swing."""
-    initial = window_mean(times, values, start - window, start)
-    final = window_mean(times, values, stop - window, stop)
-    if abs(final - initial) < 0.2 * LSB_V:
-        raise FigureError("the small step moves less than 0.2 LSB")
-    return crossing(times, values, start, initial + (1 - math.exp(-1)) * (final - initial)) - start
+def settling_time(times, values, start, final, tolerance):
+    """Time from start until the signal enters final +/- tolerance for the last time, interpolated
+    between the last sample outside and the next one."""
+    if not times[0] <= start < times[-1]:
+        raise FigureError(f"no data after {start:g} s")
+    last = None
+    for index, (time, value) in enumerate(zip(times, values)):
+        if time >= start and abs(value - final) > tolerance:
+            last = index
+    if last is None:
+        return 0.0
+    if last == len(times) - 1:
+        raise FigureError(f"never within {tolerance:.3g} of {final:.6g}")
+    before, after = values[last], values[last + 1]
+    edge = final + math.copysign(tolerance, before - final)
+    share = (edge - before) / (after - before)
+    return times[last] + share * (times[last + 1] - times[last]) - start
+
+
+def wakeup_time(times, values, enable, stop, window):
+    """Enable edge to within 0.5 LSB of the settled value, the mean of the last window before stop."""
+    inside = [(time, value) for time, value in zip(times, values) if time <= stop]
+    times, values = [time for time, _ in inside], [value for _, value in inside]
+    final, _ = step_excursion(times, values, enable, stop, window)
+    settle = settling_time(times, values, enable, final, LSB_V / 2)
+    if enable + settle > stop - window:
+        raise FigureError(f"the wake-up from {enable:g} s settles inside its last {window * 1e3:g} ms")
+    return settle
+
+
+def bridge_settling(swing, slew, tau, tolerance):
+    """Time the model's bridge takes to come within tolerance of a step of swing: it slews until the
+    error falls to slew * tau, then settles with tau."""
+    if swing > slew * tau:
+        return (swing - slew * tau) / slew + tau * math.log(slew * tau / tolerance)
+    return tau * math.log(swing / tolerance)
+
+
+def fitted_time_constant(swing, slew, settle, tolerance):
+    """Time constant with which the model's bridge, slewing at slew, settles a step of swing to within
+    tolerance in settle."""
+    if not (swing > tolerance and slew > 0 and settle > 0):
+        raise FigureError(f"no step to fit: swing {swing:.4g} V, slew {slew:.4g} V/s, settle {settle:.4g} s")
+    low, high = tolerance / slew, settle
+    if bridge_settling(swing, slew, low, tolerance) >= settle:
+        raise FigureError(f"a step of {swing:.4g} V at {slew * 1e-3:.4g} V/ms cannot settle in {settle * 1e3:.4g} ms")
+    if bridge_settling(swing, slew, high, tolerance) <= settle:
+        raise FigureError(f"no time constant up to {settle * 1e3:.4g} ms fits")
+    for _ in range(FIT_STEPS):
+        middle = 0.5 * (low + high)
+        if bridge_settling(swing, slew, middle, tolerance) > settle:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def drivers_settling(times, diff, release, stop, window):
+    """Swing, slew (V/s) and settling time from the hold's release of the drivers' wake-up to the mean
+    of its last window before stop."""
+    inside = [(time, value) for time, value in zip(times, diff) if time <= stop]
+    times, diff = [time for time, _ in inside], [value for _, value in inside]
+    initial = sample(times, diff, release)
+    final, _ = step_excursion(times, diff, release, stop, window)
+    settle = settling_time(times, diff, release, final, LSB_V / 2)
+    if release + settle > stop - window:
+        raise FigureError(f"the drivers' wake-up from {release:g} s settles inside its last {window * 1e3:g} ms")
+    return {"swing": final - initial, "slew": slew_rate(times, diff, release, initial, final), "settle": settle}
+
+
+def error_pct(model, transistors):
+    """|model - transistors| in percent of the transistors' figure."""
+    if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:
+        raise FigureError(f"cannot compare {model!r} with {transistors!r}")
+    return abs(model - transistors) / transistors * 100
 
 
 # Channel against the model
@@ -184,12 +268,6 @@ def agreement_mv(model, transistors):
     return abs(model[worst] - transistors[worst]) * 1e3, worst
 
 
-def model_wakeup_ms(times, diff, enable):
-    """Enable edge to within 0.5 LSB of the final differential output, in ms."""
-    final, _ = step_excursion(times, diff, enable, times[-1], 0.5e-3)
-    return settle_time(times, diff, enable, final, LSB_V / 2) * 1e3
-
-
 def write_parameters(path, parameters):
     with open(path, "w") as handle:
         for name, value in parameters.items():
@@ -217,11 +295,47 @@ def code_sources(schedule):
     return lines
 
 
-def write_deck(folder, name, lines):
-    """Write a deck from its template in this folder: the title line, then the header, the cells,
-    the channel, the stimulus and the given lines, then the rest of the template."""
-    with open(os.path.join(HERE, f"{name}.sp")) as template:
-        title, *body = template.read().splitlines()
+def thinned(times, values, tolerance):
+    """Indices of the points that keep a waveform within tolerance of its straight segments; a time
+    that does not rise is dropped."""
+    rising = [0]
+    for index in range(1, len(times)):
+        if times[index] > times[rising[-1]]:
+            rising.append(index)
+    kept = [0]
+    for position in range(1, len(rising)):
+        first, index = rising[kept[-1]], rising[position]
+        slope = (values[index] - values[first]) / (times[index] - times[first])
+        if any(abs(values[first] + slope * (times[middle] - times[first]) - values[middle]) > tolerance
+               for middle in rising[kept[-1] + 1:position]):
+            kept.append(position - 1)
+    if len(rising) > 1:
+        kept.append(len(rising) - 1)
+    return [rising[position] for position in kept]
+
+
+def replay_sources(times, columns):
+    """One PWL source a node, named v followed by the node, that replays a run's waveform within
+    REPLAY_TOLERANCE_V."""
+    lines = []
+    for node, values in columns.items():
+        points = [f"{times[index]:.9g} {values[index]:.9g}" for index in thinned(times, values, REPLAY_TOLERANCE_V)]
+        if len(points) < 2:
+            raise FigureError(f"{node}: fewer than two points to replay")
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+        lines.append("+ )")
+    return lines
+
+
+def write_deck(folder, template, lines, name=None):
+    """Write a deck from a template in this folder: the title line, then the header, the cells,
+    the channel, the stimulus and the given lines, then the rest of the template. A deck under its own
+    name writes its data under that name too."""
+    name = name or template
+    with open(os.path.join(HERE, f"{template}.sp")) as source:
+        title, *body = source.read().splitlines()
+    body = [line.replace(f"wrdata {template}.dat", f"wrdata {name}.dat") for line in body]
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                 os.path.join(ROOT, "cells", "channel.spice"), os.path.join(ROOT, "benches", "stimulus.spice")]
     text = [title] + [f".include {path}" for path in includes] + lines + body
@@ -247,17 +361,20 @@ def finish_spice(folder, name, started):
     return os.path.join(folder, f"{name}.log")
 
 
-def run_model(folder, parameters):
+def run_model(folder, name, load_nf, options=()):
+    """Run the compiled model testbench with the parameter file at one piezo load; its log is name.log
+    and its wake-up name_wakeup.dat."""
     begin = time.monotonic()
-    write_parameters(os.path.join(folder, "model.params"), parameters)
-    compiled = os.path.join(folder, "model.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", compiled, MODEL, MODEL_BENCH], check=True)
-    with open(os.path.join(folder, "model.log"), "w") as log:
-        subprocess.run(["vvp", "-n", compiled, "+model_params=model.params",
-                        f"+vdda={os.environ['SIGNOFF_VDD']}", f"+vdd_logic={os.environ['SIGNOFF_VDD_LOGIC']}"],
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        subprocess.run(["vvp", "-n", "model.vvp", "+model_params=model.params", f"+piezo_nf={load_nf}",
+                        f"+wakeup_file={name}_wakeup.dat", f"+vdda={os.environ['SIGNOFF_VDD']}",
+                        f"+vdd_logic={os.environ['SIGNOFF_VDD_LOGIC']}", *options],
                        cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
-    print(f"model: Icarus took {time.monotonic() - begin:.1f} s", flush=True)
-    return os.path.join(folder, "model.log")
+    print(f"{name}: Icarus took {time.monotonic() - begin:.1f} s", flush=True)
+    values = read_values(os.path.join(folder, f"{name}.log"), ["t_enable", "piezo_nf"])
+    if abs(values["piezo_nf"] - load_nf) > 1e-6 * load_nf:
+        raise FigureError(f"{name}: the model ran at {values['piezo_nf']:g} nF, not {load_nf:g} nF")
+    return values["t_enable"]
 
 
 def main():
@@ -269,14 +386,16 @@ def main():
         return 1
     begin = time.monotonic()
     running = []
+    results = {}
     try:
-        # Start the channel on transistors, the longest run
+        # Start the channel on transistors into the heavy load, the longest run, beside the rest
         schedule = channel_schedule(CHANNEL_CODES, CHANNEL_ENABLE, CHANNEL_FIRST, CHANNEL_STEP)
-        write_deck(folder, "channel", code_sources(schedule) + [f".param t_end={schedule[-1][2]:.9g}"])
+        write_deck(folder, "channel", code_sources(schedule) + [
+            f".param t_end={schedule[-1][2]:.9g} t_enable={CHANNEL_ENABLE:.9g} cload={HEAVY_NF}n"])
         channel = start_spice(folder, "channel")
         running.append(channel[0])
 
-        # Read the references with their loads
+        # Read the references with their loads and the real hold
         write_deck(folder, "references", [])
         log = finish_spice(folder, "references", start_spice(folder, "references"))
         names = ["t_enable", "t_release", "vdda_level", "vbg_level", "vcm_level", "vrefl_level",
@@ -285,42 +404,63 @@ def main():
         parameters = reference_parameters(values)
         vcm, span = parameters["vcm"], parameters["vcm_vrefl"]
         levels = [f".param vcm_level={vcm:.9g}", f".param vrefl_level={vcm - span:.9g}"]
+        replay_times, replay_vcm, replay_vrefl, replay_vdac = read_table(os.path.join(folder, "references.dat"), 4)
+        if not replay_times[-1] > DRIVER_CODE_STEP:
+            raise FigureError("the references run ends before its code step")
 
-        # Measure the ladder and the drivers side by side
+        # Measure the ladder
         rf_drive = 0.5
         write_deck(folder, "ladder", levels)
-        vdac_low, vdac_high = values["vdac_00"], values["vdac_ff"]
-        write_deck(folder, "drivers", levels + [
-            f".param vdac_low={vdac_low:.9g} vdac_high={vdac_high:.9g} vdac_last={vdac_high - span / 256:.9g}",
-            f".param t_step={DRIVER_STEP:.9g} t_small={DRIVER_SMALL:.9g} t_end={DRIVER_END:.9g}"])
-        ladder = start_spice(folder, "ladder")
-        drivers = start_spice(folder, "drivers")
-        running += [ladder[0], drivers[0]]
-
-        log = finish_spice(folder, "ladder", ladder)
+        log = finish_spice(folder, "ladder", start_spice(folder, "ladder"))
         codes, currents = read_table(os.path.join(folder, "ladder.dat"), 2)
         weights, rf = ladder_parameters(codes, currents, read_values(log, ["rf_current"])["rf_current"], rf_drive)
         parameters.update({f"ladder_i{bit}": weight for bit, weight in enumerate(weights)})
         parameters["ladder_rf"] = rf
 
-        finish_spice(folder, "drivers", drivers)
-        times, outp, outn = read_table(os.path.join(folder, "drivers.dat"), 3)
-        points = []
-        for stop, vdac in ((DRIVER_STEP, vdac_low), (DRIVER_SMALL, vdac_high)):
-            points.append({"vdac": vdac, "outp": window_mean(times, outp, stop - DRIVER_WINDOW, stop),
-                           "outn": window_mean(times, outn, stop - DRIVER_WINDOW, stop)})
-        parameters.update(driver_parameters(points[0], points[1], vcm, span))
-        diff = [p - n for p, n in zip(outp, outn)]
-        parameters["slew_v_per_ms"] = slew_rate(times, diff, DRIVER_STEP, DRIVER_SMALL, DRIVER_WINDOW) * 1e-3
-        parameters["tau_ms"] = time_constant(times, diff, DRIVER_SMALL, DRIVER_END, DRIVER_WINDOW) * 1e3
+        # Wake the drivers into each load from the references run's own waveforms and release
+        replay = replay_sources(replay_times, {"vcm": replay_vcm, "vrefl": replay_vrefl, "vdac": replay_vdac})
+        settling = {}
+        for load, end in ((HEAVY_NF, DRIVER_END), (LIGHT_NF, DRIVER_CODE_STEP)):
+            name = f"drivers_{load}n"
+            write_deck(folder, "drivers", replay + [
+                f".param t_enable={values['t_enable']:.9g} t_release={values['t_release']:.9g}",
+                f".param cload={load}n t_end={end:.9g}"], name)
+            finish_spice(folder, name, start_spice(folder, name))
+            times, outp, outn = read_table(os.path.join(folder, f"{name}.dat"), 3)
+            diff = [p - n for p, n in zip(outp, outn)]
+            settling[load] = drivers_settling(times, diff, values["t_release"], DRIVER_CODE_STEP, WAKEUP_WINDOW)
+            if load == HEAVY_NF:
+                high_start = DRIVER_CODE_STEP - DRIVER_WINDOW
+                points = [{"vdac": replay_vdac[-1], "outp": window_mean(times, outp, end - DRIVER_WINDOW, end),
+                           "outn": window_mean(times, outn, end - DRIVER_WINDOW, end)},
+                          {"vdac": window_mean(replay_times, replay_vdac, high_start, DRIVER_CODE_STEP),
+                           "outp": window_mean(times, outp, high_start, DRIVER_CODE_STEP),
+                           "outn": window_mean(times, outn, high_start, DRIVER_CODE_STEP)}]
+                parameters.update(driver_parameters(points[0], points[1], vcm, span))
+
+        # Set each load's slew and the time constant that settles the model's bridge as late as the drivers
+        for load, found in settling.items():
+            tau = fitted_time_constant(found["swing"], found["slew"], found["settle"], LSB_V / 2)
+            parameters[f"slew_{load}n_v_per_ms"] = found["slew"] * 1e-3
+            parameters[f"tau_{load}n_ms"] = tau * 1e3
+            results[f"wakeup_{load}n_blocks_ms"] = parameters["wake_ms"] + found["settle"] * 1e3
         for name, value in parameters.items():
             print(f"parameter {name}: {value:.6g}")
 
-        # Run the model over every code and through a wake-up
-        log = run_model(folder, parameters)
-        enable = read_values(log, ["t_enable"])["t_enable"]
-        times, diff = read_table(os.path.join(folder, "model_wakeup.dat"), 2)
-        wakeup = model_wakeup_ms(times, diff, enable)
+        # Wake the channel into the light load on transistors
+        write_deck(folder, "wakeup", [f".param t_end={LIGHT_END:.9g} t_enable={CHANNEL_ENABLE:.9g} cload={LIGHT_NF}n"])
+        finish_spice(folder, "wakeup", start_spice(folder, "wakeup"))
+        times, diff = read_table(os.path.join(folder, "wakeup.dat"), 2)
+        transistors_wakeup = {LIGHT_NF: wakeup_time(times, diff, CHANNEL_ENABLE, LIGHT_END, WAKEUP_WINDOW)}
+
+        # Run the model over every code and through a wake-up into each load
+        write_parameters(os.path.join(folder, "model.params"), parameters)
+        subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model.vvp"), MODEL, MODEL_BENCH], check=True)
+        model_wakeup = {}
+        for load, name, options in ((HEAVY_NF, "model", ()), (LIGHT_NF, f"model_{LIGHT_NF}n", ("+wakeup_only",))):
+            enable = run_model(folder, name, load, options)
+            times, diff = read_table(os.path.join(folder, f"{name}_wakeup.dat"), 2)
+            model_wakeup[load] = wakeup_time(times, diff, enable, times[-1], WAKEUP_WINDOW)
         codes, outputs = read_table(os.path.join(folder, "model_transfer.dat"), 2)
         inl, dnl, gain_error = linearity(codes, outputs)
         model = {round(code): level for code, level in zip(codes, outputs)}
@@ -328,11 +468,16 @@ def main():
         # Compare the model with the channel on transistors
         finish_spice(folder, "channel", channel)
         times, diff = read_table(os.path.join(folder, "channel.dat"), 2)
+        transistors_wakeup[HEAVY_NF] = wakeup_time(times, diff, CHANNEL_ENABLE, CHANNEL_FIRST, WAKEUP_WINDOW)
         transistors = settled_levels(times, diff, schedule, CHANNEL_WINDOW, CHANNEL_DRIFT_V)
-        for code, level in transistors.items():
+        for code, level in sorted(transistors.items()):
             print(f"code {code:02X}: transistors {level:.6f} V, model {model[code]:.6f} V, "
                   f"difference {(model[code] - level) * 1e3:+.3f} mV")
         agree, worst = agreement_mv(model, transistors)
+        for load in (LIGHT_NF, HEAVY_NF):
+            results[f"wakeup_{load}n_model_ms"] = model_wakeup[load] * 1e3
+            results[f"wakeup_{load}n_transistors_ms"] = transistors_wakeup[load] * 1e3
+            results[f"wakeup_{load}n_error_pct"] = error_pct(model_wakeup[load], transistors_wakeup[load])
     except (FigureError, subprocess.CalledProcessError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -345,9 +490,10 @@ def main():
     print(f"inl_lsb = {inl:.6g}")
     print(f"dnl_lsb = {dnl:.6g}")
     print(f"gain_error_pct = {gain_error:.6g}")
-    print(f"wakeup_ms = {wakeup:.6g}")
     print(f"agree_mv = {agree:.6g}")
     print(f"agree_code = {worst}")
+    for name, value in sorted(results.items()):
+        print(f"{name} = {value:.6g}")
     print(f"model: all steps took {time.monotonic() - begin:.1f} s")
     return 0
 
