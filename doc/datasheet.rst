@@ -352,7 +352,43 @@ Model for chip simulation
 
 ``model/jonpzdrv_channel.sv`` is a real-number SystemVerilog model of the channel with the same pins
 (analog ones as ``real``). It computes the transfer from the eight leg currents of the ladder, VCM -
-VREFL and each driver's closed-loop gain and offset, settles with the drivers' slew limit and
-closed-loop time constant, and models the wake-up hold, power-down and the ATEST precharge. Its
-built-in parameters are the tt figures. The ``model`` testbench measures them on the blocks at any
-corner and writes a file that you pass with ``+model_params=FILE``.
+VREFL and each driver's closed-loop gain and offset. After the enable edge it holds the bridge
+shorted for the hold's release delay, and the bridge then slews and settles with one time constant
+into the piezo. It also models power-down and the ATEST precharge. Its built-in parameters are the tt
+figures. The ``model`` testbench measures them on the blocks at any corner and writes a file that you
+pass with ``+model_params=FILE``.
+
+Set the piezo's capacitance in nF with the module parameter ``PIEZO_NF`` (10 by default), a line
+``piezo_nf = 1.0`` in the parameter file or ``+piezo_nf=1.0``. The plusarg overrides the file, and the
+file overrides the module parameter. The slew and the time constant are measured at 1 nF and 10 nF.
+The model takes the inverse of the slew and the time constant as straight lines in the capacitance
+through those two loads, so the slew falls as the drivers' current charges a larger piezo. It stops
+with an error at a load where either line is not positive.
+
+Each time constant is the one with which the model's bridge, after its slew, comes within 0.5 LSB of
+code FF as late after the hold's release as the drivers do in their own block run. That run replays
+the references' start-up from the references run, which contains the real hold, and releases the
+drivers when that hold released. The model's wake-up therefore includes the drivers' slow tail after
+a large step and the references' arrival after the release. A one-code step in the model settles
+with the same time constant, which is longer than the drivers' small-signal one (0.28 ms against
+0.25 ms at tt into 10 nF).
+
+The testbench compares the model's wake-up time (enable edge to within 0.5 LSB of code FF) with the
+channel's on transistors at each corner's own supply:
+
+====== ===== =========== ================= ==========
+Corner Piezo Model (ms)  Transistors (ms)  Difference
+====== ===== =========== ================= ==========
+tt     1 nF  1.592       1.582             +0.6%
+tt     10 nF 2.542       2.572             -1.2%
+slow   1 nF  2.143       2.135             +0.4%
+slow   10 nF 2.251       2.113             +6.5%
+fast   1 nF  1.398       1.438             -2.8%
+fast   10 nF 2.056       2.076             -1.0%
+====== ===== =========== ================= ==========
+
+Both wake-ups end with an overshoot or undershoot of a few millivolts that decays over about 0.5 ms,
+and whether its peak passes 0.5 LSB moves the end of the wake-up by a few tenths of a millisecond.
+In the channel the drivers load the references while they slew, which the drivers' own run leaves
+out. At the slow corner into 10 nF this keeps the channel's overshoot at 0.34 LSB against 0.71 LSB
+in the drivers' run, and the model wakes up 0.14 ms later than the transistors.

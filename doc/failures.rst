@@ -336,3 +336,24 @@ Edge pins against the power grid
    because the grid's via stacks at the core's edge sat next to the pins. A core margin of 4 um
    keeps them apart, and the same netlist routed clean after four iterations in 27 s. The
    interface itself (303 cells, 110 um die) routes clean in four iterations with either margin.
+
+Model
+-----
+
+Model's wake-up taken at one load from a one-code step
+   The model's wake-up (enable edge to within 0.5 LSB of code FF) was off from the transistors' by
+   -8.9% (tt), +14.0% (slow) and -6.5% (fast) into 10 nF and by +48% into 1 nF, and no row compared
+   them. Every settling parameter came from a drivers' run into 10 nF, and the time constant from a
+   one-code step, which misses the drivers' slow tail after a large step. The piezo's capacitance is
+   now a model parameter, and the slew and time constant are measured at 1 nF and 10 nF. Rows
+   model_wakeup_1n and model_wakeup_10n hold the model within 10% of the transistors.
+
+Drivers' wake-up with settled references
+   The first drivers' run for the wake-up held VCM, VREFL and VDAC at their settled levels and
+   released the hold 0.95 ms after the bias came up. At the fast corner it settled 0.87 ms after the
+   release into 1 nF, while the channel took 1.19 ms. The hold releases before VDAC reaches its
+   level, and VDAC then overshoots code FF's level by about 40 mV, which the drivers follow into 1 nF
+   and recover from slowly. Releasing the hold only 0.24 ms after the bias came up changed nothing
+   (0.87 ms). The drivers' run now replays the references' waveforms from the references run and
+   releases the hold where the real hold cell did, and it settles 1.15 ms after the release into
+   1 nF and 1.82 ms into 10 nF (1.19 ms and 1.82 ms in the channel).

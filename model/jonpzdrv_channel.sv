@@ -30,36 +30,42 @@ module jonpzdrv_channel #(
 
   // closed-loop drivers: OUTP = VCM + drvp_gain (VDAC - VCM) + drvp_offset,
   // OUTN = VCM + (VCM - VREFL) - drvn_gain (VDAC - VCM) + drvn_offset
-  real drvp_gain = 2.49959;
-  real drvp_offset = 5.310e-3;
-  real drvn_gain = 2.49920;
-  real drvn_offset = 9.374e-3;
+  real drvp_gain = 2.49933;
+  real drvp_offset = 5.444e-3;
+  real drvn_gain = 2.49904;
+  real drvn_offset = 9.288e-3;
 
   // Bridge settling into the piezo, characterized at 1 nF and 10 nF. Each time constant is the one
-  // that, after the slew, brings a wake-up from the hold's release to within 0.5 LSB of code FF as
-  // late as the drivers' block run does, so it also covers their slow tail and the references'
-  // arrival after the release.
-  real slew_1n_v_per_ms = 4.0;
-  real slew_10n_v_per_ms = 2.0;
-  real tau_1n_ms = 0.17;
-  real tau_10n_ms = 0.24;
-
-  // piezo capacitance
-  real piezo_nf = PIEZO_NF;
+  // with which the bridge, once it has slewed, comes within 0.5 LSB of code FF as late after the
+  // hold's release as the drivers do in their block run, which replays the references' start-up. It
+  // so covers the drivers' slow tail and the references' arrival after the release.
+  real slew_1n_v_per_ms = 3.0515;
+  real slew_10n_v_per_ms = 1.9179;
+  real tau_1n_ms = 0.1407;
+  real tau_10n_ms = 0.2838;
 
   // enable edge to the hold's release
-  real wake_ms = 0.450;
+  real wake_ms = 0.4502;
 
-  // Estimates that no testbench measures. The references' rise is folded into the wake-up delay and
-  // tau, because the bridge waits for the hold. The clamp, the pull-down and the test mux act only in
-  // the hold, in power-down and on ATEST, which no row of the model judges. The supply levels below
-  // which the channel counts as powered down are the level shifters' and the hold's, whose edges no
-  // model figure depends on.
+  // piezo capacitance, set by the parameter, the file or +piezo_nf in that order
+  real piezo_nf = PIEZO_NF;
+
+  // Estimates that no testbench measures
+
+  // The references' rise shows only on ATEST before the release, because the bridge waits for the
+  // hold and the time constants above hold the references' arrival after it.
   real reference_tau_ms = 0.05;
+
+  // The short and the pull-down act only while the bridge is held, and every wake-up that the
+  // testbench compares starts from 0 V.
   real clamp_tau_us = 20.0;
   real pulldown_tau_ms = 0.5;
+
+  // No row of the model reads ATEST.
   real precharge_tau_us = 10.0;
   real gate_tau_us = 2.0;
+
+  // The testbench holds both supplies at the corner's levels, so it never crosses these.
   real vdda_min = 2.7;
   real vdd_logic_min = 0.9;
 

@@ -548,12 +548,12 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(values["atest_held"], 1.25 - 0.502, delta=1e-6)
 
     def test_defaults_are_the_typical_corner(self):
-        # The model testbench read code FF at 1.9933 V and code 00 at -0.5061 V at the typical corner
+        # The model testbench read code FF at 1.9933 V and code 00 at -0.5059 V at the typical corner
         result = subprocess.run(["vvp", "-n", self.compiled], capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
         self.assertAlmostEqual(found["diff_ff"], 1.9933, delta=0.5e-3)
-        self.assertAlmostEqual(found["diff_00"], -0.5061, delta=0.5e-3)
+        self.assertAlmostEqual(found["diff_00"], -0.5059, delta=0.5e-3)
 
     def test_unknown_name_is_fatal(self):
         self.assertNotEqual(self.run_model("vbg = 1.2\nvbandgap = 1.2\n").returncode, 0)
