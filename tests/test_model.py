@@ -190,7 +190,8 @@ class Settling(unittest.TestCase):
         # 0.5 LSB of a 2.0 V step is reached after tau ln(2.0 / 4.9 mV), between coarse samples
         times, values = exponential(0.3e-3, 1e-3, 0.0, 2.0, 10e-3, step=50e-6)
         expected = 0.3e-3 * math.log(2.0 / (figures.LSB_V / 2))
-        self.assertAlmostEqual(bench.settling_time(times, values, 1e-3, 2.0, figures.LSB_V / 2), expected, delta=8e-6)
+        settle = bench.settling_time(times, values, 1e-3, 2.0, figures.LSB_V / 2)
+        self.assertAlmostEqual(settle, expected, delta=8e-6)
 
     def test_settling_from_above(self):
         times, values = exponential(0.2e-3, 1e-3, 3.0, 1.0, 10e-3, step=20e-6)
@@ -291,7 +292,8 @@ class BridgeFit(unittest.TestCase):
         found = bench.drivers_settling(times, diff, 1e-3, 5e-3, 0.5e-3)
         self.assertAlmostEqual(found["swing"], 1.99, delta=1e-5)
         self.assertAlmostEqual(found["slew"], 2e3, delta=5.0)
-        self.assertAlmostEqual(found["settle"], bench.bridge_settling(1.99, 2e3, 0.24e-3, self.TOLERANCE), delta=4e-6)
+        expected = bench.bridge_settling(1.99, 2e3, 0.24e-3, self.TOLERANCE)
+        self.assertAlmostEqual(found["settle"], expected, delta=4e-6)
         tau = bench.fitted_time_constant(found["swing"], found["slew"], found["settle"], self.TOLERANCE)
         self.assertAlmostEqual(tau, 0.24e-3, delta=3e-6)
 
@@ -359,7 +361,8 @@ class Channel(unittest.TestCase):
         self.assertEqual(lines[3], "vvdac vdac 0 pwl(")
 
     def test_replay_splits_long_sources(self):
-        lines = bench.replay_sources([index * 1e-6 for index in range(20)], {"vdac": [0.01 * index ** 2 for index in range(20)]})
+        times = [index * 1e-6 for index in range(20)]
+        lines = bench.replay_sources(times, {"vdac": [0.01 * index ** 2 for index in range(20)]})
         self.assertEqual(len(lines), 5)
         self.assertEqual(len(lines[1].split()), 17)
         self.assertEqual(lines[3], "+ 1.6e-05 2.56 1.7e-05 2.89 1.8e-05 3.24 1.9e-05 3.61")

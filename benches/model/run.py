@@ -160,8 +160,8 @@ def settling_time(times, values, start, final, tolerance):
     if not times[0] <= start < times[-1]:
         raise FigureError(f"no data after {start:g} s")
     last = None
-    for index, (time, value) in enumerate(zip(times, values)):
-        if time >= start and abs(value - final) > tolerance:
+    for index, (instant, value) in enumerate(zip(times, values)):
+        if instant >= start and abs(value - final) > tolerance:
             last = index
     if last is None:
         return 0.0
@@ -199,7 +199,8 @@ def fitted_time_constant(swing, slew, settle, tolerance):
         raise FigureError(f"no step to fit: swing {swing:.4g} V, slew {slew:.4g} V/s, settle {settle:.4g} s")
     low, high = tolerance / slew, settle
     if bridge_settling(swing, slew, low, tolerance) >= settle:
-        raise FigureError(f"a step of {swing:.4g} V at {slew * 1e-3:.4g} V/ms cannot settle in {settle * 1e3:.4g} ms")
+        raise FigureError(f"a step of {swing:.4g} V at {slew * 1e-3:.4g} V/ms cannot settle in "
+                          f"{settle * 1e3:.4g} ms")
     if bridge_settling(swing, slew, high, tolerance) <= settle:
         raise FigureError(f"no time constant up to {settle * 1e3:.4g} ms fits")
     for _ in range(FIT_STEPS):
@@ -319,7 +320,8 @@ def replay_sources(times, columns):
     REPLAY_TOLERANCE_V."""
     lines = []
     for node, values in columns.items():
-        points = [f"{times[index]:.9g} {values[index]:.9g}" for index in thinned(times, values, REPLAY_TOLERANCE_V)]
+        kept = thinned(times, values, REPLAY_TOLERANCE_V)
+        points = [f"{times[index]:.9g} {values[index]:.9g}" for index in kept]
         if len(points) < 2:
             raise FigureError(f"{node}: fewer than two points to replay")
         lines.append(f"v{node} {node} 0 pwl(")
@@ -448,14 +450,16 @@ def main():
             print(f"parameter {name}: {value:.6g}")
 
         # Wake the channel into the light load on transistors
-        write_deck(folder, "wakeup", [f".param t_end={LIGHT_END:.9g} t_enable={CHANNEL_ENABLE:.9g} cload={LIGHT_NF}n"])
+        write_deck(folder, "wakeup", [
+            f".param t_end={LIGHT_END:.9g} t_enable={CHANNEL_ENABLE:.9g} cload={LIGHT_NF}n"])
         finish_spice(folder, "wakeup", start_spice(folder, "wakeup"))
         times, diff = read_table(os.path.join(folder, "wakeup.dat"), 2)
         transistors_wakeup = {LIGHT_NF: wakeup_time(times, diff, CHANNEL_ENABLE, LIGHT_END, WAKEUP_WINDOW)}
 
         # Run the model over every code and through a wake-up into each load
         write_parameters(os.path.join(folder, "model.params"), parameters)
-        subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model.vvp"), MODEL, MODEL_BENCH], check=True)
+        compiled = os.path.join(folder, "model.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", compiled, MODEL, MODEL_BENCH], check=True)
         model_wakeup = {}
         for load, name, options in ((HEAVY_NF, "model", ()), (LIGHT_NF, f"model_{LIGHT_NF}n", ("+wakeup_only",))):
             enable = run_model(folder, name, load, options)
