@@ -39,6 +39,8 @@ module jonpzdrv_channel #(
   // with which the bridge, once it has slewed, comes within 0.5 LSB of code FF as late after the
   // hold's release as the drivers do in their block run, which replays the references' start-up. It
   // so covers the drivers' slow tail and the references' arrival after the release.
+  localparam real LIGHT_NF = 1.0;
+  localparam real HEAVY_NF = 10.0;
   real slew_1n_v_per_ms = 3.0515;
   real slew_10n_v_per_ms = 1.9179;
   real tau_1n_ms = 0.1407;
@@ -186,7 +188,7 @@ module jonpzdrv_channel #(
   task automatic set_load;
     real share, ms_per_volt;
     if (piezo_nf <= 0.0) $fatal(1, "jonpzdrv_channel: piezo_nf %g is not positive", piezo_nf);
-    share = (piezo_nf - 1.0) / (10.0 - 1.0);
+    share = (piezo_nf - LIGHT_NF) / (HEAVY_NF - LIGHT_NF);
     ms_per_volt = (1.0 - share) / slew_1n_v_per_ms + share / slew_10n_v_per_ms;
     tau_ms = (1.0 - share) * tau_1n_ms + share * tau_10n_ms;
     if (ms_per_volt <= 0.0 || tau_ms <= 0.0)

@@ -212,6 +212,11 @@ class Settling(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             bench.settling_time(times, values, 1e-3, 2.0, figures.LSB_V / 2)
 
+    def test_missing_or_unequal_samples_fail(self):
+        for times, values in (([], []), ([0.0], [1.0]), ([0.0, 1.0, 2.0], [1.0, 1.0])):
+            with self.assertRaises(figures.FigureError):
+                bench.settling_time(times, values, 0.0, 1.0, 0.1)
+
     def test_start_after_the_run_fails(self):
         with self.assertRaises(figures.FigureError):
             bench.settling_time([0.0, 1.0], [0.0, 1.0], 1.0, 1.0, 0.1)
@@ -324,7 +329,8 @@ class Percent(unittest.TestCase):
         self.assertNotAlmostEqual(bench.error_pct(1.0, 2.0), bench.error_pct(2.0, 1.0))
 
     def test_zero_or_missing_reference_fails(self):
-        for model, transistors in ((1.0, 0.0), (1.0, -1.0), (float("nan"), 1.0), (1.0, float("inf"))):
+        for model, transistors in ((1.0, 0.0), (1.0, -1.0), (float("nan"), 1.0), (1.0, float("inf")),
+                                   (None, 1.0), (1.0, "2.0")):
             with self.assertRaises(figures.FigureError):
                 bench.error_pct(model, transistors)
 
@@ -526,6 +532,8 @@ class Model(unittest.TestCase):
         self.assertEqual(self.run_model(text, ("+piezo_nf=2",)).returncode, 0)
         self.assertNotEqual(self.run_model(text, ("+piezo_nf=-1",)).returncode, 0)
         self.assertNotEqual(self.run_model(text + "piezo_nf = 0\n").returncode, 0)
+        self.assertNotEqual(self.run_model(text + "piezo_nf = 1n\n").returncode, 0)
+        self.assertNotEqual(self.run_model(text, ("+piezo_nf=small",)).returncode, 0)
 
     def test_hold_and_power_down(self):
         values = self.values(IDEAL)

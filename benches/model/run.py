@@ -157,6 +157,8 @@ def slew_rate(times, values, start, initial, final):
 def settling_time(times, values, start, final, tolerance):
     """Time from start until the signal enters final +/- tolerance for the last time, interpolated
     between the last sample outside and the next one."""
+    if len(times) < 2 or len(times) != len(values):
+        raise FigureError(f"{len(times)} times and {len(values)} values")
     if not times[0] <= start < times[-1]:
         raise FigureError(f"no data after {start:g} s")
     last = None
@@ -227,7 +229,8 @@ def drivers_settling(times, diff, release, stop, window):
 
 def error_pct(model, transistors):
     """|model - transistors| in percent of the transistors' figure."""
-    if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (model, transistors)) \
+            or transistors <= 0:
         raise FigureError(f"cannot compare {model!r} with {transistors!r}")
     return abs(model - transistors) / transistors * 100
 
