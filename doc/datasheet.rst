@@ -379,16 +379,15 @@ channel's on transistors at each corner's own supply:
 ====== ===== =========== ================= ==========
 Corner Piezo Model (ms)  Transistors (ms)  Difference
 ====== ===== =========== ================= ==========
-tt     1 nF  1.592       1.582             +0.6%
-tt     10 nF 2.542       2.572             -1.2%
+tt     1 nF  1.592       1.583             +0.6%
+tt     10 nF 2.542       2.570             -1.1%
 slow   1 nF  2.143       2.135             +0.4%
-slow   10 nF 2.251       2.113             +6.5%
-fast   1 nF  1.398       1.438             -2.8%
-fast   10 nF 2.056       2.076             -1.0%
+slow   10 nF 2.251       2.234             +0.7%
+fast   1 nF  1.398       1.452             -3.7%
+fast   10 nF 2.056       2.073             -0.8%
 ====== ===== =========== ================= ==========
 
 Both wake-ups end with an overshoot or undershoot of a few millivolts that decays over about 0.5 ms,
 and whether its peak passes 0.5 LSB moves the end of the wake-up by a few tenths of a millisecond.
-In the channel the drivers load the references while they slew, which the drivers' own run leaves
-out. At the slow corner into 10 nF this keeps the channel's overshoot at 0.34 LSB against 0.71 LSB
-in the drivers' run, and the model wakes up 0.14 ms later than the transistors.
+The model has no such tail. Its time constants reproduce the tail's effect at 1 nF and 10 nF only,
+so between those loads the transistors' wake-up can differ from the model's by that much.

@@ -357,3 +357,12 @@ Drivers' wake-up with settled references
    (0.87 ms). The drivers' run now replays the references' waveforms from the references run and
    releases the hold where the real hold cell did, and it settles 1.15 ms after the release into
    1 nF and 1.82 ms into 10 nF (1.19 ms and 1.82 ms in the channel).
+
+Transistors' wake-up read with a 50 us time step
+   The first version of the testbench took the transistors' wake-up into 10 nF from the 16-code
+   channel run, whose time step was capped at 50 us as in the transfer testbench. The wake-up's last
+   overshoot came out smaller, and at the slow corner its end came 0.12 ms early (2.113 ms against
+   2.234 ms with a 10 us cap and 2.240 ms with 5 us). The model then read 6.5% late against the
+   transistors. Both transistor runs of the testbench now cap the step at 10 us, as the wakeup
+   testbench does, and the model reads 0.7% late there. Into 1 nF the cap moved the figure by
+   0.001 ms, and the drivers' own runs moved by less than 0.01 ms from 10 us to 5 us.

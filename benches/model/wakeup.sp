@@ -16,8 +16,8 @@ xtpre tpre logic_source vl={vdd_logic}
 xtsel1 tsel1 logic_source vl={vdd_logic}
 xtsel0 tsel0 logic_source vl={vdd_logic}
 
-* Cap the time step at 50 us as the channel run does.
-.tran 2u {t_end} 0 50u
+* Cap the time step at 10 us as the channel run does.
+.tran 2u {t_end} 0 10u
 .options klu
 
 .control
