@@ -351,12 +351,12 @@ Model's wake-up taken at one load from a one-code step
 Drivers' wake-up with settled references
    The first drivers' run for the wake-up held VCM, VREFL and VDAC at their settled levels and
    released the hold 0.95 ms after the bias came up. At the fast corner it settled 0.87 ms after the
-   release into 1 nF, while the channel took 1.19 ms. The hold releases before VDAC reaches its
+   release into 1 nF, while the channel took 1.22 ms. The hold releases before VDAC reaches its
    level, and VDAC then overshoots code FF's level by about 40 mV, which the drivers follow into 1 nF
    and recover from slowly. Releasing the hold only 0.24 ms after the bias came up changed nothing
    (0.87 ms). The drivers' run now replays the references' waveforms from the references run and
    releases the hold where the real hold cell did, and it settles 1.15 ms after the release into
-   1 nF and 1.82 ms into 10 nF (1.19 ms and 1.82 ms in the channel).
+   1 nF and 1.82 ms into 10 nF (1.22 ms and 1.84 ms in the channel).
 
 Transistors' wake-up read with a 50 us time step
    The first version of the testbench took the transistors' wake-up into 10 nF from the 16-code
