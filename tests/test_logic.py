@@ -65,5 +65,42 @@ class ReadFigures(unittest.TestCase):
             run.read_figures("failures = 3\nfailures = 0\n", "failures")
 
 
+class CombineFigures(unittest.TestCase):
+    def runs(self, *names):
+        return [run.read_figures(read_case(name), "failures") for name in names]
+
+    def test_sums_counts_and_picks_worsts(self):
+        names = ("logic_bench_main.log", "logic_bench_timing_pass.log", "logic_bench_timing_fail.log")
+        for order in (names, names[::-1]):
+            combined = run.combine_figures(self.runs(*order), "failures")
+            self.assertEqual(combined["failures"], 162)
+            self.assertEqual(combined["checks"], 35623 + 20817 + 17683)
+            self.assertEqual(combined["stretched_bits"], 952 + 566)
+            self.assertEqual(combined["sda_valid_us"], 2.468)
+            self.assertEqual(combined["sda_valid_fast_us"], 1.463)
+            self.assertEqual(combined["stretched_setup_fast_ns"], 886.2)
+            self.assertEqual(combined["stretched_setup_ns"], 397.2)
+            self.assertEqual(combined["tpre_us"], 105.0)
+
+    def test_one_run_passes_through(self):
+        combined = run.combine_figures(self.runs("logic_bench_timing_fail.log"), "failures")
+        self.assertEqual(combined["failures"], 162)
+        self.assertNotIn("stretched_setup_ns", combined)
+
+    def test_figure_of_one_run_printed_by_two_fails(self):
+        with self.assertRaises(run.LogicError):
+            run.combine_figures(self.runs("logic_bench_main.log", "logic_bench_main.log"), "failures")
+
+    def test_run_without_the_count_fails(self):
+        runs = self.runs("logic_bench_timing_pass.log")
+        runs.append({"checks": 10.0})
+        with self.assertRaises(run.LogicError):
+            run.combine_figures(runs, "failures")
+
+    def test_no_runs_fail(self):
+        with self.assertRaises(run.LogicError):
+            run.combine_figures([], "failures")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -5,13 +5,13 @@
 module jonpzdrv_reset_tb;
 
   localparam real ClockHalfNs = 131.25;
-  localparam int OutputBits = 13;
+  localparam int OutputBits = 14;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
   logic scl = 1'bx;
   logic sda_in = 1'bx;
-  wire sda_oe;
+  wire scl_oe, sda_oe;
   wire [7:0] code;
   wire pd, tpre;
   wire [1:0] tsel;
@@ -19,7 +19,7 @@ module jonpzdrv_reset_tb;
   always #(ClockHalfNs) clk = !clk;
 
   jonpzdrv_regs regs (
-    .clk(clk), .rst_n(rst_n), .scl(scl), .sda_in(sda_in), .sda_oe(sda_oe),
+    .clk(clk), .rst_n(rst_n), .scl(scl), .sda_in(sda_in), .scl_oe(scl_oe), .sda_oe(sda_oe),
     .code(code), .pd(pd), .tpre(tpre), .tsel(tsel)
   );
 
@@ -28,10 +28,10 @@ module jonpzdrv_reset_tb;
 
   task automatic look(input string when, input bit counted);
     logic [OutputBits-1:0] outputs;
-    outputs = {sda_oe, code, pd, tpre, tsel};
+    outputs = {scl_oe, sda_oe, code, pd, tpre, tsel};
     if (counted)
       for (int i = 0; i < OutputBits; i++) if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
-    $display("logic_reset: %s: sda_oe %b code %b pd %b tpre %b tsel %b", when, sda_oe, code, pd, tpre, tsel);
+    $display("logic_reset: %s: scl_oe %b sda_oe %b code %b pd %b tpre %b tsel %b", when, scl_oe, sda_oe, code, pd, tpre, tsel);
   endtask
 
   initial begin

@@ -4,15 +4,15 @@
 
 module jonpzdrv_tb;
 
-  localparam real ClockHalfNs = 131.25;  // 4 MHz, 5% slow
   localparam real LsbV = 2.5 / 255.0;
   localparam real ToleranceV = 3.0 * LsbV;
   localparam real PowerDownLimitV = 0.05;
-  localparam real DataValidLimitUs = 3.45;
   localparam int PrechargeClocks = 400;
   localparam real WakeMs = 10.0;
   localparam real SettleMs = 2.0;
   localparam real PowerDownMs = 5.0;
+  localparam real SpikeNs = 50.0;
+  localparam real StretchLimitNs = 20_000.0;
 
   // Threshold crossings of a released line, in time constants
   localparam real SeenHigh = 0.693147;  // ln 2, the target's input threshold at 50%
@@ -27,20 +27,48 @@ module jonpzdrv_tb;
   localparam logic [7:0] TestAddress = 8'h0F;
   localparam logic [7:0] KeyValue = 8'hA5;
 
+  // Run settings
+  // The main suite runs at 4 MHz 5% slow. The timing suite runs one clock frequency and phase.
+  string suite = "main";
+  real clock_mhz = 500.0 / 131.25;
+  real clock_phase = 0.0;
+  real guard_ms = 400.0;
+  bit settings_read = 1'b0;
+
+  initial begin
+    if (!$value$plusargs("suite=%s", suite)) suite = "main";
+    if (!$value$plusargs("clock_mhz=%f", clock_mhz)) clock_mhz = 500.0 / 131.25;
+    if (!$value$plusargs("clock_phase=%f", clock_phase)) clock_phase = 0.0;
+    guard_ms = suite == "main" ? 400.0 : 60.0;
+    settings_read = 1'b1;
+  end
+
   // Clock, reset and supplies
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   real vdda = 3.6;
   real vdd_logic = 1.8;
 
-  always #(ClockHalfNs) clk = !clk;
+  initial begin
+    real half_ns;
+    wait (settings_read);
+    half_ns = 500.0 / clock_mhz;
+    #(clock_phase * 2.0 * half_ns);
+    $display("logic_bench: clock starts at %.1f ns", $realtime);
+    forever #(half_ns) clk = !clk;
+  end
 
   // Open-drain bus
+  // The target sees each line at 50% of the supply, and the master reads SCL back at 70%.
   logic master_scl_low = 1'b0;
   logic master_sda_low = 1'b0;
   logic scl_seen = 1'b1;
   logic sda_seen = 1'b1;
-  wire sda_oe;
+  logic scl_high = 1'b1;
+  logic scl_spike = 1'b0;
+  logic sda_spike = 1'b0;
+  wire scl_oe, sda_oe;
+  wire scl_low = master_scl_low || (scl_oe === 1'b1);
   wire sda_low = master_sda_low || (sda_oe === 1'b1);
 
   // Device under test and channel model
@@ -50,8 +78,8 @@ module jonpzdrv_tb;
   real outp, outn, atest;
 
   jonpzdrv_regs regs (
-    .clk(clk), .rst_n(rst_n), .scl(scl_seen), .sda_in(sda_seen), .sda_oe(sda_oe),
-    .code(code), .pd(pd), .tpre(tpre), .tsel(tsel)
+    .clk(clk), .rst_n(rst_n), .scl(scl_seen ^ scl_spike), .sda_in(sda_seen ^ sda_spike),
+    .scl_oe(scl_oe), .sda_oe(sda_oe), .code(code), .pd(pd), .tpre(tpre), .tsel(tsel)
   );
 
   jonpzdrv_channel channel (
@@ -60,41 +88,79 @@ module jonpzdrv_tb;
   );
 
   // Bus timing of the present speed
-  real tau_ns, low_ns, high_ns, hold_ns, start_hold_ns, stop_setup_ns, free_ns;
-  real scl_fall_time;
+  // Bits alternate between two shapes of the SCL low phase. The setup shape has the shortest low
+  // phase and changes SDA so that it is valid exactly the data setup time before SCL reaches 30%.
+  // The hold shape changes SDA together with SCL's fall and has the shortest high phase. Both keep
+  // the bus within its clock rate. High phases count from SCL reaching 70%.
+  real tau_ns, setup_ns, valid_limit_ns;
+  real low_setup_ns, high_setup_ns, low_hold_ns, high_hold_ns;
+  real start_hold_ns, start_setup_ns, stop_setup_ns, free_ns;
+  real scl_fall_time = 0.0;
   string speed;
+  bit fast = 1'b0;
+  bit shape_hold = 1'b0;
 
-  task automatic set_speed(input bit fast);
+  task automatic set_speed(input bit to_fast);
+    fast = to_fast;
     if (fast) begin
       speed = "400 kHz";
       tau_ns = 300.0 * RiseToTau;
-      low_ns = 1250.0;
-      high_ns = 1250.0;
+      setup_ns = 100.0;
+      valid_limit_ns = 900.0;
+      low_setup_ns = 1300.0;
+      high_setup_ns = 2500.0 - 1300.0 - tau_ns * ReachHigh;
+      high_hold_ns = 600.0;
+      low_hold_ns = 2500.0 - 600.0 - tau_ns * ReachHigh;
       start_hold_ns = 600.0;
+      start_setup_ns = 600.0;
       stop_setup_ns = 600.0;
       free_ns = 1300.0;
     end else begin
       speed = "100 kHz";
       tau_ns = 1000.0 * RiseToTau;
-      low_ns = 5000.0;
-      high_ns = 5000.0;
+      setup_ns = 250.0;
+      valid_limit_ns = 3450.0;
+      low_setup_ns = 4700.0;
+      high_setup_ns = 4000.0;
+      low_hold_ns = 4700.0;
+      high_hold_ns = 4000.0;
       start_hold_ns = 4000.0;
+      start_setup_ns = 4700.0;
       stop_setup_ns = 4000.0;
       free_ns = 4700.0;
     end
-    hold_ns = 300.0;
-    $display("logic_bench: bus at %s, SCL and SDA rise %.0f ns (30%% to 70%%)", speed, tau_ns / RiseToTau);
+    $display("logic_bench: bus at %s, rise %.0f ns (30%% to 70%%), data setup %.0f ns, hold 0 ns",
+             speed, tau_ns / RiseToTau, setup_ns);
   endtask
+
+  // Failure count
+  integer failures = 0;
+  integer checks = 0;
+
+  task automatic check(input bit condition, input string message);
+    checks = checks + 1;
+    if (!condition) begin
+      failures = failures + 1;
+      $display("logic_bench: FAIL at %.3f us (%s): %s", $realtime / 1000.0, speed, message);
+    end
+  endtask
+
+  always @(sda_oe) if (rst_n === 1'b1) check(!$isunknown(sda_oe), "sda_oe is unknown");
+  always @(scl_oe) if (rst_n === 1'b1) check(!$isunknown(scl_oe), "scl_oe is unknown");
 
   // Line levels seen by the target
   integer scl_changes = 0;
   integer sda_changes = 0;
   real sda_release_time = 0.0;
   real sda_low_time = 0.0;
+  real target_scl_hold_time = -1.0;
+  real target_scl_release_time = -1.0;
 
   task automatic raise_scl(input integer change);
     #(tau_ns * SeenHigh);
     if (change == scl_changes) scl_seen = 1'b1;
+    #(tau_ns * (ReachHigh - SeenHigh));
+    if (change == scl_changes) scl_high = 1'b1;
   endtask
 
   task automatic raise_sda(input integer change);
@@ -102,10 +168,14 @@ module jonpzdrv_tb;
     if (change == sda_changes) sda_seen = 1'b1;
   endtask
 
-  always @(master_scl_low) begin
+  always @(scl_low) begin
     scl_changes = scl_changes + 1;
-    if (master_scl_low) scl_seen = 1'b0;
-    else fork raise_scl(scl_changes); join_none
+    if (scl_low) begin
+      scl_seen = 1'b0;
+      scl_high = 1'b0;
+    end else begin
+      fork raise_scl(scl_changes); join_none
+    end
   end
 
   always @(sda_low) begin
@@ -119,53 +189,122 @@ module jonpzdrv_tb;
     end
   end
 
-  // Failure count
-  integer failures = 0;
-  integer checks = 0;
+  // Target's own line changes
+  // The target may hold SCL low only while it is low already, and may change SDA only while SCL is
+  // low.
+  always @(posedge scl_oe) begin
+    target_scl_hold_time = $realtime;
+    if (rst_n === 1'b1) check(!scl_seen, "target pulled SCL low while it was high");
+  end
 
-  task automatic check(input bit condition, input string message);
-    checks = checks + 1;
-    if (!condition) begin
-      failures = failures + 1;
-      $display("logic_bench: FAIL at %.1f us (%s): %s", $realtime / 1000.0, speed, message);
-    end
+  always @(negedge scl_oe) target_scl_release_time = $realtime;
+  always @(sda_oe) if (rst_n === 1'b1) check(!scl_seen, "target changed SDA while SCL was high");
+
+  // Spikes
+  // One 50 ns spike on the target's input, planned for a given bit: on SCL at a fraction of its low
+  // phase, or on SDA at a fraction of SCL's high phase.
+  typedef enum {NoSpike, SclSpike, SdaSpike} spike_t;
+  spike_t spike_line = NoSpike;
+  integer spike_bit = 0;
+  real spike_fraction = 0.0;
+  integer bit_number = 0;
+
+  task automatic spike_scl(input real delay_ns);
+    #(delay_ns);
+    scl_spike = 1'b1;
+    #(SpikeNs);
+    scl_spike = 1'b0;
   endtask
 
-  always @(sda_oe) if (rst_n === 1'b1) check(!$isunknown(sda_oe), "sda_oe is unknown");
+  task automatic spike_sda(input real delay_ns);
+    #(delay_ns);
+    sda_spike = 1'b1;
+    #(SpikeNs);
+    sda_spike = 1'b0;
+  endtask
 
-  // Data valid time
-  real valid_worst_us[2];
-  bit fast_index = 1'b0;
-
-  // Clock one bit, the master releasing or pulling SDA, and sample SDA at SCL's 70% point
-  task automatic clock_bit(input logic drive_low, input bit target_drives, output logic value);
-    real fall_time, volts, valid_at, valid_us;
-    fall_time = scl_fall_time;
-    #(hold_ns);
+  // Change SDA after a delay, which may end after SCL is released
+  task automatic change_sda(input real delay_ns, input logic drive_low);
+    #(delay_ns);
     master_sda_low = drive_low;
-    #(low_ns - hold_ns);
+  endtask
+
+  // Data valid time and setup before a stretched clock, worst of each speed
+  real valid_worst_us[2];
+  real stretched_setup_ns[2];
+  integer stretched_bits[2];
+
+  // Wait until SCL reaches 70%, honouring a stretched clock
+  task automatic wait_scl_high();
+    fork : waiter
+      wait (scl_high === 1'b1);
+      #(StretchLimitNs);
+    join_any
+    disable waiter;
+    check(scl_high === 1'b1, $sformatf("SCL still low %.0f us after the master released it", StretchLimitNs / 1000.0));
+  endtask
+
+  // Clock one bit, the master releasing or pulling SDA, and sample SDA as SCL reaches 70%
+  task automatic clock_bit(input logic drive_low, input bit target_drives, output logic value);
+    real fall_time, change_ns, low_ns, high_ns, volts, valid_at, valid_ns, setup_seen;
+    bit hold_shape, rising;
+    fall_time = scl_fall_time;
+    bit_number = bit_number + 1;
+    hold_shape = shape_hold;
+    shape_hold = !shape_hold;
+    low_ns = hold_shape ? low_hold_ns : low_setup_ns;
+    high_ns = hold_shape ? high_hold_ns : high_setup_ns;
+
+    // Place the master's SDA change, whose setup counts to SCL's 30% point. A master that lets the
+    // target drive releases SDA as SCL falls.
+    rising = master_sda_low && !drive_low;
+    if (hold_shape || target_drives) change_ns = 0.0;
+    else change_ns = low_ns + tau_ns * ReachLow - setup_ns - (rising ? tau_ns * ReachHigh : 0.0);
+    if (spike_line == SclSpike && spike_bit == bit_number) fork spike_scl(spike_fraction * (low_ns - SpikeNs)); join_none
+    fork change_sda(change_ns, drive_low); join_none
+    #(low_ns);
+
+    // Release SCL and wait for it
     master_scl_low = 1'b0;
-    #(tau_ns * ReachHigh);
+    wait_scl_high();
+
+    // Sample SDA
     volts = sda_low ? 0.0 : 1.0 - $exp(-($realtime - sda_release_time) / tau_ns);
     check(volts >= 0.7 || volts <= 0.3, $sformatf("SDA at %.2f of the supply as SCL rises", volts));
     value = volts >= 0.7;
+
+    // Judge a bit that the target drives
+    // The bit must be valid within the data valid time of SCL's fall or, where the target stretched
+    // this low phase, set up before the target released SCL.
     if (target_drives) begin
       valid_at = sda_low ? sda_low_time : sda_release_time + tau_ns * ReachHigh;
-      valid_us = (valid_at > fall_time ? valid_at - fall_time : 0.0) / 1000.0;
-      if (valid_us > valid_worst_us[fast_index]) valid_worst_us[fast_index] = valid_us;
+      valid_ns = valid_at > fall_time ? valid_at - fall_time : 0.0;
+      if (valid_ns / 1000.0 > valid_worst_us[fast]) valid_worst_us[fast] = valid_ns / 1000.0;
+      if (target_scl_hold_time > fall_time) begin
+        setup_seen = target_scl_release_time - valid_at;
+        stretched_bits[fast] = stretched_bits[fast] + 1;
+        if (setup_seen < stretched_setup_ns[fast]) stretched_setup_ns[fast] = setup_seen;
+        check(setup_seen >= setup_ns,
+              $sformatf("SDA set up %.0f ns before the target released SCL", setup_seen));
+      end else begin
+        check(valid_ns <= valid_limit_ns, $sformatf("SDA valid %.3f us after SCL fell", valid_ns / 1000.0));
+      end
     end
-    #(high_ns - tau_ns * ReachHigh);
+
+    // Hold SCL high
+    if (spike_line == SdaSpike && spike_bit == bit_number) fork spike_sda(spike_fraction * (high_ns - SpikeNs)); join_none
+    #(high_ns);
     master_scl_low = 1'b1;
     scl_fall_time = $realtime;
   endtask
 
   task automatic start_condition();
     if (master_scl_low) begin
-      #(hold_ns);
       master_sda_low = 1'b0;
-      #(low_ns - hold_ns);
+      #(low_setup_ns);
       master_scl_low = 1'b0;
-      #(tau_ns * ReachHigh + start_hold_ns);
+      wait_scl_high();
+      #(start_setup_ns);
     end
     master_sda_low = 1'b1;
     #(start_hold_ns);
@@ -174,11 +313,11 @@ module jonpzdrv_tb;
   endtask
 
   task automatic stop_condition();
-    #(hold_ns);
     master_sda_low = 1'b1;
-    #(low_ns - hold_ns);
+    #(low_setup_ns);
     master_scl_low = 1'b0;
-    #(tau_ns * ReachHigh + stop_setup_ns);
+    wait_scl_high();
+    #(stop_setup_ns);
     master_sda_low = 1'b0;
     #(free_ns);
   endtask
@@ -195,7 +334,7 @@ module jonpzdrv_tb;
   task automatic send_byte(input logic [7:0] data, output logic ack);
     logic value;
     send_bits(data, 8);
-    clock_bit(1'b0, 1'b0, value);
+    clock_bit(1'b0, 1'b1, value);
     ack = !value;
   endtask
 
@@ -301,7 +440,7 @@ module jonpzdrv_tb;
     tpre_last_us = ($realtime - tpre_rise_time) / 1000.0;
   end
 
-  // Arm and write TEST, then follow TPRE
+  // Write TEST, after KEY where asked, then follow TPRE
   task automatic write_test(input bit arm, input logic [7:0] data, input bit accepted, input string what);
     bit expect_pulse;
     expect_pulse = accepted && data[1:0] != 2'b00;
@@ -309,17 +448,21 @@ module jonpzdrv_tb;
     if (arm) write_register(KeyAddress, KeyValue);
     write_register(TestAddress, data);
     #(150_000.0);
+    check_pulse(expect_pulse, data[1:0], what);
+    if (accepted) expected_tsel = data[1:0];
+    check_registers(what);
+  endtask
+
+  task automatic check_pulse(input bit expect_pulse, input logic [1:0] selected, input string what);
     if (expect_pulse) begin
       check(tpre_pulses == 1, $sformatf("%s: %0d TPRE pulses, expected 1", what, tpre_pulses));
       check(tpre_last_clocks == PrechargeClocks,
             $sformatf("%s: TPRE high for %0d clocks, expected %0d", what, tpre_last_clocks, PrechargeClocks));
-      check(tsel_at_rise === data[1:0], $sformatf("%s: TSEL %b as TPRE rose, expected %b", what, tsel_at_rise, data[1:0]));
+      check(tsel_at_rise === selected, $sformatf("%s: TSEL %b as TPRE rose, expected %b", what, tsel_at_rise, selected));
       check(tsel_with_tpre, $sformatf("%s: TSEL did not change on the clock edge that raised TPRE", what));
     end else begin
       check(tpre_pulses == 0, $sformatf("%s: %0d TPRE pulses, expected none", what, tpre_pulses));
     end
-    if (accepted) expected_tsel = data[1:0];
-    check_registers(what);
   endtask
 
   // Abort a byte after some bits with a START or a STOP
@@ -465,8 +608,6 @@ module jonpzdrv_tb;
     abort_frame(2, 7, 1'b0, "START before the last bit of a CODE byte");
     abort_frame(2, 6, 1'b1, "STOP within a CODE byte");
     write_register(KeyAddress, KeyValue);
-    frame[0] = TestAddress;
-    frame[1] = 8'h03;
     start_condition();
     send_byte({DeviceAddress, 1'b0}, frame_ack[0]);
     send_byte(TestAddress, frame_ack[1]);
@@ -480,24 +621,140 @@ module jonpzdrv_tb;
     check_registers("write after the aborted frames");
   endtask
 
-  // Sequence
-  initial begin
-    valid_worst_us[0] = 0.0;
-    valid_worst_us[1] = 0.0;
-    set_speed(1'b0);
-    $display("logic_bench: reset");
-    #(2000.0);
-    rst_n = 1'b1;
-    #(2000.0);
-    check_registers("after reset");
+  // CODE writes and register reads at the bus's timing limits
+  task automatic transfer_checks();
+    logic [7:0] patterns[6] = '{8'hFF, 8'h34, 8'hCB, 8'h55, 8'hAA, 8'h00};
 
+    $display("logic_bench: %s, CODE writes and reads", speed);
+    foreach (patterns[i]) begin
+      write_register(CodeAddress, patterns[i]);
+      expected_code = patterns[i];
+      check_registers($sformatf("CODE %h", patterns[i]));
+    end
+    frame[0] = CodeAddress;
+    frame[1] = 8'h96;
+    frame[2] = 8'h00;
+    write_frame(DeviceAddress, 4);
+    for (int i = 0; i < 4; i++) check(frame_ack[i] === 1'b1, $sformatf("byte %0d of a two-register write not acknowledged", i));
+    expected_code = 8'h96;
+    expected_pd = 1'b0;
+    read_registers(CodeAddress, 2);
+    check(read_back[0] === expected_code && read_back[1] === 8'h00,
+          $sformatf("CODE and CONTROL read %h %h, expected %h 00", read_back[0], read_back[1], expected_code));
+    write_register(ControlAddress, 8'h01);
+    expected_pd = 1'b1;
+    check_outputs("after the CODE writes");
+  endtask
+
+  // One spike in a CODE write, on SCL while it is low or on SDA while SCL is high
+  task automatic spike_checks();
+    real fractions[4] = '{0.05, 0.35, 0.65, 0.95};
+    logic [7:0] values[2] = '{8'h34, 8'hCB};
+    integer positions[3] = '{2, 5, 8};
+    integer case_index;
+
+    $display("logic_bench: %s, 50 ns spikes in CODE writes", speed);
+    case_index = 0;
+    for (int line = 0; line < 2; line++) begin
+      foreach (fractions[f]) begin
+        foreach (values[v]) begin
+          // The data byte's bits follow the address and register bytes, nine clocks each
+          spike_line = line == 0 ? SclSpike : SdaSpike;
+          spike_fraction = fractions[f];
+          spike_bit = bit_number + 18 + positions[case_index % 3];
+          write_register(CodeAddress, values[v]);
+          spike_line = NoSpike;
+          expected_code = values[v];
+          check_outputs($sformatf("CODE %h with a spike on %s at %.2f of the phase in bit %0d", values[v],
+                                  line == 0 ? "SCL" : "SDA", fractions[f], positions[case_index % 3]));
+          case_index = case_index + 1;
+        end
+      end
+    end
+    write_register(CodeAddress, 8'h00);
+    expected_code = 8'h00;
+    check_registers("after the spikes");
+  endtask
+
+  // Each transfer after KEY other than a TEST write disarms it
+  task automatic key_checks();
+    logic ack;
+
+    $display("logic_bench: %s, KEY disarmed", speed);
+    write_register(KeyAddress, KeyValue);
+    read_registers(CodeAddress, 1);
+    check(read_back[0] === expected_code, $sformatf("CODE reads %h after KEY, expected %h", read_back[0], expected_code));
+    write_test(1'b0, 8'h03, 1'b0, "TEST after KEY and a read");
+
+    write_register(KeyAddress, KeyValue);
+    frame[0] = TestAddress;
+    frame[1] = 8'h03;
+    write_frame(DeviceAddress ^ 7'h01, 3);
+    check(frame_ack[0] === 1'b0, "write to address 48 acknowledged");
+    write_test(1'b0, 8'h03, 1'b0, "TEST after KEY and a write to address 48");
+
+    write_register(KeyAddress, KeyValue);
+    frame[0] = TestAddress;
+    write_frame(DeviceAddress, 2);
+    check(frame_ack[0] === 1'b1 && frame_ack[1] === 1'b1, "pointer-only write not acknowledged");
+    write_test(1'b0, 8'h03, 1'b0, "TEST after KEY and a pointer-only write");
+
+    write_register(KeyAddress, KeyValue);
+    start_condition();
+    send_byte({DeviceAddress, 1'b0}, ack);
+    send_byte(TestAddress, ack);
+    send_bits(8'h03, 4);
+    stop_condition();
+    write_test(1'b0, 8'h03, 1'b0, "TEST after KEY and a TEST byte cut by a STOP");
+
+    start_condition();
+    send_byte({DeviceAddress, 1'b0}, ack);
+    send_byte(KeyAddress, ack);
+    send_byte(KeyValue, ack);
+    send_bits(8'h03, 3);
+    stop_condition();
+    write_test(1'b0, 8'h03, 1'b0, "TEST after a KEY frame whose next byte a STOP cut");
+
+    // A pointer not acknowledged leaves the target idle until the STOP
+    write_register(KeyAddress, KeyValue);
+    start_condition();
+    send_byte({DeviceAddress, 1'b0}, frame_ack[0]);
+    send_byte(8'h55, frame_ack[1]);
+    start_condition();
+    send_byte({DeviceAddress, 1'b1}, frame_ack[2]);
+    receive_byte(1'b0, read_back[0]);
+    stop_condition();
+    check(frame_ack[0] === 1'b1 && frame_ack[1] === 1'b0, "register address 55 acknowledged");
+    check(frame_ack[2] === 1'b0 && read_back[0] === 8'hFF,
+          $sformatf("read after a register address that was not acknowledged was answered (%h)", read_back[0]));
+    write_test(1'b0, 8'h03, 1'b0, "TEST after KEY and a register address not acknowledged");
+
+    // KEY holds across a repeated START into the TEST write
+    $display("logic_bench: %s, KEY and a repeated START", speed);
+    tpre_pulses = 0;
+    start_condition();
+    send_byte({DeviceAddress, 1'b0}, frame_ack[0]);
+    send_byte(KeyAddress, frame_ack[1]);
+    send_byte(KeyValue, frame_ack[2]);
+    start_condition();
+    send_byte({DeviceAddress, 1'b0}, frame_ack[3]);
+    send_byte(TestAddress, frame_ack[4]);
+    send_byte(8'h01, frame_ack[5]);
+    stop_condition();
+    for (int i = 0; i < 6; i++) check(frame_ack[i] === 1'b1, $sformatf("byte %0d of KEY, repeated START and TEST not acknowledged", i));
+    #(150_000.0);
+    check_pulse(1'b1, 2'b01, "TEST after KEY and a repeated START");
+    expected_tsel = 2'b01;
+    write_test(1'b1, 8'h00, 1'b1, "deselect after the KEY checks");
+  endtask
+
+  // Suites
+  task automatic main_suite();
     register_checks();
-    fast_index = 1'b1;
     set_speed(1'b1);
     register_checks();
 
     $display("logic_bench: channel model, settled outputs");
-    fast_index = 1'b0;
     set_speed(1'b0);
     write_register(ControlAddress, 8'h00);
     expected_pd = 1'b0;
@@ -510,23 +767,55 @@ module jonpzdrv_tb;
     check(powered_down_mv <= 1000.0 * PowerDownLimitV,
           $sformatf("powered down: outp %.4f V, outn %.4f V", outp, outn));
     check_registers("powered down");
-
-    check(valid_worst_us[0] <= DataValidLimitUs, $sformatf("SDA valid %.3f us after SCL falls at 100 kHz", valid_worst_us[0]));
-    $display("sda_valid_us = %.3f", valid_worst_us[0]);
-    $display("sda_valid_fast_us = %.3f", valid_worst_us[1]);
     $display("tpre_us = %.2f", tpre_last_us);
     $display("output_error_mv = %.2f", error_worst_mv);
     $display("powered_down_mv = %.3f", powered_down_mv);
+  endtask
+
+  task automatic timing_suite();
+    for (int to_fast = 1; to_fast >= 0; to_fast--) begin
+      set_speed(to_fast);
+      transfer_checks();
+      spike_checks();
+      key_checks();
+    end
+  endtask
+
+  // Sequence
+  initial begin
+    wait (settings_read);
+    for (int i = 0; i < 2; i++) begin
+      valid_worst_us[i] = 0.0;
+      stretched_setup_ns[i] = 1.0e6;
+      stretched_bits[i] = 0;
+    end
+    $display("logic_bench: suite %s, clock %.3f MHz, phase %.2f of a period", suite, clock_mhz, clock_phase);
+    set_speed(1'b0);
+    $display("logic_bench: reset");
+    #(2000.0);
+    rst_n = 1'b1;
+    #(2000.0);
+    check_registers("after reset");
+
+    if (suite == "main") main_suite();
+    else if (suite == "timing") timing_suite();
+    else check(1'b0, {"unknown suite ", suite});
+
+    $display("sda_valid_us = %.3f", valid_worst_us[0]);
+    $display("sda_valid_fast_us = %.3f", valid_worst_us[1]);
+    $display("stretched_bits = %0d", stretched_bits[0] + stretched_bits[1]);
+    if (stretched_bits[1] > 0) $display("stretched_setup_fast_ns = %.1f", stretched_setup_ns[1]);
+    if (stretched_bits[0] > 0) $display("stretched_setup_ns = %.1f", stretched_setup_ns[0]);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
   end
 
-
   // Stop a run that hangs
   initial begin
-    #(400.0e6);
-    $display("logic_bench: simulation did not finish within 400 ms");
+    wait (settings_read);
+    #(guard_ms * 1.0e6);
+    $display("logic_bench: simulation did not finish within %.0f ms", guard_ms);
     $fatal(1);
   end
 

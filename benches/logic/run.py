@@ -10,12 +10,29 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 RTL = "rtl/jonpzdrv_regs.sv"
 MODEL = "model/jonpzdrv_channel.sv"
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+
+# The main suite runs at 4 MHz 5% slow; the timing suite at 10% slow, nominal and 10% fast, each at
+# four phases of the clock against the bus
+MAIN_MHZ = 500.0 / 131.25
+TIMING_RUNS = [("timing", mhz, phase) for mhz in (3.6, 4.0, 4.4) for phase in (0.0, 0.25, 0.5, 0.75)]
 
 BENCHES = {
     "bench": {"top": "jonpzdrv_tb", "source": "benches/logic/jonpzdrv_tb.sv", "figure": "failures",
-              "model": True},
+              "model": True, "runs": [("main", MAIN_MHZ, 0.0)] + TIMING_RUNS},
     "reset": {"top": "jonpzdrv_reset_tb", "source": "benches/logic/jonpzdrv_reset_tb.sv",
-              "figure": "unknown_outputs", "model": False},
+              "figure": "unknown_outputs", "model": False, "runs": [None]},
+}
+
+# How the figures of several runs combine; any other figure may come from one run only
+COMBINE = {
+    "failures": sum,
+    "checks": sum,
+    "stretched_bits": sum,
+    "sda_valid_us": max,
+    "sda_valid_fast_us": max,
+    "stretched_setup_ns": min,
+    "stretched_setup_fast_ns": min,
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -48,13 +65,33 @@ def read_figures(text, required):
     return figures
 
 
+def combine_figures(runs, required):
+    """Return the figures of several runs as one set; every run must hold the required figure"""
+    if not runs:
+        raise LogicError("no runs")
+    combined = {}
+    for index, figures in enumerate(runs, 1):
+        if required not in figures:
+            raise LogicError(f"run {index} has no figure {required}")
+        for name, value in figures.items():
+            if name not in combined:
+                combined[name] = value
+            elif name in COMBINE:
+                combined[name] = COMBINE[name]([combined[name], value])
+            else:
+                raise LogicError(f"figure {name} printed by more than one run")
+    return combined
+
+
 def run(command, log):
+    """Run a command into its log; echo its progress, but not its figures, which are combined later"""
     print("logic: " + " ".join(command), flush=True)
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     lines = []
     for line in process.stdout:
-        sys.stdout.write(line)
-        sys.stdout.flush()
+        if not FIGURE.match(line):
+            sys.stdout.write(line)
+            sys.stdout.flush()
         lines.append(line)
     process.wait()
     with open(log, "w") as handle:
@@ -72,10 +109,15 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic", args.bench)
     os.makedirs(folder, exist_ok=True)
 
-    # Gather the sources
-    sources = [RTL, bench["source"]]
+    # Gather the sources, the kit's cell models first for the clock gate
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        print("logic: PDK_ROOT is not set, so the kit's cell models can't be found", file=sys.stderr)
+        return 1
+    cells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    sources = [os.path.join(cells, name) for name in CELL_MODELS] + [RTL, bench["source"]]
     if bench["model"]:
-        sources.insert(1, args.model)
+        sources.insert(-1, args.model)
     for source in sources:
         if not os.path.isfile(os.path.join(ROOT, source)):
             print(f"logic: missing source {source}", file=sys.stderr)
@@ -83,22 +125,44 @@ def main():
 
     # Compile
     image = os.path.join(folder, bench["top"] + ".vvp")
-    status, _ = run(["iverilog", "-g2012", "-o", image, "-s", bench["top"]] + sources,
-                    os.path.join(folder, "compile.log"))
+    status, _ = run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", image, "-s", bench["top"]]
+                    + sources, os.path.join(folder, "compile.log"))
     if status != 0:
         print(f"logic: iverilog failed with status {status}", file=sys.stderr)
         return 1
 
-    # Simulate
-    status, text = run(["vvp", "-n", image], os.path.join(folder, "simulation.log"))
-    if status != 0:
-        print(f"logic: vvp failed with status {status}", file=sys.stderr)
-        return 1
+    # Simulate each run
+    found = []
+    for index, settings in enumerate(bench["runs"], 1):
+        command = ["vvp", "-n", image]
+        label = "run"
+        if settings:
+            suite, mhz, phase = settings
+            command += [f"+suite={suite}", f"+clock_mhz={mhz:.6f}", f"+clock_phase={phase:.3f}"]
+            label = f"{suite} suite, {mhz:.3f} MHz, phase {phase:.2f}"
+        status, text = run(command, os.path.join(folder, f"simulation_{index}.log"))
+        if status != 0:
+            print(f"logic: vvp failed with status {status} ({label})", file=sys.stderr)
+            return 1
+        try:
+            figures = read_figures(text, bench["figure"])
+        except LogicError as error:
+            print(f"logic: {error} ({label})", file=sys.stderr)
+            return 1
+        print(f"logic: run {index} of {len(bench['runs'])} ({label}): "
+              f"{bench['figure']} {figures[bench['figure']]:.0f}", flush=True)
+        found.append(figures)
+
+    # Print the combined figures
     try:
-        read_figures(text, bench["figure"])
+        combined = combine_figures(found, bench["figure"])
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
+    print(f"logic: figures of {len(found)} run{'s' if len(found) > 1 else ''}")
+    for name, value in combined.items():
+        print(f"{name} = {value:.6g}")
+    print(f"runs = {len(found)}")
     return 0
 
 
