@@ -545,6 +545,12 @@ module jonpzdrv_tb;
     check(tpre_pulses == 1 && tpre_last_clocks == PrechargeClocks && tsel_at_rise == 2'b10,
           "KEY and TEST in one frame did not select node 2 with one TPRE pulse");
     expected_tsel = 2'b10;
+
+    // Follow with a TEST write before any other transfer
+    tpre_pulses = 0;
+    write_register(TestAddress, 8'h03);
+    #(150_000.0);
+    check_pulse(1'b0, 2'b00, "TEST write after KEY and TEST in one frame");
     check_registers("KEY and TEST in one frame");
 
     $display("logic_bench: %s, TEST without KEY", speed);
