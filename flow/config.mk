@@ -24,6 +24,10 @@ export CORE_UTILIZATION = 30
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
+# Build a tree for the gated bus clock only. The free-running clock reaches just the clock gate
+# and the wake-up synchronizer, where a balanced tree's buffers drew about 8 uW with the bus idle.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets bus_clk
+
 # Repair timing once the tree is built, with the port budgets taken from its mean arrival.
 # SDC_FILE is unset by then, so the hook reads the path under its own name.
 export SKIP_CTS_REPAIR_TIMING = 1

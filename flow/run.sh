@@ -40,10 +40,12 @@ orfs_variable() {
 
 # Check the tools and the sources
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the flow"
-for tool in make yosys openroad sta python3; do
+for tool in make yosys openroad sta python3 iverilog vvp; do
   command -v "$tool" >/dev/null || fail "$tool is not installed"
 done
 [ -f rtl/jonpzdrv_regs.sv ] || fail "rtl/jonpzdrv_regs.sv is missing"
+cells="${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd"
+[ -f "$cells/verilog/sky130_fd_sc_hd.v" ] || fail "PDK_ROOT does not hold the sky130_fd_sc_hd cell models"
 
 # Run the stock flow from a clean folder
 rm -rf "$orfs"
@@ -68,6 +70,20 @@ for corner in $corners; do
   [ -n "$FLOW_LIBERTY" ] || fail "the flow sets no $key"
   export FLOW_LIBERTY
   step "timing_$corner" sta -no_init -no_splash -exit "$root/flow/timing.tcl"
+done
+
+# Simulate the routed netlist with the bus idle after reset and after a transfer, and read its
+# power at tt, 1.8 V with the parasitics
+step idle_compile iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/idle.vvp" -s jonpzdrv_idle_tb \
+  "$cells/verilog/primitives.v" "$cells/verilog/sky130_fd_sc_hd.v" "$results/6_final.v" \
+  "$root/benches/logic/jonpzdrv_idle_tb.sv"
+export IDLE_LIBERTY="$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" IDLE_SCOPE=jonpzdrv_idle_tb/dut
+for window in reset transfer; do
+  rm -f "$work/idle_$window.vcd"
+  step "idle_sim_$window" vvp -n "$work/idle.vvp" "+window=$window" "+dump=$work/idle_$window.vcd"
+  [ -s "$work/idle_$window.vcd" ] || fail "the $window window wrote no VCD"
+  export IDLE_VCD="$work/idle_$window.vcd"
+  step "idle_power_$window" openroad -no_init -no_splash -threads 2 -exit "$root/flow/idle_power.tcl"
 done
 
 # Print the figures

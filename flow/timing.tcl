@@ -12,6 +12,20 @@ set sta_recovery_removal_checks_enabled 1
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
+# Count the registers that no clock reaches
+set clocked {}
+foreach register [all_registers -clock [all_clocks]] {
+  dict set clocked [get_full_name $register] 1
+}
+set unclocked 0
+foreach register [all_registers] {
+  if {![dict exists $clocked [get_full_name $register]]} {
+    puts "unclocked register [get_full_name $register]"
+    incr unclocked
+  }
+}
+puts "registers [llength [all_registers]], unclocked registers $unclocked"
+
 # Report the worst paths and slacks
 check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -digits 4
