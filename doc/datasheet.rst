@@ -90,6 +90,10 @@ Pins
      - in, open drain
      - 1.8 V
      - Serial register interface; SDA is driven low only
+   * - SCL_OE
+     - out
+     - 1.8 V
+     - Open-drain enable of SCL (``scl_oe``). While it is high, the pad holds SCL low to stretch the clock
 
 The analog channel's inputs CODE, PD, TPRE and TSEL come from the register interface
 (``rtl/jonpzdrv_regs.sv``), which you place in the chip's 1.8 V logic and clock from the 4 MHz system
@@ -102,6 +106,8 @@ The target answers at 7-bit address 49 hex and ignores every other address. A wr
 register address and then data bytes, and a read returns the register at the current address. The
 address moves on by one after every data byte, in both directions. A byte takes effect only after its
 eighth bit, so a START or STOP in the middle of a byte returns the target to idle and changes nothing.
+A register address outside the map is not acknowledged, and the target then ignores the bus,
+repeated STARTs included, until the next STOP.
 
 .. list-table::
    :header-rows: 1
@@ -126,20 +132,90 @@ eighth bit, so a START or STOP in the middle of a byte returns the target to idl
      - KEY
      - 00
      - write
-     - Writing A5 arms exactly one write of TEST. Any other write disarms it. Reads 00.
+     - Writing A5 arms exactly the next register write, which must be TEST. Reads 00.
    * - 0F
      - TEST
      - 00
      - read, write once armed
      - Bits 1:0 are TSEL. A write without KEY is acknowledged and ignored.
 
-SCL and SDA pass through two-stage synchronizers on the system clock. The target changes SDA
-within three system clocks of SCL falling, so with a 1 us bus rise at 100 kHz SDA is valid 2.2 us
-after SCL falls. The target reads START and STOP from SDA one
-system clock later than SCL, so that a master with no data hold after SCL falls is never taken for a
-START or STOP. A data bit that reaches the input threshold less than one system clock before SCL can
-therefore be read as a STOP. Give SDA at least 300 ns of setup before SCL rises. That is more than
-the 100 ns of Fast-mode I2C, so check it for your master at 400 kHz.
+The next data byte written after KEY spends the arm, whatever its register. The arm survives only
+the end of the transfer that wrote KEY, by a STOP or a repeated START at a byte boundary, so you can
+write TEST in the same frame, in the next frame or after a repeated START. Any other transfer
+disarms KEY: a read, a write to another register or to another device, a transfer that writes only
+the register address, and a transfer whose byte a START or STOP cuts.
+
+Bus timing
+~~~~~~~~~~
+
+SCL and SDA pass through the same two synchronizer stages on the system clock and a vote of the last
+three samples, so both lines see the same latency and a spike of up to 50 ns never counts. An SDA edge
+is a START or STOP only if SCL is high before it and still high one clock after it, so neither a
+master's data nor the target's own SDA release can read as one. The target takes each data bit as
+SCL falls, from samples taken while SCL was high. With the system clock anywhere from 3.6 MHz to
+4.4 MHz and at any phase against SCL, the interface meets these characteristics of the I2C-bus
+specification (Standard-mode and Fast-mode) at its pins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Parameter
+     - Standard-mode
+     - Fast-mode
+   * - SCL clock frequency, at most
+     - 100 kHz
+     - 400 kHz
+   * - Data setup, at least
+     - 250 ns
+     - 100 ns
+   * - Data hold, at least
+     - 0 ns
+     - 0 ns
+   * - SCL low and high, at least
+     - 4.7 us, 4.0 us
+     - 1.3 us, 0.6 us
+   * - Rise time of SCL and SDA, at most
+     - 1 us
+     - 300 ns
+   * - Spikes suppressed on SCL and SDA
+     - 50 ns
+     - 50 ns
+   * - START setup and hold, STOP setup, at least
+     - 4.7 us, 4.0 us, 4.0 us
+     - 0.6 us
+   * - Bus free time between STOP and START, at least
+     - 4.7 us
+     - 1.3 us
+
+The logic testbench checks these limits at 3.6, 4.0 and 4.4 MHz with four clock phases each, and
+places single spikes at 5% to 95% of the SCL low and high phases. A spike less than one system clock
+before an edge of the same line can move that edge one clock earlier.
+
+Clock stretching
+~~~~~~~~~~~~~~~~
+
+The target changes SDA three to four system clocks after SCL falls, and a released SDA is then valid
+up to 1.5 us after SCL falls, later than Fast-mode's 0.9 us. Whenever the target changes SDA (its
+acknowledge, a read bit, or the release after either), it holds SCL low through ``scl_oe`` until its
+own filter has seen SDA at the new level, and one clock more. Where another device holds SDA low, it
+releases SCL after eight clocks (1.8 us to 2.2 us). SDA is then set up at least 100 ns (250 ns at
+100 kHz) before the target releases SCL, which is the rule of the I2C-bus specification for a
+target that stretches the clock. Your master must support clock stretching at 400 kHz. At 100 kHz
+the stretch ends within 3.4 us of SCL falling, before a master's 4.7 us low phase, and SDA is valid
+within 2.6 us of SCL falling (3.45 us allowed).
+
+Idle current
+~~~~~~~~~~~~
+
+The system clock must run all the time, but the interface clocks its own logic only while the bus is
+busy. A flip-flop clocked by SDA falling captures a START, two flip-flops on the system clock
+synchronize it, and it opens a clock gate (sky130_fd_sc_hd__dlclkp_1) within three clocks, early
+enough for the first address bit at 400 kHz. The synchronizers, filters and registers run from the
+gated clock from the START until the STOP, and while TPRE counts its 100 us. With the bus idle, only
+the two wake-up flip-flops and the clock gate see the clock, and the routed interface draws 0.78 uW
+(0.43 uA) from the 1.8 V logic supply at tt, including the load on its clock input, against 1 uA.
+A spike on SDA while SCL is high wakes the interface for a few clocks, after which it stops again.
 
 Reading a node on ATEST
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -336,3 +336,79 @@ Edge pins against the power grid
    because the grid's via stacks at the core's edge sat next to the pins. A core margin of 4 um
    keeps them apart, and the same netlist routed clean after four iterations in 27 s. The
    interface itself (303 cells, 110 um die) routes clean in four iterations with either margin.
+
+Register interface timing and idle current
+------------------------------------------
+
+A spike on SCL or SDA writes a wrong CODE
+   The logic testbench's timing suite wrote CODE 34 and CB with one 50 ns spike on SCL in its low
+   phase or on SDA in its high phase, at 5%, 35%, 65% and 95% of the phase. The previous logic, which
+   took every synchronized sample as it came, failed spike writes at each of the twelve clock
+   settings (3.6, 4.0 and 4.4 MHz, four phases each), for example CODE 34 written as 3A or CB and CB
+   as 34, or the data byte left without an acknowledge. SCL and SDA now pass a vote of three samples
+   after their two synchronizer stages. A spike of up to 50 ns is sampled at most once and never
+   wins the vote, and the same suite passes at every setting.
+
+False START and STOP in Fast-mode
+   With 100 ns of data setup, no data hold and 300 ns rises at 400 kHz, the previous logic, which read
+   SDA one synchronizer stage later than SCL, lost acknowledges and register reads in every timing
+   run (36 failed checks in the CODE writes and reads at 3.6 MHz), because a data bit or the
+   target's own SDA release reached it as a START or STOP. Both lines now have the same latency and
+   filter, an SDA edge counts as a START or STOP only with SCL high before it and one clock after it,
+   and each bit is taken as SCL falls from samples taken with SCL high. The earlier advice of 300 ns
+   of setup is withdrawn.
+
+Data valid after 0.9 us at 400 kHz
+   The previous logic made SDA valid 1.06 us to 1.26 us after SCL fell at 400 kHz and 3.6 MHz,
+   against the 0.9 us data valid time of Fast-mode. The new filter adds a clock, and a released SDA
+   is valid up to 1.46 us after SCL falls. The target now stretches the clock through a new
+   open-drain SCL enable (scl_oe) whenever it changes SDA.
+
+Fixed stretch too short for a 1 us rise
+   The first stretch held SCL for three clocks after the SDA change, enough for a 300 ns rise. At
+   100 kHz with a 1 us rise, SDA reached 70% 588 ns (3.6 MHz) to 739 ns (4.4 MHz) after the target
+   released SCL, which fails the rule for a stretching target (SDA set up before it releases SCL),
+   32 failed checks in each run. The target now releases SCL one clock after its own filter sees the
+   driven level, and after at most eight clocks where another device holds SDA low. The least setup
+   before the release is now 397 ns at 100 kHz and 824 ns at 400 kHz.
+
+KEY stays armed
+   After a write of A5 to KEY, a read, a write to another device, a transfer that wrote only the
+   register address, a TEST byte cut by a STOP, the next byte of the KEY frame cut by a STOP, or a
+   register address that was not acknowledged all left KEY armed, so the TEST write that followed
+   selected a node (19 failed checks at 100 kHz in each of the twelve timing runs). A read after a
+   register address that was not acknowledged was answered from the previous address (03 read from
+   TEST). KEY now arms only the next data byte written, which must go to TEST, the arm survives only a
+   clean end of the transfer that wrote KEY, and a register address that is not acknowledged halts
+   the target until the STOP.
+
+Planted KEY fault hidden by a read
+   Rebased on the new logic, the planted fault that keeps KEY armed through its TEST write passed the
+   logic testbench, because every selection was followed by a read, which now disarms KEY. The
+   testbench now writes TEST again straight after KEY and TEST in one frame, and the fault fails 14
+   checks.
+
+Idle current of 17.9 uW
+   The routed interface of the previous logic, simulated with the bus idle after a transfer, drew
+   17.65 uW in its cells at tt, 1.8 V, half in the flip-flops' clock pins and half in the clock tree,
+   and 0.25 uW more to drive its clock input, 9.9 uA in all. The bus logic now runs from a clock
+   gate that a START opens.
+
+Balanced tree on the free-running clock
+   With the clock gate in place, the first routed run still drew 8.53 uW with the bus idle. The flow
+   had balanced the free-running clock, which reaches only the gate and the two wake-up flip-flops,
+   against the gated tree with ten 16x clock buffers of about 0.8 uW each. The flow now builds a tree
+   for the gated clock only, and the idle figure is 0.78 uW (0.43 uA).
+
+SCL's START timing applied to its synchronizer
+   The first constraints bounded every path from the SDA-clocked flag into the system clock to one
+   period. SCL's input delay against SDA's fall then also reached SCL's own synchronizer, which gave
+   -1650 ns of setup slack, and the repair after the tree left -0.023 ns of hold. That path is now
+   cut from the bound, because SCL's synchronizer is timed against clk.
+
+SDA's data path taken for a clock
+   With the START clock defined on the SDA port, the flow treated SDA's net as a clock net and did
+   not buffer SDA's path into its synchronizer, which kept -0.117 ns of hold slack at the slow
+   corner. A clock defined on an inverter's output was lost when the flow rebuilt the inverters
+   before its tree, and openroad stopped with a segmentation fault. The clock is now defined at the
+   flag's own clock pin, and the hold slack is 0.163 ns.
