@@ -338,6 +338,9 @@ module jonpzdrv_regs (
       end
 
       // Stop the clock after two quiet clocks with the START flag free
+      // A START whose SDA fall comes as the flag is released may leave the flag clear or
+      // metastable, but the running synchronizer samples it and keeps the gate open. A START after
+      // the gate has closed sets the flag cleanly.
       if (!quiet) begin
         start_clear <= 1'b1;
         settled <= 1'b0;

@@ -286,9 +286,11 @@ module jonpzdrv_tb;
         if (setup_seen < stretched_setup_ns[fast]) stretched_setup_ns[fast] = setup_seen;
         check(setup_seen >= setup_ns,
               $sformatf("SDA set up %.0f ns before the target released SCL", setup_seen));
-      end else begin
-        check(valid_ns <= valid_limit_ns, $sformatf("SDA valid %.3f us after SCL fell", valid_ns / 1000.0));
       end
+
+      // Hold every bit to the data valid time at 100 kHz, where a master need not support stretching
+      if (target_scl_hold_time <= fall_time || !fast)
+        check(valid_ns <= valid_limit_ns, $sformatf("SDA valid %.3f us after SCL fell", valid_ns / 1000.0));
     end
 
     // Hold SCL high
