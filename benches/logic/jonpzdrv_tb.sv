@@ -756,6 +756,23 @@ module jonpzdrv_tb;
     write_test(1'b1, 8'h00, 1'b1, "deselect after the KEY checks");
   endtask
 
+  // The interface stops its clock with the bus idle, and a spike on SDA only wakes it briefly
+  task automatic idle_checks();
+    $display("logic_bench: %s, idle bus", speed);
+    #(10_000.0);
+    check(regs.awake === 1'b0, "clock still running 10 us after the STOP");
+    for (int i = 0; i < 2; i++) begin
+      if (i == 0) fork spike_sda(0.0); join_none
+      else fork spike_scl(0.0); join_none
+      #(10_000.0);
+      check(regs.awake === 1'b0, $sformatf("clock still running 10 us after a spike on %s with the bus idle",
+                                            i == 0 ? "SDA" : "SCL"));
+      write_register(CodeAddress, 8'hC3 ^ 8'(i));
+      expected_code = 8'hC3 ^ 8'(i);
+      check_registers($sformatf("CODE write after a spike on %s with the bus idle", i == 0 ? "SDA" : "SCL"));
+    end
+  endtask
+
   // Suites
   task automatic main_suite();
     register_checks();
@@ -786,6 +803,7 @@ module jonpzdrv_tb;
       transfer_checks();
       spike_checks();
       key_checks();
+      idle_checks();
     end
   endtask
 
