@@ -2,6 +2,7 @@ jonpzdrv wake-up testbench
 .include ../cells/channel.spice
 .include stimulus.spice
 .param cload=10n
+.param code=255
 
 * supplies
 vdda vdda 0 {vdd}
@@ -13,8 +14,8 @@ xpiezo outp outn piezo c={cload}
 catest atest 0 100p
 .ic v(outp)=0 v(outn)=0
 
-* code FF from the start, enable at 0.5 ms
-xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0xFF
+* code from the start, enable at 0.5 ms
+xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0={code}
 xpd pd logic_source vl={vdd_logic} v0=1 v1=0 t1=0.5m
 xtpre tpre logic_source vl={vdd_logic}
 xtsel1 tsel1 logic_source vl={vdd_logic}
@@ -22,7 +23,7 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 
 .control
 set num_threads=1
-save outp outn pd vdd_logic
+save outp outn pd vdd_logic xdut.xcore.hold xdut.xcore.xdrvp.drive_p xdut.xcore.xdrvn.drive_p xdut.xcore.vdac xdut.xcore.vcm
 tran 2u 12m 0 10u
 meas tran logic_level find v(vdd_logic) at=0.1m
 let logic_edge = 0.5 * logic_level
@@ -31,5 +32,6 @@ let diff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat diff
+wrdata debug.dat v(outp) v(outn) v(xdut.xcore.hold) v(xdut.xcore.xdrvp.drive_p) v(xdut.xcore.xdrvn.drive_p) v(xdut.xcore.vdac) v(xdut.xcore.vcm)
 .endc
 .end

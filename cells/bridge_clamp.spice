@@ -2,8 +2,10 @@
 .subckt bridge_clamp outp outn pd pd_b vdda vssa
 
 * short across the piezo
-xns outp pd outn vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58      ; about 300 ohm: 10 nF discharges in a few us
-xps outp pd_b outn vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; covers the upper half of the range
+* About 60 ohm at 3.6 V and near 100 ohm with VDDA at 2 V at the slow corner, so the piezo's 10 nF
+* discharges with a time constant of about 1 us while a falling supply leaves a few microseconds.
+xns outp pd outn vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xps outp pd_b outn vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58    ; covers the upper half of the range
 
 * Pull the shorted pair down slowly. The pair's common mode sits on a few picofarads only, so the
 * pull-down is kept near 100 nA to let the short finish first and to keep OUTN above VSSA.

@@ -1,35 +1,57 @@
-* Bridge hold until the references are up
-.subckt bridge_hold vcm vbg vdac armed ib hold hold_b pd pd_b vdda vssa
+* Bridge hold until the supply and the references are up
+.subckt bridge_hold vcm vbg iout armed ib hold hold_b settle floor pd pd_b vdda vssa
 
 * Mirror the bias from ib
 xm1 ib ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS unit, diode for the bandgap's 110 nA
 xm2 bias_p ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS unit
 xm3 bias_p bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, the bandgap's own
-xm4 tail_dac bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA tail
+
+* Hold the bias through a supply fall
+* The bandgap's bias currents stop within a few microseconds of a fast fall, before the supply check
+* has acted. The capacitor keeps the PMOS units' gate-source voltage, so they keep most of their
+* current for about 10 us after ib stops, while the diode alone would lose it within a microsecond.
+xc6 bias_p vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
+xm4 tail_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA tail
 xm5 tail_cm bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA tail
+xm39 tail_high bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA tail
+xm40_1 tail_sup bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; two PMOS units, 220 nA for speed
+xm40_2 tail_sup bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Compare vdac with vcm
-* The vcm side has four units against three, so the comparator releases at vdac = vcm - n Ut ln(4/3),
-* about 12 mV, and two more units while released move the hold point to n Ut ln 2, about 30 mV.
-* Code 00 sits at vdac = vcm, so the release point must stay clear of the offsets at every sample,
-* which sets the large pair and load.
-xm6_1 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, weak inversion at 55 nA
-xm6_2 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
-xm6_3 dac_a vdac tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
-xm7_1 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
-xm7_2 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
-xm7_3 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
-xm7_4 dac_b vcm tail_dac tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
-xm8 dac_h hold tail_dac vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, on while released
-xm9_1 dac_b vcm dac_h tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
-xm9_2 dac_b vcm dac_h tail_dac sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
-xm10 dac_a dac_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; load diode, 128 um2 for matching
-xm11 dac_b dac_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matched to xm10
+* Compare iout with vcm, low side
+* vgamp holds iout at vcm only while it regulates, and then vdac is the programmed code. The vcm side
+* has four units against three, so this side flags iout more than n Ut ln(4/3) (about 10 mV) below vcm,
+* and two more units while released widen that to n Ut ln 2 (about 25 mV).
+xm6_1 low_a iout tail_low tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, weak inversion at 55 nA
+xm6_2 low_a iout tail_low tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm6_3 low_a iout tail_low tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_1 low_b vcm tail_low tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_2 low_b vcm tail_low tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_3 low_b vcm tail_low tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm7_4 low_b vcm tail_low tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm8 low_h hold tail_low vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, on while released
+xm9_1 low_b vcm low_h tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
+xm9_2 low_b vcm low_h tail_low sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
+xm10 low_a low_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; load diode, 128 um2 for matching
+xm11 low_b low_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matched to xm10
 
-* Flag vdac low, high when out of range
-xm12 dac_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA load
-xm13_1 dac_low dac_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm10 at twice its current
-xm13_2 dac_low dac_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm10 at twice its current
+* Compare iout with vcm, high side
+xm41_1 high_a vcm tail_high tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm41_2 high_a vcm tail_high tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm41_3 high_a vcm tail_high tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm42_1 high_b iout tail_high tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm42_2 high_b iout tail_high tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm42_3 high_b iout tail_high tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm42_4 high_b iout tail_high tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit
+xm43 high_h hold tail_high vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; switch, on while released
+xm44_1 high_b iout high_h tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
+xm44_2 high_b iout high_h tail_high sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; pair unit, hysteresis
+xm45 high_a high_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; load diode
+xm46 high_b high_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matched to xm45
+
+* Flag vgamp out of regulation, high unless both sides pass
+xm12 reg_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA load
+xm13_1 reg_low low_b reg_mid vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; series pair, each passes the load at about half its gate drive
+xm13_2 reg_mid high_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Compare vcm with vbg
 * The vcm side has three units against two, so vcm must stand n Ut ln 1.5 (about 20 mV) above vbg.
@@ -47,12 +69,92 @@ xm18 cm_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.5
 xm19_1 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm16 at twice its current
 xm19_2 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm16 at twice its current
 
-* Filter the flags
-* A code step kicks vdac up to 0.35 V below vcm for about 10 us, and vcm below vbg for about 5 us.
+* Filter the reference flags
+* A code step kicks iout away from vcm for about 10 us, and vcm below vbg for about 5 us.
 * Each flag charges 8 pF from its 110 nA load, so it asserts after about 60 us and clears at once.
-* The capacitors sit on VDDA, so the flags rise with every supply step and the bridge holds.
-xc1 dac_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
+* The capacitors sit on VDDA, so the flags rise with every supply step.
+xc1 reg_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
 xc2 cm_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
+
+* Divide VDDA for the supply check
+* Twelve of 28 units put the tap at VBG with VDDA at 2.8 V. Shorting one top unit while released
+* moves the falling threshold to 2.7 V. The capacitors, six units above and four below, divide a
+* fast step by about 0.5 with the resistors' own capacitance, a little more than the resistors do,
+* so a fast fall trips the check early rather than late.
+xm47 div_top pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off in power-down
+xm48 div_top hold div_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; hysteresis, shorts one unit while released
+xrd1 div_top div_1 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_1 div_1 rd_1 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_2 rd_1 rd_2 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_3 rd_2 rd_3 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_4 rd_3 rd_4 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_5 rd_4 rd_5 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_6 rd_5 rd_6 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_7 rd_6 rd_7 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_8 rd_7 rd_8 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_9 rd_8 rd_9 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_10 rd_9 rd_10 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_11 rd_10 rd_11 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_12 rd_11 rd_12 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_13 rd_12 rd_13 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_14 rd_13 rd_14 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd_15 rd_14 tap vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_1 tap rs_1 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_2 rs_1 rs_2 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_3 rs_2 rs_3 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_4 rs_3 rs_4 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_5 rs_4 rs_5 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_6 rs_5 rs_6 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_7 rs_6 rs_7 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_8 rs_7 rs_8 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_9 rs_8 rs_9 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_10 rs_9 rs_10 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_11 rs_10 rs_11 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs_12 rs_11 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xc3_1 vdda tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; six units above
+xc3_2 vdda tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc3_3 vdda tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc3_4 vdda tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc3_5 vdda tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc3_6 vdda tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc4_1 tap vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; four units below
+xc4_2 tap vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc4_3 tap vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc4_4 tap vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* Filter vbg for the supply check
+* vbg falls with a fast supply fall before the tap does, so the tap is compared with vbg through
+* 8 Mohm and 8 pF (about 60 us).
+xrf1 vbg vbg_1 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf2 vbg_1 vbg_2 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf3 vbg_2 vbg_3 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf4 vbg_3 vbg_4 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf5 vbg_4 vbg_5 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf6 vbg_5 vbg_6 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf7 vbg_6 vbg_7 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf8 vbg_7 vbg_slow vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xc7 vbg_slow vssa sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
+
+* Compare the tap with vbg
+* No filter here, so the hold follows a supply fall within a microsecond. A starved tail leaves sup_b
+* low and the flag high, so the supply check also holds below its own headroom.
+xm49_1 sup_a tap tail_sup tail_sup sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair unit, small for speed, offset sigma about 10 mV
+xm49_2 sup_a tap tail_sup tail_sup sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair unit
+xm50_1 sup_b vbg_slow tail_sup tail_sup sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair unit
+xm50_2 sup_b vbg_slow tail_sup tail_sup sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; pair unit
+xm51 sup_a sup_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; load diode
+xm52 sup_b sup_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matched to xm51
+xm53 sup_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA load
+xm54_1 sup_low sup_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; twice xm51 at twice its current
+xm54_2 sup_low sup_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; twice xm51 at twice its current
+
+* Preset the reference flags while the supply is low
+* A short dip can pass inside the 60 us filters, so the supply flag sets them, and each clears only
+* once its comparator sees the reference back in range.
+xm55 sup_ok sup_low vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm56 sup_ok sup_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm57 reg_low sup_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets 8 pF within a microsecond
+xm58 cm_low sup_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same
 
 * Release only with bias and every condition met
 * The release node is pulled up by four bias units and down by 16 Mohm, so it rests at VSSA, in
@@ -78,27 +180,44 @@ xr13 r12 r13 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 xr14 r13 r14 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 xr15 r14 r15 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 xr16 r15 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1000
-xm21 release dac_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sinks the release units' 440 nA
+xm21 release reg_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sinks the release units' 440 nA
 xm22 release cm_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same
 xm23 release armed vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same, start-up armed
 xm24 release pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same, power-down
+xm59 release sup_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same, supply low
 
 * Buffer hold and hold_b
 xm25 release_b release vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, loads the release node lightly
 xm26 release_b release vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm27 release_x release_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm28 release_x release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm29 hold release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives the clamp and driver switches
-xm30 hold release_x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm31 hold_b release_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; same
-xm32 hold_b release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm27 release_x release_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm28 release_x release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm29 hold release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drives the clamp and driver switches
+xm30 hold release_x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm31 hold_b release_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same
+xm32 hold_b release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Settle the pair at vcm while held and enabled
+xm60 settle_n release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NOR of release and pd
+xm61 settle pd settle_n vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm62 settle release_x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm63 settle pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Bias the output floors while held and enabled
+* The floor followers in bridge_floor are four times this diode, which takes about 3 uA from settle
+* through 1 Mohm, so they come up within a fraction of a microsecond of the hold and stay off while
+* released or powered down.
+xrfl settle floor vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xm66 floor floor vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; replica of the floor followers
 
 * Hold the bias off in power-down
 xm33 ib pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, NMOS bias off
 xm34 bias_p pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, PMOS units off
-xm35 dac_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag stage off
+xm35 low_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag stage off
 xm36 cm_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag stage off
-xm37 dac_low pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag preset to out of range
+xm69 high_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag stage off
+xm70 sup_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag stage off
+xm37 reg_low pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag preset to out of range
 xm38 cm_low pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag preset to out of range
+xm71 sup_low pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, flag preset to supply low
 
 .ends bridge_hold

@@ -26,12 +26,13 @@ xlad vrefl vcm lad_iout vdac b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1
 xtia vcm tia_inn vdac ib_tia pdn pdn_b vdda vssa vgamp
 
 * bridge drivers
-* The hold keeps the drivers off and the clamp closed until the references are up.
-xhold vcm vbg vdac armed ib_hold hold hold_b pdn pdn_b vdda vssa bridge_hold
+* The hold keeps the drivers off and the clamp closed until the supply and the references are up.
+xhold vcm vbg tia_inn armed ib_hold hold hold_b settle floor pdn pdn_b vdda vssa bridge_hold
 xdrvp vdac drvp_inn outp ib_drvp hold hold_b vdda vssa driver
 xdrvn vcm drvn_inn outn ib_drvn hold hold_b vdda vssa driver
 xgain outp fbp outn fbn vdac vcm vrefl vssa gain_network
 xclamp outp outn hold hold_b vdda vssa bridge_clamp
+xfloor outp outn vcm settle floor vdda vssa bridge_floor
 
 * test mux
 xmux vbg vrefl vdac atest pre pre_b s1 s1_b s0 s0_b ib_test vdda vssa atest_mux
@@ -50,6 +51,8 @@ cw_pd pdn vssa 100f
 cw_pdb pdn_b vssa 100f
 cw_hold hold vssa 100f
 cw_holdb hold_b vssa 100f
+cw_settle settle vssa 50f
+cw_floor floor vssa 50f
 .ends channel_core
 
 * The loop-probe pairs are joined here, so channel_core is the channel with its loops closed.

@@ -726,6 +726,133 @@ class Swing(Folder):
             figures.bench_swing(self.folder)
 
 
+class SupplyEvents(Folder):
+    # VDDA ramps to 3.6 V at 0.11 ms, falls to 1.8 V at 7 ms and is back at 12.02 ms
+    SUPPLY = [(0, 0), (0.1e-3, 0), (0.11e-3, 3.6), (7e-3, 3.6), (7.01e-3, 1.8), (12.01e-3, 1.8),
+              (12.02e-3, 3.6), (19e-3, 3.6)]
+    HALF_LSB = 2.5 / 255 / 2
+
+    def write_events(self, diff_points, common_points=((0, 0), (0.1e-3, 0), (0.11e-3, 1.5), (19e-3, 1.5)),
+                     outp_points=(), outn_points=()):
+        """Outputs at half the differential output either side of a common mode, and single points of
+        either output set to a level."""
+        waves = [self.SUPPLY, list(diff_points), list(common_points)]
+        times, _ = corners([point for wave in waves for point in wave], end=19e-3)
+        vdda, diff, common = ([figures.sample([t for t, _ in wave], [v for _, v in wave], time) for time in times]
+                                    for wave in waves)
+        outp = [c + d / 2 for c, d in zip(common, diff)]
+        outn = [c - d / 2 for c, d in zip(common, diff)]
+        for points, wave in ((outp_points, outp), (outn_points, outn)):
+            for instant, level in points:
+                wave[times.index(instant)] = level
+        write(self.folder, "supply_events.dat", table(["time", "vdda", "outp", "outn"], zip(times, vdda, outp, outn)))
+
+    def test_known_span_levels_and_recovery(self):
+        # settles at 0.75 V 2 ms after the ramp, dips to -0.05 V and peaks at 0.83 V after the return
+        self.write_events([(0, 0), (0.11e-3, 0), (1.11e-3, 0.6), (2.11e-3, 0.75), (7e-3, 0.75), (7.01e-3, 0),
+                           (12.02e-3, 0), (12.5e-3, -0.05), (13.02e-3, 0.83), (15.02e-3, 0.75), (19e-3, 0.75)],
+                          common_points=[(0, 0), (0.1e-3, 0), (0.11e-3, 1.5), (7e-3, 1.5), (7.005e-3, 2.7125), (7.01e-3, 1.0), (9e-3, -0.12),
+                                         (11e-3, 1.0), (19e-3, 1.5)])
+        result = figures.bench_supply_events(self.folder)
+        self.assertAlmostEqual(result["settled_v"], 0.75, places=9)
+        self.assertAlmostEqual(result["span_low_v"], 0.05, places=9)
+        self.assertAlmostEqual(result["span_high_v"], 0.08, places=9)
+        self.assertAlmostEqual(result["span_v"], 0.08, places=9)
+        self.assertAlmostEqual(result["diff_min_v"], -0.05, places=9)
+        self.assertAlmostEqual(result["diff_max_v"], 0.83, places=9)
+        self.assertAlmostEqual(result["out_min_v"], -0.12, places=9)
+        # OUTP at 2.9 V while VDDA has fallen halfway, to 2.7 V
+        self.assertAlmostEqual(result["outp_over_v"], 0.2, places=6)
+        self.assertAlmostEqual(result["over_v"], 0.2, places=6)
+        self.assertAlmostEqual(result["ramp_ms"], 2.0 - 1.0 * self.HALF_LSB / 0.15, delta=0.011)
+        self.assertAlmostEqual(result["event_ms"], 3.0 - 2.0 * self.HALF_LSB / 0.08, delta=0.011)
+        self.assertAlmostEqual(result["recovery_ms"], result["event_ms"])
+
+    def test_negative_settled_value_spans_down_to_it(self):
+        # code 00: the span runs from -0.5 V to 0 V, so -0.58 V is 0.08 V beyond and +0.03 V is 0.03 V
+        self.write_events([(0, 0), (1e-3, -0.58), (2e-3, -0.5), (7e-3, -0.5), (7.01e-3, 0), (12.02e-3, 0.03),
+                           (13e-3, -0.5), (19e-3, -0.5)])
+        result = figures.bench_supply_events(self.folder)
+        self.assertAlmostEqual(result["span_low_v"], 0.08, places=9)
+        self.assertAlmostEqual(result["span_high_v"], 0.03, places=9)
+        self.assertAlmostEqual(result["diff_min_v"], -0.58, places=9)
+
+    def test_worse_side_in_either_order(self):
+        for low, high in ((0.04, 0.07), (0.07, 0.04)):
+            self.write_events([(0, 0), (1e-3, 0.75), (7e-3, 0.75), (7.01e-3, 0), (12.02e-3, -low),
+                               (13e-3, 0.75 + high), (14e-3, 0.75), (19e-3, 0.75)])
+            result = figures.bench_supply_events(self.folder)
+            self.assertAlmostEqual(result["span_v"], 0.07, places=9)
+
+    def test_worse_output_in_either_order(self):
+        # OUTP and OUTN each dip below VSSA once and rise above VDDA once, by unequal amounts
+        for outp_low, outn_low, outp_high, outn_high in ((-0.11, -0.13, 3.7, 3.65), (-0.13, -0.11, 3.65, 3.7)):
+            self.write_events([(0, 0), (0.11e-3, 0), (1e-3, 0.75), (7e-3, 0.75), (7.01e-3, 0), (12.02e-3, 0),
+                               (13e-3, 0.75), (19e-3, 0.75)],
+                              outp_points=[(3e-3, outp_low), (14e-3, outp_high)],
+                              outn_points=[(4e-3, outn_low), (15e-3, outn_high)])
+            result = figures.bench_supply_events(self.folder)
+            self.assertAlmostEqual(result["out_min_v"], -0.13, places=9)
+            self.assertAlmostEqual(result["outp_min_v"], outp_low, places=9)
+            self.assertAlmostEqual(result["over_v"], 0.1, places=9)
+            self.assertAlmostEqual(result["outn_over_v"], outn_high - 3.6, places=9)
+
+    def test_slower_recovery_in_either_order(self):
+        for ramp_end, event_end in ((3.11e-3, 13.02e-3), (1.11e-3, 15.02e-3)):
+            self.write_events([(0, 0), (0.11e-3, 0), (ramp_end, 0.75), (7e-3, 0.75), (7.01e-3, 0),
+                               (12.02e-3, 0), (event_end, 0.75), (19e-3, 0.75)])
+            result = figures.bench_supply_events(self.folder)
+            self.assertAlmostEqual(result["recovery_ms"], max(result["ramp_ms"], result["event_ms"]))
+            self.assertAlmostEqual(result["recovery_ms"], 3.0 - 3.0 * self.HALF_LSB / 0.75, delta=0.011)
+
+    def test_unsettled_before_the_event_fails(self):
+        self.write_events([(0, 0), (7e-3, 0.75), (7.01e-3, 0), (13e-3, 0.75), (19e-3, 0.75)])
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+
+    def test_different_level_after_the_event_fails(self):
+        self.write_events([(0, 0), (1e-3, 0.75), (7e-3, 0.75), (7.01e-3, 0), (13e-3, 0.8), (19e-3, 0.8)])
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+
+    def test_supply_without_event_fails(self):
+        self.SUPPLY = [(0, 0), (0.11e-3, 3.6), (19e-3, 3.6)]
+        self.write_events([(0, 0), (1e-3, 0.75), (19e-3, 0.75)])
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+
+    def test_missing_and_garbled_waveforms_fail(self):
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+        write(self.folder, "supply_events.dat", "time vdda outp outn\n0 0 0 0\n1e-3 3.6 nan 1.2\n2e-3 3.6 1 1\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+        write(self.folder, "supply_events.dat", "time vdda outp\n0 0 0\n1e-3 3.6 1\n2e-3 3.6 1\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+
+
+class WakeupSpan(Folder):
+    def test_span_of_a_mid_code(self):
+        # code 80 settles at 0.75 V after a reverse dip to -0.04 V and a peak at 0.86 V
+        times, diff = corners([(0, 0), (2e-3, 0), (2.2e-3, -0.04), (3e-3, 0.86), (4e-3, 0.75), (20e-3, 0.75)])
+        write(self.folder, "wakeup.dat", table(["time", "diff"], zip(times, diff)))
+        write(self.folder, "run.log", "t_enable = 2e-3\n")
+        result = figures.bench_wakeup(self.folder)
+        self.assertAlmostEqual(result["span_low_v"], 0.04, places=9)
+        self.assertAlmostEqual(result["span_high_v"], 0.11, places=9)
+        self.assertAlmostEqual(result["span_v"], 0.11, places=9)
+
+    def test_span_ignores_what_comes_before_the_enable_edge(self):
+        times, diff = corners([(0, 0), (1e-3, -1.0), (1.5e-3, 0), (2e-3, 0), (3e-3, 0.76), (4e-3, 0.75),
+                               (20e-3, 0.75)])
+        write(self.folder, "wakeup.dat", table(["time", "diff"], zip(times, diff)))
+        write(self.folder, "run.log", "t_enable = 2e-3\n")
+        result = figures.bench_wakeup(self.folder)
+        self.assertAlmostEqual(result["span_low_v"], 0.0, places=9)
+        self.assertAlmostEqual(result["span_high_v"], 0.01, places=9)
+
+
 class Command(Folder):
     def test_garbled_input_exits_non_zero(self):
         write(self.folder, "run.log", "t_code1 = 8.6e-3\nt_code2 = 9.2e-3\n")

@@ -315,8 +315,11 @@ def bench_wakeup(folder):
     times, diff = read_table(os.path.join(folder, "wakeup.dat"), 2)
     final, overshoot = step_excursion(times, diff, values["t_enable"], times[-1], 0.5e-3)
     settle = settle_time(times, diff, values["t_enable"], final, LSB_V / 2)
+    after = [value for time, value in zip(times, diff) if time >= values["t_enable"]]
+    low, high = span_excess(after, final)
     return {"t_settle_ms": settle * 1e3, "final_v": final,
-            "diff_min_v": lowest(times, diff, values["t_enable"], times[-1]), "overshoot_v": overshoot}
+            "diff_min_v": lowest(times, diff, values["t_enable"], times[-1]), "overshoot_v": overshoot,
+            "span_low_v": low, "span_high_v": high, "span_v": max(low, high)}
 
 
 def bench_startup(folder):
@@ -432,6 +435,79 @@ def bench_codestep(folder):
     return figures
 
 
+# Supply events
+
+SUPPLY_SHARE = 0.99
+SETTLED_WINDOW = 0.5e-3
+
+
+def span_excess(diff, settled):
+    """How far the differential output goes below min(0, settled) and above max(0, settled)."""
+    if not diff:
+        raise FigureError("no differential output")
+    return min(0.0, settled) - min(diff), max(diff) - max(0.0, settled)
+
+
+def settled_value(times, values, stop):
+    """Mean of the last window before stop, which must be flat within 1 LSB."""
+    tail = [value for time, value in zip(times, values) if stop - SETTLED_WINDOW <= time <= stop]
+    if len(tail) < 2:
+        raise FigureError(f"too few points before {stop:g} s")
+    if max(tail) - min(tail) > LSB_V:
+        raise FigureError(f"the output has not settled by {stop:g} s")
+    return sum(tail) / len(tail)
+
+
+def supply_windows(times, vdda):
+    """End of the first ramp, start of the event and the supply's return, each where VDDA crosses
+    99% of its final level."""
+    level = vdda[-1]
+    if level <= 0:
+        raise FigureError("VDDA ends at or below 0 V")
+    edge = SUPPLY_SHARE * level
+    # Take a rising crossing at the point after it and a falling one at the point before it.
+    crossings = [times[index] if vdda[index] >= edge else times[index - 1] for index in range(1, len(times))
+                 if (vdda[index - 1] < edge) != (vdda[index] < edge)]
+    if len(crossings) != 3:
+        raise FigureError(f"VDDA crosses 99% of its level {len(crossings)} times, expected 3 (ramp, event, return)")
+    return crossings
+
+
+def above_supply(times, output, vdda):
+    """Highest level of an output above VDDA."""
+    if not len(times) == len(output) == len(vdda):
+        raise FigureError("output and VDDA differ in length")
+    return max(out - supply for out, supply in zip(output, vdda))
+
+
+def supply_events(times, vdda, outp, outn):
+    """Span excess, output levels and recovery times of a supply ramp followed by a supply event."""
+    ramp_end, event, back = supply_windows(times, vdda)
+    diff = [p - n for p, n in zip(outp, outn)]
+    final = settled_value(times, diff, times[-1])
+    before = settled_value(times, diff, event)
+    if abs(before - final) > LSB_V / 2:
+        raise FigureError(f"the output settles at {before:.4f} V before the event and {final:.4f} V after it")
+    low, high = span_excess(diff, final)
+    inside = [(time, value) for time, value in zip(times, diff) if time < event]
+    ramp = settle_time([time for time, _ in inside], [value for _, value in inside], ramp_end, before, LSB_V / 2)
+    recovery = settle_time(times, diff, back, final, LSB_V / 2)
+    figures = {"settled_v": final, "diff_min_v": min(diff), "diff_max_v": max(diff),
+               "span_low_v": low, "span_high_v": high, "span_v": max(low, high),
+               "outp_min_v": min(outp), "outn_min_v": min(outn),
+               "outp_over_v": above_supply(times, outp, vdda), "outn_over_v": above_supply(times, outn, vdda),
+               "ramp_ms": ramp * 1e3, "event_ms": recovery * 1e3}
+    figures["out_min_v"] = min(figures["outp_min_v"], figures["outn_min_v"])
+    figures["over_v"] = max(figures["outp_over_v"], figures["outn_over_v"])
+    figures["recovery_ms"] = max(figures["ramp_ms"], figures["event_ms"])
+    return figures
+
+
+def bench_supply_events(folder):
+    times, vdda, outp, outn = read_table(os.path.join(folder, "supply_events.dat"), 4)
+    return supply_events(times, vdda, outp, outn)
+
+
 BENCHES = {
     "function": bench_function,
     "transfer": bench_transfer,
@@ -446,6 +522,7 @@ BENCHES = {
     "codestep": bench_codestep,
     "ladder": bench_ladder,
     "swing": bench_swing,
+    "supply_events": bench_supply_events,
 }
 
 

@@ -1,0 +1,45 @@
+jonpzdrv supply events testbench
+.include ../cells/channel.spice
+.include stimulus.spice
+.param case=1
+
+* Pick the code, the piezo, the ramp and the event of each case
+* Cases 1 to 4 ramp VDDA from 0 V with PD low and then brown out to 1.8 V for 5 ms, at codes 00 and
+* 80. Cases 5 and 6 ramp up at code FF and dip to 1.5 V for 50 us with 10 us edges.
+.param code={case <= 2 ? 0 : (case <= 4 ? 128 : 255)}
+.param cpiezo={(case == 2 || case == 4 || case == 6) ? 1n : 10n}
+.param ramp={(case == 1 || case == 4 || case == 5) ? 10u : 1m}
+.param low={case <= 4 ? 1.8 : 1.5}
+.param width={case <= 4 ? 5m : 50u}
+.param edge=10u
+.param tevent=7m
+
+* supplies, the logic supply on from the start
+vdda vdda 0 pwl(0 0 0.1m 0 {0.1m+ramp} {vdd} {tevent} {vdd} {tevent+edge} {low}
++ {tevent+edge+width} {low} {tevent+2*edge+width} {vdd})
+vlogic vdd_logic 0 {vdd_logic}
+
+* channel with the piezo
+xdut vdda 0 vdd_logic c7 c6 c5 c4 c3 c2 c1 c0 pd tpre tsel1 tsel0 outp outn atest channel
+xpiezo outp outn piezo c={cpiezo}
+catest atest 0 100p
+
+* PD low and the code set before VDDA rises
+xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0={code}
+xpd pd logic_source vl={vdd_logic}
+xtpre tpre logic_source vl={vdd_logic}
+xtsel1 tsel1 logic_source vl={vdd_logic}
+xtsel0 tsel0 logic_source vl={vdd_logic}
+
+.control
+set num_threads=1
+save vdda outp outn xdut.xcore.hold xdut.xcore.xhold.sup_low xdut.xcore.xhold.reg_low xdut.xcore.xhold.cm_low xdut.xcore.armed xdut.xcore.xhold.vbg_slow xdut.xcore.vcm xdut.xcore.vdac xdut.tia_loop xdut.xcore.xhold.tap xdut.xcore.xhold.bias_p xdut.xcore.xhold.release
+option method=gear
+* Run every case to 7 ms after the end of the brown-out
+tran 1u 19.1m 0 10u
+set wr_singlescale
+set wr_vecnames
+wrdata supply_events.dat v(vdda) v(outp) v(outn)
+wrdata debug.dat v(xdut.xcore.hold) v(xdut.xcore.xhold.sup_low) v(xdut.xcore.xhold.reg_low) v(xdut.xcore.xhold.cm_low) v(xdut.xcore.armed) v(xdut.xcore.xhold.vbg_slow) v(xdut.xcore.vcm) v(xdut.xcore.vdac) v(xdut.tia_loop) v(xdut.xcore.xhold.tap) v(xdut.xcore.xhold.bias_p) v(xdut.xcore.xhold.release)
+.endc
+.end
