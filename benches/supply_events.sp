@@ -33,13 +33,12 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 
 .control
 set num_threads=1
-save vdda outp outn xdut.xcore.hold xdut.xcore.xhold.sup_low xdut.xcore.xhold.reg_low xdut.xcore.xhold.cm_low xdut.xcore.armed xdut.xcore.xhold.vbg_slow xdut.xcore.vcm xdut.xcore.vdac xdut.tia_loop xdut.xcore.xhold.tap xdut.xcore.xhold.bias_p xdut.xcore.xhold.release
+save vdda outp outn
 option method=gear
 * Run every case to 7 ms after the end of the brown-out
 tran 1u 19.1m 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_events.dat v(vdda) v(outp) v(outn)
-wrdata debug.dat v(xdut.xcore.hold) v(xdut.xcore.xhold.sup_low) v(xdut.xcore.xhold.reg_low) v(xdut.xcore.xhold.cm_low) v(xdut.xcore.armed) v(xdut.xcore.xhold.vbg_slow) v(xdut.xcore.vcm) v(xdut.xcore.vdac) v(xdut.tia_loop) v(xdut.xcore.xhold.tap) v(xdut.xcore.xhold.bias_p) v(xdut.xcore.xhold.release)
 .endc
 .end

@@ -23,7 +23,7 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 
 .control
 set num_threads=1
-save outp outn pd vdd_logic xdut.xcore.hold xdut.xcore.xdrvp.drive_p xdut.xcore.xdrvn.drive_p xdut.xcore.vdac xdut.xcore.vcm
+save outp outn pd vdd_logic
 tran 2u 12m 0 10u
 meas tran logic_level find v(vdd_logic) at=0.1m
 let logic_edge = 0.5 * logic_level
@@ -32,6 +32,5 @@ let diff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat diff
-wrdata debug.dat v(outp) v(outn) v(xdut.xcore.hold) v(xdut.xcore.xdrvp.drive_p) v(xdut.xcore.xdrvn.drive_p) v(xdut.xcore.vdac) v(xdut.xcore.vcm)
 .endc
 .end

@@ -1,5 +1,5 @@
 * Bridge hold until the supply and the references are up
-.subckt bridge_hold vcm vbg iout armed ib hold hold_b settle floor pd pd_b vdda vssa
+.subckt bridge_hold vcm vbg iout armed ib hold hold_b hold_clamp hold_clamp_b settle floor pd pd_b vdda vssa
 
 * Mirror the bias from ib
 xm1 ib ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS unit, diode for the bandgap's 110 nA
@@ -191,10 +191,33 @@ xm25 release_b release vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as
 xm26 release_b release vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm27 release_x release_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm28 release_x release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm29 hold release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drives the clamp and driver switches
+xm29 hold release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drives the driver switches
 xm30 hold release_x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm31 hold_b release_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same
 xm32 hold_b release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Open the clamp about 1 ms after the drivers
+* Released together, both drivers first sink their class-AB limit while their first stages slew, the
+* pair falls about 0.8 V, and drv P, with the higher loop gain, climbs back ahead of drv N. With the
+* clamp still closed the shorted pair rises to the stronger driver's level while the other one waits
+* at its class-AB limit, and the piezo then moves in one direction only. Near mid-scale the two
+* levels are close and the pair needs about 1 ms to get there. Five bias units in series charge
+* 16 pF, and the node is cleared at once whenever the bridge is held.
+xm72_1 timer_1 bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; five PMOS units in series, about 22 nA
+xm72_2 timer_2 bias_p timer_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm72_3 timer_3 bias_p timer_2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm72_4 timer_4 bias_p timer_3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm72_5 timer bias_p timer_4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm74 timer release_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; clears the timer while held
+xc8 timer vssa sky130_fd_pr__cap_mim_m3_1 w=90 l=90  ; about 16 pF
+xm75 timer_b timer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm76 timer_b timer vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm77 timer_x timer_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm78 timer_x timer_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm79 hold_clamp timer_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drives the clamp
+xm80 hold_clamp timer_x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm81 hold_clamp_b timer_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm82 hold_clamp_b timer_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Settle the pair at vcm while held and enabled
 xm60 settle_n release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NOR of release and pd

@@ -27,11 +27,11 @@ xtia vcm tia_inn vdac ib_tia pdn pdn_b vdda vssa vgamp
 
 * bridge drivers
 * The hold keeps the drivers off and the clamp closed until the supply and the references are up.
-xhold vcm vbg tia_inn armed ib_hold hold hold_b settle floor pdn pdn_b vdda vssa bridge_hold
+xhold vcm vbg tia_inn armed ib_hold hold hold_b hold_clamp hold_clamp_b settle floor pdn pdn_b vdda vssa bridge_hold
 xdrvp vdac drvp_inn outp ib_drvp hold hold_b vdda vssa driver
 xdrvn vcm drvn_inn outn ib_drvn hold hold_b vdda vssa driver
 xgain outp fbp outn fbn vdac vcm vrefl vssa gain_network
-xclamp outp outn hold hold_b vdda vssa bridge_clamp
+xclamp outp outn hold_clamp hold_clamp_b vdda vssa bridge_clamp
 xfloor outp outn vcm settle floor vdda vssa bridge_floor
 
 * test mux
@@ -51,6 +51,8 @@ cw_pd pdn vssa 100f
 cw_pdb pdn_b vssa 100f
 cw_hold hold vssa 100f
 cw_holdb hold_b vssa 100f
+cw_hold_clamp hold_clamp vssa 100f
+cw_hold_clamp_b hold_clamp_b vssa 100f
 cw_settle settle vssa 50f
 cw_floor floor vssa 50f
 .ends channel_core
