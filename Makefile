@@ -5,7 +5,7 @@ CONFIG := signoff/jonpzdrv.toml
 CONFIGS := signoff/ladder.toml $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all function logic model flow test unit signoff runs clean layout layout_png crossed curves
+.PHONY: all function logic model flow test unit signoff runs clean layout layout_png crossed curves supply_matrix
 
 # Run the channel's function testbench at the typical corner
 all: function
@@ -78,6 +78,17 @@ curves: layout $(VENV)/.installed
 JOBS ?= 6
 crossed:
 	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) sh benches/crossed.sh
+
+# Run every supply event at every code, load and ramp at tt, slow and fast, JOBS ngspice processes
+# at most (96 runs, about 150 core minutes, outside CI); results in build/supply_matrix/summary.txt
+supply_matrix: layout
+	@mkdir -p build/supply_matrix
+	@$(SIGNOFF) sim $(CONFIG) supply_events --corner tt,slow,fast -j $(JOBS) --out build/supply_matrix/run \
+	  --at case=0 --at set_event=0,1 --at set_code=0,64,128,255 --at set_load=1n,10n --at set_ramp=10u,1m \
+	  >build/supply_matrix/sim.log 2>&1; status=$$?; \
+	{ echo "supply_matrix: signoff sim exit status $$status"; cat build/supply_matrix/sim.log; echo; \
+	  cat build/supply_matrix/run/spec/table.md; } >build/supply_matrix/summary.txt; \
+	echo "wrote build/supply_matrix/summary.txt"; exit $$status
 
 clean:
 	rm -rf build

@@ -49,7 +49,10 @@ xm45 high_a high_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.
 xm46 high_b high_a vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matched to xm45
 
 * Flag vgamp out of regulation, high unless both sides pass
-xm12 reg_low bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, 110 nA load
+xm12_1 reg_1 bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; four PMOS units in series, about 27 nA load
+xm12_2 reg_2 bias_p reg_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm12_3 reg_3 bias_p reg_2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm12_4 reg_low bias_p reg_3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm13_1 reg_low low_b reg_mid vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; series pair, each passes the load at about half its gate drive
 xm13_2 reg_mid high_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -70,9 +73,12 @@ xm19_1 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.
 xm19_2 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; twice xm16 at twice its current
 
 * Filter the reference flags
-* A code step kicks iout away from vcm for about 10 us, and vcm below vbg for about 5 us.
-* Each flag charges 8 pF from its 110 nA load, so it asserts after about 60 us and clears at once.
-* The capacitors sit on VDDA, so the flags rise with every supply step.
+* A full-scale code step kicks iout up to 0.6 V away from vcm until vgamp has slewed vdac, about
+* 150 us at the slow corner, and vcm below vbg for about 5 us. The regulation flag charges 8 pF from
+* its 27 nA load and asserts after about 300 us, the vcm flag from 110 nA after about 60 us, and
+* both clear at once.
+* The capacitors sit on VDDA, so a rising supply step sets the flags. A falling one pulls them
+* towards VSSA, and the supply flag presets them instead.
 xc1 reg_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
 xc2 cm_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
 
@@ -149,7 +155,7 @@ xm54_1 sup_low sup_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0
 xm54_2 sup_low sup_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; twice xm51 at twice its current
 
 * Preset the reference flags while the supply is low
-* A short dip can pass inside the 60 us filters, so the supply flag sets them, and each clears only
+* A short dip can pass inside the filters, so the supply flag sets them, and each clears only
 * once its comparator sees the reference back in range.
 xm55 sup_ok sup_low vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm56 sup_ok sup_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -323,18 +323,36 @@ Power-down and wake-up
 
 Reset sets PD, and the channel then draws about 14 nA at 4.5 V and 85 C. On entry to power-down the
 drivers turn off and a switch across OUTP and OUTN discharges the piezo near the common mode before a
-weak pull-down takes both outputs to VSSA, so no output goes below VSSA. When you clear PD, the
-bandgap starts within 0.25 ms and the bridge stays shorted until the references are up. The output
-then slews and settles to 0.5 LSB within 2.7 ms into 10 nF at every corner, against 10 ms. Write the
-code before you clear PD, so that the output moves only once.
+weak pull-down takes both outputs to VSSA, so no output goes below VSSA.
+
+When you clear PD, the bandgap starts within 0.25 ms. The bridge stays held, with the drivers off
+and the outputs shorted and tied to VCM, until VDDA is above its operating minimum, the references
+are up and the virtual-ground amplifier regulates, so that VDAC stands at the programmed code. The
+drivers are then enabled while the short stays closed for about 1 ms more, and the shorted pair
+rises to the level of the stronger driver. When the short opens, only the other output moves, so
+the differential output goes from 0 V to its settled value without passing it by more than a few
+tens of millivolts at any code. The output settles to 0.5 LSB within 5.4 ms of clearing PD at every
+corner and supply end, against 10 ms. Write the code before you clear PD, so that the output moves
+only once.
 
 Supply sequencing
 ~~~~~~~~~~~~~~~~~
 
 VDDA and VDD_LOGIC can come up in either order. While VDD_LOGIC is absent or late, every level
 shifter holds its power-up state: the channel stays powered down, the test mux stays open, VDDA draws
-less than 100 nA and the piezo sees less than 1 mV. A dip of VDDA with PD low restarts the bandgap,
-and the hold shorts the bridge again until the references are back.
+less than 100 nA and the piezo sees less than 1 mV.
+
+With PD already low, the channel can also see VDDA rise from 0 V, fall in a dip or sit in a
+brown-out. The bridge is held whenever VDDA is below about 2.8 V on a rising supply or 2.7 V on a
+falling one, judged against VBG, and the hold follows a supply fall within about 0.5 us. After the
+supply returns, the bridge is released as at wake-up, once the references are back and the
+virtual-ground amplifier regulates again. While the bridge is held, the outputs are shorted through
+about 60 ohm and each is floored at VSSA by a follower from VDDA, so both stay within 0.2 V of the
+rails through a supply step, and the piezo keeps at most the charge that the short has not yet
+removed. The table gives the worst figures of the supply_events testbench over the tt, slow and
+fast corners. The differential output is judged against the span from 0 V to its settled value.
+
+SUPPLY_TABLE
 
 Production test with ATEST
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

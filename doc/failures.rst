@@ -297,6 +297,55 @@ Release point too close to code 00
    of 128 um2 and a 4:3 ratio put the release point between 8.3 mV and 19.1 mV below VCM over
    eight samples at each of tt, slow and fast.
 
+Release below the supply's operating minimum
+   With PD low during a VDDA ramp from 0 V, the hold let go as soon as the bandgap had started and
+   VCM stood above VBG, at about 2.3 V to 2.6 V, and the drivers then followed the rising supply.
+   On the supply_events testbench at the fast corner (code 00, 10 nF, 10 us ramp) the differential
+   output reached -0.600 V. The hold now also needs VDDA above 2.8 V rising and 2.7 V falling,
+   read from a divider of 28 resistor units against VBG, and the same case reads -0.506 V, which
+   is code 00 itself.
+
+Release with vgamp still railed after a brown-out
+   After 5 ms at 1.8 V the same case released while vgamp was still at its rail, and the
+   differential output at code 00 reached +1.595 V. The VDAC comparator checked only for VDAC
+   below VCM. It is replaced by two comparators that hold the bridge whenever IOUT is more than
+   about 10 mV above or below VCM, so the bridge is released only while vgamp regulates and VDAC
+   stands at the programmed code. The same case now peaks at +0.25 mV.
+
+Supply check blind to a fast fall
+   The first supply check compared the divider tap with VBG directly and never fired in a 10 us
+   fall from 3.6 V to 1.5 V at tt, because VBG fell with the supply (to 0.68 V with VDDA at
+   2.97 V). The hold then came from the missing bias once VDDA had reached 1.5 V, and OUTP stood
+   0.42 V above VDDA. The tap is now compared with VBG through 8 Mohm and 8 pF. That check still
+   fired 2 us late, with VDDA at 2.2 V, because the bandgap's bias currents stopped within about a
+   microsecond of the fall and the hold's own bias went with them. An 8 pF capacitor from bias_p to
+   VDDA keeps the bias for about 10 us, the supply comparator has a 220 nA tail and small devices,
+   and capacitors copy the divider's ratio for fast steps. The hold now follows the tap's crossing
+   within 0.5 us, with VDDA at 2.7 V.
+
+Outputs beyond the rails in a supply dip
+   In a 50 us dip to 1.5 V with 10 us edges, OUTP stayed 0.40 V (tt), 0.30 V (fast, 1 nF) and
+   0.45 V (slow) above the falling VDDA, and OUTN went to -0.30 V (tt) and -0.26 V in a brown-out
+   at the fast corner. The late hold left the piezo charged, and the drivers' 30 pF Miller
+   capacitors, held to VDDA, dragged both outputs down with the supply. Besides the prompt supply
+   check, the clamp's short is now 160 um devices (about 60 ohm, against 300 ohm), and a new cell,
+   bridge_floor, floors each output with a follower from VDDA, biased only while the bridge is held
+   and enabled. Over the six cases at tt, slow and fast the outputs stay between -0.09 V and VDDA.
+
+Overshoot at mid codes after a wake-up or a brown-out
+   Released together, both drivers first sink their class-AB limit while their first stages slew
+   down from VDDA, so the pair falls by about 0.8 V, and drv P, with its feedback factor of 1/2.5
+   against drv N's 1/4.5, climbs back ahead of drv N. Into 10 nF at tt the differential output
+   went past its settled value by 0.185 V at code 40 and 0.09 V at code 80, and after a brown-out
+   at code 80 by 0.088 V. A first fix tied the held pair to VCM through 1 Mohm a side, so that the
+   drivers would start at the common mode they hold. It left both figures within a few millivolts,
+   because the pair falls at release all the same. The clamp now opens about 1 ms after the
+   drivers, on a timer of five series bias units into 16 pF. With the pair still shorted, it rises
+   to the stronger driver's level while the other driver waits at its class-AB limit, and the piezo
+   then moves in one direction only. Code 40 reads 0.059 V at tt (0.048 V slow, 0.065 V fast) and
+   code 80 reads 0 V. The tie to VCM stays, because it also sets the held pair's level through a
+   supply event.
+
 
 Channel model
 -------------
