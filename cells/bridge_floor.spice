@@ -2,8 +2,8 @@
 .subckt bridge_floor outp outn vcm settle floor vdda vssa
 
 * Tie the held pair to vcm, 1 Mohm a side
-* The pair then waits at the common mode that the drivers will hold, so at release each driver
-* moves by half the differential step and neither trails the other up from 0 V.
+* The held pair then rests near the drivers' common mode instead of drifting to VSSA. The tie is off
+* in power-down, where the weak pull-down in bridge_clamp takes the pair to VSSA.
 xsp outp settle tie_p vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn outn settle tie_n vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrp tie_p vcm vssa sky130_fd_pr__res_high_po w=0.35 l=1000

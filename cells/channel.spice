@@ -26,7 +26,8 @@ xlad vrefl vcm lad_iout vdac b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1
 xtia vcm tia_inn vdac ib_tia pdn pdn_b vdda vssa vgamp
 
 * bridge drivers
-* The hold keeps the drivers off and the clamp closed until the supply and the references are up.
+* The hold keeps the drivers off and the clamp closed until the supply and the references are up,
+* and opens the clamp about 1 ms after the drivers.
 xhold vcm vbg tia_inn armed ib_hold hold hold_b hold_clamp hold_clamp_b settle floor pdn pdn_b vdda vssa bridge_hold
 xdrvp vdac drvp_inn outp ib_drvp hold hold_b vdda vssa driver
 xdrvn vcm drvn_inn outn ib_drvn hold hold_b vdda vssa driver

@@ -346,6 +346,16 @@ Overshoot at mid codes after a wake-up or a brown-out
    code 80 reads 0 V. The tie to VCM stays, because it also sets the held pair's level through a
    supply event.
 
+Hold fired on code steps through the regulation check
+   With the regulation flag on the old 60 us filter, the codestep testbench's write from FF to 00
+   held the bridge about 100 us after the write at tt and slow, the clamp shorted the piezo, and at
+   the slow corner the step back to FF had not settled 4 ms later. A full-scale write moves the
+   ladder's current at once, and IOUT then stands up to 0.6 V away from VCM until vgamp has slewed
+   VDAC, about 150 us at the slow corner. The flag's load is now four bias units in series (about
+   27 nA), so it asserts after about 300 us, and a supply fall still sets it through the supply
+   flag. The codestep figures are back at their earlier values (codestep_overshoot 0.063 V and
+   codestep_reverse -0.569 V at the fast corner, 10 nF).
+
 
 Channel model
 -------------
