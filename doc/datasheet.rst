@@ -321,7 +321,7 @@ gives 0 V or more.
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Reset sets PD, and the channel then draws about 14 nA at 4.5 V and 85 C. On entry to power-down the
+Reset sets PD, and the channel then draws about 15 nA at 4.5 V and 85 C. On entry to power-down the
 drivers turn off and a switch across OUTP and OUTN discharges the piezo near the common mode before a
 weak pull-down takes both outputs to VSSA, so no output goes below VSSA.
 
@@ -330,8 +330,10 @@ and the outputs shorted and tied to VCM, until VDDA is above its operating minim
 are up and the virtual-ground amplifier regulates, so that VDAC stands at the programmed code. The
 drivers are then enabled while the short stays closed for about 1 ms more, and the shorted pair
 rises to the level of the stronger driver. When the short opens, only the other output moves, so
-the differential output goes from 0 V to its settled value without passing it by more than a few
-tens of millivolts at any code. The output settles to 0.5 LSB within 5.4 ms of clearing PD at every
+the differential output goes from 0 V to its settled value. Into 10 nF it passes that value by at
+most 0.065 V (code 40, fast corner) and by less than 2 mV at codes 80 and FF. Into 1 nF at code 40
+it passes it by up to 0.09 V at tt and 0.103 V at the fast corner, more than the 0.10 V that the
+rest of the range keeps. The output settles to 0.5 LSB within 5.4 ms of clearing PD at every
 corner and supply end, against 10 ms. Write the code before you clear PD, so that the output moves
 only once.
 
@@ -350,9 +352,78 @@ virtual-ground amplifier regulates again. While the bridge is held, the outputs 
 about 60 ohm and each is floored at VSSA by a follower from VDDA, so both stay within 0.2 V of the
 rails through a supply step, and the piezo keeps at most the charge that the short has not yet
 removed. The table gives the worst figures of the supply_events testbench over the tt, slow and
-fast corners. The differential output is judged against the span from 0 V to its settled value.
+fast corners, with the limits of the project's rows. The differential output is judged against the
+span from 0 V to its settled value, and the recovery runs from VDDA back within 1% of its level to
+the output within 0.5 LSB of its settled value.
 
-SUPPLY_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 22 12 12 12 12
+
+   * - Case
+     - Code, piezo
+     - VDDA ramp
+     - Event
+     - Beyond the span
+     - Lowest OUTP - OUTN
+     - Lowest output
+     - Recovery
+   * - 1
+     - 00, 10 nF
+     - 10 us
+     - brown-out to 1.8 V for 5 ms
+     - 0.068 V (fast)
+     - -0.574 V (fast)
+     - -0.056 V (fast)
+     - 3.3 ms (slow)
+   * - 2
+     - 00, 1 nF
+     - 1 ms
+     - brown-out to 1.8 V for 5 ms
+     - 0.016 V (tt)
+     - -0.516 V (fast)
+     - -0.056 V (fast)
+     - 4.0 ms (tt)
+   * - 3
+     - 80, 10 nF
+     - 1 ms
+     - brown-out to 1.8 V for 5 ms
+     - 0.000 V
+     - 0.000 V
+     - -0.076 V (fast)
+     - 3.4 ms (slow)
+   * - 4
+     - 80, 1 nF
+     - 10 us
+     - brown-out to 1.8 V for 5 ms
+     - 0.000 V
+     - 0.000 V
+     - -0.079 V (fast)
+     - 3.3 ms (slow)
+   * - 5
+     - FF, 10 nF
+     - 10 us
+     - dip to 1.5 V for 50 us, 10 us edges
+     - 0.000 V
+     - 0.000 V
+     - -0.087 V (fast)
+     - 4.2 ms (slow)
+   * - 6
+     - FF, 1 nF
+     - 1 ms
+     - dip to 1.5 V for 50 us, 10 us edges
+     - 0.000 V
+     - 0.000 V
+     - -0.075 V (fast)
+     - 4.8 ms (tt)
+
+No output rose above VDDA in these cases. The limits are 0.10 V beyond the span, -0.60 V, -0.2 V,
+0.2 V above VDDA and 10 ms. ``make supply_matrix`` runs every event at codes 00, 40, 80 and FF,
+both piezos and both ramps (96 cases). Two of them are outside these limits. At code 40 into 1 nF
+at the fast corner the output passes its settled value by up to 0.103 V after the short opens, and
+at the slow corner, code FF into 10 nF after a 10 us ramp and a brown-out, the bandgap's start-up
+fires a 1 us pulse 3.2 ms after the supply returns, which holds the bridge again, so the output
+settles a second time and does not recover within the 7 ms that the testbench runs.
 
 Production test with ATEST
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

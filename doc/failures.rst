@@ -302,8 +302,9 @@ Release below the supply's operating minimum
    VCM stood above VBG, at about 2.3 V to 2.6 V, and the drivers then followed the rising supply.
    On the supply_events testbench at the fast corner (code 00, 10 nF, 10 us ramp) the differential
    output reached -0.600 V. The hold now also needs VDDA above 2.8 V rising and 2.7 V falling,
-   read from a divider of 28 resistor units against VBG, and the same case reads -0.506 V, which
-   is code 00 itself.
+   read from a divider of 28 resistor units against VBG. The same case then read -0.506 V, code 00
+   itself, and with the clamp opening after the drivers (below) it reads -0.574 V, 0.068 V past
+   code 00 as the short opens.
 
 Release with vgamp still railed after a brown-out
    After 5 ms at 1.8 V the same case released while vgamp was still at its rail, and the
@@ -330,7 +331,8 @@ Outputs beyond the rails in a supply dip
    capacitors, held to VDDA, dragged both outputs down with the supply. Besides the prompt supply
    check, the clamp's short is now 160 um devices (about 60 ohm, against 300 ohm), and a new cell,
    bridge_floor, floors each output with a follower from VDDA, biased only while the bridge is held
-   and enabled. Over the six cases at tt, slow and fast the outputs stay between -0.09 V and VDDA.
+   and enabled. Over the six cases at tt, slow and fast the outputs stay between -0.087 V and VDDA,
+   and over the 96 cases of the supply_matrix target between -0.089 V and VDDA + 0.011 V.
 
 Overshoot at mid codes after a wake-up or a brown-out
    Released together, both drivers first sink their class-AB limit while their first stages slew
@@ -355,6 +357,25 @@ Hold fired on code steps through the regulation check
    27 nA), so it asserts after about 300 us, and a supply fall still sets it through the supply
    flag. The codestep figures are back at their earlier values (codestep_overshoot 0.063 V and
    codestep_reverse -0.569 V at the fast corner, 10 nF).
+
+Overshoot at code 40 into 1 nF (open)
+   The supply_matrix target runs codes 40 and FF besides the testbench's cases. At code 40 into
+   1 nF the differential output passes its settled value by 0.089 V to 0.090 V at tt and 0.102 V to
+   0.103 V at the fast corner after the wake-up that ends each supply event, against 0.10 V. While
+   the short is closed, drv P sources drv N's class-AB limit of about 15 uA through it, and when the
+   short opens that current charges 1 nF until drv P's first stage has turned its output down. Two
+   attempts are recorded above (the tie to VCM and the clamp timer). A short that opens gradually
+   over about 100 us, or a lower class-AB limit while the short is closed, was not tried. Into
+   10 nF, which the wakeup rows judge, code 40 reads 0.065 V at worst.
+
+Second hold after a brown-out at the slow corner (open)
+   At the slow corner, code FF, 10 nF, 10 us ramp, the bandgap's start-up fires a pulse of about
+   1 us on its kick output 3.2 ms after VDDA returns from 5 ms at 1.8 V, and VBG steps up by 90 mV.
+   The hold follows kick without a filter, as before, but the pulse now also clears the clamp
+   timer, so the short closes for another 1.5 ms and the output settles a second time. It does not
+   settle within the 7 ms that the testbench runs after the event, so that matrix case gives no
+   recovery figure. The differential output stays inside its span and both outputs inside the rails.
+   The pulse comes from the bandgap's start-up, which was not changed here.
 
 
 Channel model
