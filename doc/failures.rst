@@ -375,7 +375,11 @@ Second hold after a brown-out at the slow corner (open)
    timer, so the short closes for another 1.5 ms and the output settles a second time. It does not
    settle within the 7 ms that the testbench runs after the event, so that matrix case gives no
    recovery figure. The differential output stays inside its span and both outputs inside the rails.
-   The pulse comes from the bandgap's start-up, which was not changed here.
+   The pulse comes from the bandgap's start-up, which was not changed here. Clearing the timer
+   through 0.6 Mohm, with a NAND of the timer and the release closing the clamp at once, let that
+   case recover in 4.1 ms, but at the slow corner in case 3 (code 80, 10 nF, 1 ms ramp) the bridge
+   was held again 0.5 ms after its first release and had not settled 0.5 LSB before the brown-out,
+   so that change was withdrawn.
 
 
 Channel model
