@@ -80,7 +80,7 @@ crossed:
 	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) sh benches/crossed.sh
 
 # Run every supply event at every code, load and ramp at tt, slow and fast, JOBS ngspice processes
-# at most (96 runs, about 150 core minutes, outside CI); results in build/supply_matrix/summary.txt
+# at most (96 runs, about 120 core minutes, outside CI); results in build/supply_matrix/summary.txt
 supply_matrix: layout
 	@mkdir -p build/supply_matrix
 	@$(SIGNOFF) sim $(CONFIG) supply_events --corner tt,slow,fast -j $(JOBS) --out build/supply_matrix/run \
