@@ -2,6 +2,7 @@ jonpzdrv wake-up testbench
 .include ../cells/channel.spice
 .include stimulus.spice
 .param cload=10n
+.param code=255
 
 * supplies
 vdda vdda 0 {vdd}
@@ -13,8 +14,8 @@ xpiezo outp outn piezo c={cload}
 catest atest 0 100p
 .ic v(outp)=0 v(outn)=0
 
-* code FF from the start, enable at 0.5 ms
-xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0xFF
+* code from the start, enable at 0.5 ms
+xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0={code}
 xpd pd logic_source vl={vdd_logic} v0=1 v1=0 t1=0.5m
 xtpre tpre logic_source vl={vdd_logic}
 xtsel1 tsel1 logic_source vl={vdd_logic}

@@ -297,6 +297,90 @@ Release point too close to code 00
    of 128 um2 and a 4:3 ratio put the release point between 8.3 mV and 19.1 mV below VCM over
    eight samples at each of tt, slow and fast.
 
+Release below the supply's operating minimum
+   With PD low during a VDDA ramp from 0 V, the hold let go as soon as the bandgap had started and
+   VCM stood above VBG, at about 2.3 V to 2.6 V, and the drivers then followed the rising supply.
+   On the supply_events testbench at the fast corner (code 00, 10 nF, 10 us ramp) the differential
+   output reached -0.600 V. The hold now also needs VDDA above 2.8 V rising and 2.7 V falling,
+   read from a divider of 28 resistor units against VBG. The same case then read -0.506 V, code 00
+   itself, and with the clamp opening after the drivers (below) it reads -0.574 V, 0.068 V past
+   code 00 as the short opens.
+
+Release with vgamp still railed after a brown-out
+   After 5 ms at 1.8 V the same case released while vgamp was still at its rail, and the
+   differential output at code 00 reached +1.595 V. The VDAC comparator checked only for VDAC
+   below VCM. It is replaced by two comparators that hold the bridge whenever IOUT is more than
+   about 10 mV above or below VCM, so the bridge is released only while vgamp regulates and VDAC
+   stands at the programmed code. The same case now peaks at +0.25 mV.
+
+Supply check blind to a fast fall
+   The first supply check compared the divider tap with VBG directly and never fired in a 10 us
+   fall from 3.6 V to 1.5 V at tt, because VBG fell with the supply (to 0.68 V with VDDA at
+   2.97 V). The hold then came from the missing bias once VDDA had reached 1.5 V, and OUTP stood
+   0.42 V above VDDA. The tap is now compared with VBG through 8 Mohm and 8 pF. That check still
+   fired 2 us late, with VDDA at 2.2 V, because the bandgap's bias currents stopped within about a
+   microsecond of the fall and the hold's own bias went with them. An 8 pF capacitor from bias_p to
+   VDDA keeps the bias for about 10 us, the supply comparator has a 220 nA tail and small devices,
+   and capacitors copy the divider's ratio for fast steps. The hold now follows the tap's crossing
+   within 0.5 us, with VDDA at 2.7 V.
+
+Outputs beyond the rails in a supply dip
+   In a 50 us dip to 1.5 V with 10 us edges, OUTP stayed 0.40 V (tt), 0.30 V (fast, 1 nF) and
+   0.45 V (slow) above the falling VDDA, and OUTN went to -0.30 V (tt) and -0.26 V in a brown-out
+   at the fast corner. The late hold left the piezo charged, and the drivers' 30 pF Miller
+   capacitors, held to VDDA, dragged both outputs down with the supply. Besides the prompt supply
+   check, the clamp's short is now 160 um devices (about 60 ohm, against 300 ohm), and a new cell,
+   bridge_floor, floors each output with a follower from VDDA, biased only while the bridge is held
+   and enabled. Over the six cases at tt, slow and fast the outputs stay between -0.087 V and VDDA,
+   and over the 96 cases of the supply_matrix target between -0.089 V and VDDA + 0.011 V.
+
+Overshoot at mid codes after a wake-up or a brown-out
+   Released together, both drivers first sink their class-AB limit while their first stages slew
+   down from VDDA, so the pair falls by about 0.8 V, and drv P, with its feedback factor of 1/2.5
+   against drv N's 1/4.5, climbs back ahead of drv N. Into 10 nF at tt the differential output
+   went past its settled value by 0.185 V at code 40 and 0.09 V at code 80, and after a brown-out
+   at code 80 by 0.088 V. A first fix tied the held pair to VCM through 1 Mohm a side, so that the
+   drivers would start at the common mode they hold. It left both figures within a few millivolts,
+   because the pair falls at release all the same. The clamp now opens about 1 ms after the
+   drivers, on a timer of five series bias units into 16 pF. With the pair still shorted, it rises
+   to the stronger driver's level while the other driver waits at its class-AB limit, and the piezo
+   then moves in one direction only. Code 40 reads 0.059 V at tt (0.048 V slow, 0.065 V fast) and
+   code 80 reads 0 V. The tie to VCM stays, because it also sets the held pair's level through a
+   supply event.
+
+Hold fired on code steps through the regulation check
+   With the regulation flag on the old 60 us filter, the codestep testbench's write from FF to 00
+   held the bridge about 100 us after the write at tt and slow, the clamp shorted the piezo, and at
+   the slow corner the step back to FF had not settled 4 ms later. A full-scale write moves the
+   ladder's current at once, and IOUT then stands up to 0.6 V away from VCM until vgamp has slewed
+   VDAC, about 150 us at the slow corner. The flag's load is now four bias units in series (about
+   27 nA), so it asserts after about 300 us, and a supply fall still sets it through the supply
+   flag. The codestep figures are back at their earlier values (codestep_overshoot 0.063 V and
+   codestep_reverse -0.569 V at the fast corner, 10 nF).
+
+Overshoot at code 40 into 1 nF (open)
+   The supply_matrix target runs codes 40 and FF besides the testbench's cases. At code 40 into
+   1 nF the differential output passes its settled value by 0.089 V to 0.090 V at tt and 0.102 V to
+   0.103 V at the fast corner after the wake-up that ends each supply event, against 0.10 V. While
+   the short is closed, drv P sources drv N's class-AB limit of about 15 uA through it, and when the
+   short opens that current charges 1 nF until drv P's first stage has turned its output down. Two
+   attempts are recorded above (the tie to VCM and the clamp timer). A short that opens gradually
+   over about 100 us, or a lower class-AB limit while the short is closed, was not tried. Into
+   10 nF, which the wakeup rows judge, code 40 reads 0.065 V at worst.
+
+Second hold after a brown-out at the slow corner (open)
+   At the slow corner, code FF, 10 nF, 10 us ramp, the bandgap's start-up fires a pulse of about
+   1 us on its kick output 3.2 ms after VDDA returns from 5 ms at 1.8 V, and VBG steps up by 90 mV.
+   The hold follows kick without a filter, as before, but the pulse now also clears the clamp
+   timer, so the short closes for another 1.5 ms and the output settles a second time. It does not
+   settle within the 7 ms that the testbench runs after the event, so that matrix case gives no
+   recovery figure. The differential output stays inside its span and both outputs inside the rails.
+   The pulse comes from the bandgap's start-up, which was not changed here. Clearing the timer
+   through 0.6 Mohm, with a NAND of the timer and the release closing the clamp at once, let that
+   case recover in 4.1 ms, but at the slow corner in case 3 (code 80, 10 nF, 1 ms ramp) the bridge
+   was held again 0.5 ms after its first release and had not settled 0.5 LSB before the brown-out,
+   so that change was withdrawn.
+
 
 Channel model
 -------------
