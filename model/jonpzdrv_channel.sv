@@ -46,7 +46,7 @@ module jonpzdrv_channel #(
   real tau_1n_ms = 0.1407;
   real tau_10n_ms = 0.2838;
 
-  // enable edge to the hold's release
+  // enable edge to the clamp's release, when the piezo starts to move
   real wake_ms = 0.4502;
 
   // piezo capacitance, set by the parameter, the file or +piezo_nf in that order

@@ -81,19 +81,30 @@ class Readers(unittest.TestCase):
 
 
 class References(unittest.TestCase):
-    VALUES = {"t_enable": 0.2e-3, "t_release": 0.65e-3, "vdda_level": 3.6, "vbg_level": 1.2,
+    VALUES = {"t_enable": 0.2e-3, "t_release": 0.65e-3, "t_clamp": 1.15e-3, "vdda_level": 3.6, "vbg_level": 1.2,
               "vcm_level": 1.25, "vrefl_level": 0.748, "vdac_ff": 1.75, "vdac_00": 1.2501, "hold_max": 0.01}
 
     def test_known_answer(self):
         result = bench.reference_parameters(dict(self.VALUES))
         self.assertAlmostEqual(result["vcm_vrefl"], 0.502, places=9)
         self.assertAlmostEqual(result["vdac_offset"], 0.1e-3, places=9)
-        self.assertAlmostEqual(result["wake_ms"], 0.45, places=9)
+        self.assertAlmostEqual(result["wake_ms"], 0.95, places=9)
         self.assertEqual(result["vbg"], 1.2)
 
     def test_release_before_enable_fails(self):
         values = dict(self.VALUES, t_release=0.1e-3)
         with self.assertRaises(figures.FigureError):
+            bench.reference_parameters(values)
+
+    def test_clamp_before_drivers_fails(self):
+        values = dict(self.VALUES, t_clamp=0.6e-3)
+        with self.assertRaises(figures.FigureError):
+            bench.reference_parameters(values)
+
+    def test_missing_clamp_fails(self):
+        values = dict(self.VALUES)
+        del values["t_clamp"]
+        with self.assertRaises(KeyError):
             bench.reference_parameters(values)
 
     def test_hold_again_fails(self):

@@ -12,20 +12,19 @@ xbg vbg ib_ref ib_tia ib_drvp ib_drvn ib_test ib_hold armed bg_loop bg_loop pdn 
 rref ib_ref 0 1meg
 rtia ib_tia 0 1meg
 rtest ib_test 0 1meg
-rhold ib_hold 0 1meg
 
-* VCM, VREFL and VDAC replay the references run from the sources above: code FF through the wake-up,
-* code 00 from 4 ms, then each holds its last level
+* VCM, VREFL, VDAC and IOUT replay the references run from the sources above: code FF through the
+* wake-up, code 00 from 7 ms, then each holds its last level
 
-* hold released where the references run released it
-vhold hold 0 pwl(0 {vdd} {t_release} {vdd} {t_release+edge} 0)
-vholdb hold_b 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd})
+* hold from the replayed references, so it releases the drivers and the clamp as in the channel
+xhold vcm vbg iout armed ib_hold hold hold_b hold_clamp hold_clamp_b settle floor pdn pdn_b vdda 0 bridge_hold
 
 * bridge with the piezo
 xdrvp vdac fbp outp ib_drvp hold hold_b vdda 0 driver
 xdrvn vcm fbn outn ib_drvn hold hold_b vdda 0 driver
 xgain outp fbp outn fbn vdac vcm vrefl 0 gain_network
-xclamp outp outn hold hold_b vdda 0 bridge_clamp
+xclamp outp outn hold_clamp hold_clamp_b vdda 0 bridge_clamp
+xfloor outp outn vcm settle floor vdda 0 bridge_floor
 xpiezo outp outn piezo c={cload}
 
 * wire loads as in the channel
@@ -33,14 +32,24 @@ cw_fbp fbp 0 30f
 cw_fbn fbn 0 30f
 cw_outp outp 0 1p
 cw_outn outn 0 1p
+cw_vbg vbg 0 50f
+cw_hold hold 0 100f
+cw_holdb hold_b 0 100f
+cw_hold_clamp hold_clamp 0 100f
+cw_hold_clamp_b hold_clamp_b 0 100f
+cw_settle settle 0 50f
+cw_floor floor 0 50f
 
 .tran 2u {t_end} 0 10u
 .options klu
 
 .control
 set num_threads=1
-save outp outn
+save outp outn hold_clamp vdda
 run
+meas tran vdda_level find v(vdda) at=0.1m
+let hold_edge = 0.5 * vdda_level
+meas tran t_clamp when v(hold_clamp)=$&hold_edge fall=1
 set wr_singlescale
 set wr_vecnames
 wrdata drivers.dat v(outp) v(outn)

@@ -18,9 +18,9 @@ rdrvp ib_drvp 0 1meg
 rdrvn ib_drvn 0 1meg
 rtest ib_test 0 1meg
 
-* code FF until 5 ms, then code 00, at VDDA through 1 kohm
-von on 0 pwl(0 {vdd} 5m {vdd} {5m+edge} 0)
-voff off 0 pwl(0 0 5m 0 {5m+edge} {vdd})
+* code FF until 7 ms, then code 00, at VDDA through 1 kohm
+von on 0 pwl(0 {vdd} 7m {vdd} {7m+edge} 0)
+voff off 0 pwl(0 0 7m 0 {7m+edge} {vdd})
 rb7 on b7 1k
 rb6 on b6 1k
 rb5 on b5 1k
@@ -41,7 +41,7 @@ rbn0 off bn0 1k
 * ladder, virtual ground and hold
 xlad vrefl vcm iout vdac b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 ladder
 xtia vcm iout vdac ib_tia pdn pdn_b vdda 0 vgamp
-xhold vcm vbg vdac armed ib_hold hold hold_b pdn pdn_b vdda 0 bridge_hold
+xhold vcm vbg iout armed ib_hold hold hold_b hold_clamp hold_clamp_b settle floor pdn pdn_b vdda 0 bridge_hold
 
 * Stand in for the drivers' inputs with ideal virtual grounds, so the gain network loads VDAC, VCM
 * and VREFL as it does in the bridge while the drivers' own outputs carry nothing here.
@@ -58,26 +58,31 @@ cw_pd pdn 0 100f
 cw_pdb pdn_b 0 100f
 cw_hold hold 0 100f
 cw_holdb hold_b 0 100f
+cw_hold_clamp hold_clamp 0 100f
+cw_hold_clamp_b hold_clamp_b 0 100f
+cw_settle settle 0 50f
+cw_floor floor 0 50f
 
 .control
 set num_threads=1
-save vbg vcm vrefl vdac hold pd vdd_logic vdda
+save vbg vcm vrefl vdac iout hold hold_clamp pd vdd_logic vdda
 option method=gear
-tran 1u 6m 0 5u
+tran 1u 8m 0 5u
 meas tran logic_level find v(vdd_logic) at=0.1m
 meas tran vdda_level find v(vdda) at=0.1m
 let logic_edge = 0.5 * logic_level
 let hold_edge = 0.5 * vdda_level
 meas tran t_enable when v(pd)=$&logic_edge fall=1
 meas tran t_release when v(hold)=$&hold_edge fall=1
-meas tran vbg_level avg v(vbg) from=4.6m to=5m
-meas tran vcm_level avg v(vcm) from=4.6m to=5m
-meas tran vrefl_level avg v(vrefl) from=4.6m to=5m
-meas tran vdac_ff avg v(vdac) from=4.6m to=5m
-meas tran vdac_00 avg v(vdac) from=5.6m to=6m
-meas tran hold_max max v(hold) from=3m to=6m
+meas tran t_clamp when v(hold_clamp)=$&hold_edge fall=1
+meas tran vbg_level avg v(vbg) from=6.6m to=7m
+meas tran vcm_level avg v(vcm) from=6.6m to=7m
+meas tran vrefl_level avg v(vrefl) from=6.6m to=7m
+meas tran vdac_ff avg v(vdac) from=6.6m to=7m
+meas tran vdac_00 avg v(vdac) from=7.6m to=8m
+meas tran hold_max max v(hold) from=3m to=8m
 set wr_singlescale
 set wr_vecnames
-wrdata references.dat v(vcm) v(vrefl) v(vdac)
+wrdata references.dat v(vcm) v(vrefl) v(vdac) v(iout)
 .endc
 .end

@@ -22,7 +22,7 @@ MODEL_BENCH = os.path.join(HERE, "model_tb.sv")
 # codes 17 apart down to 00
 CHANNEL_CODES = list(range(255, -1, -17))
 CHANNEL_ENABLE = 0.2e-3
-CHANNEL_FIRST = 7e-3
+CHANNEL_FIRST = 9e-3
 CHANNEL_STEP = 2e-3
 CHANNEL_WINDOW = 0.1e-3
 CHANNEL_DRIFT_V = 0.5e-3
@@ -33,12 +33,12 @@ LIGHT_NF = 1
 HEAVY_NF = 10
 
 # Wake-up into the light load on transistors, code FF from the same enable edge
-LIGHT_END = 4e-3
+LIGHT_END = 6e-3
 
-# Drivers with the gain network: the references run replayed, code FF until its code step at 5 ms,
+# Drivers with the gain network: the references run replayed, code FF until its code step at 7 ms,
 # then code 00 until the end (the heavy load only)
-DRIVER_CODE_STEP = 5e-3
-DRIVER_END = 8.5e-3
+DRIVER_CODE_STEP = 7e-3
+DRIVER_END = 10.5e-3
 DRIVER_WINDOW = 0.2e-3
 
 # Largest step of a replayed reference from its straight segments, 0.1 mV on the differential output
@@ -98,9 +98,12 @@ def crossing(times, values, start, level):
 # Parameters from the blocks
 
 def reference_parameters(values):
-    """VBG, VCM, VCM - VREFL, VDAC - VCM at code 00 and the wake-up delay from the references run."""
+    """VBG, VCM, VCM - VREFL, VDAC - VCM at code 00 and the wake-up delay from the references run, from
+    the enable edge to the clamp's release, which lets the piezo move."""
     if not values["t_release"] > values["t_enable"]:
         raise FigureError("the hold released before the enable edge")
+    if not values["t_clamp"] >= values["t_release"]:
+        raise FigureError("the clamp released before the drivers")
     if values["hold_max"] > 0.5 * values["vdda_level"]:
         raise FigureError("the hold asserted again after its release")
     span = values["vcm_level"] - values["vrefl_level"]
@@ -108,7 +111,7 @@ def reference_parameters(values):
         raise FigureError(f"VCM - VREFL is {span:.4g} V")
     return {"vbg": values["vbg_level"], "vcm": values["vcm_level"], "vcm_vrefl": span,
             "vdac_offset": values["vdac_00"] - values["vcm_level"],
-            "wake_ms": (values["t_release"] - values["t_enable"]) * 1e3}
+            "wake_ms": (values["t_clamp"] - values["t_enable"]) * 1e3}
 
 
 def ladder_parameters(codes, currents, rf_current, rf_drive):
@@ -403,13 +406,14 @@ def main():
         # Read the references with their loads and the real hold
         write_deck(folder, "references", [])
         log = finish_spice(folder, "references", start_spice(folder, "references"))
-        names = ["t_enable", "t_release", "vdda_level", "vbg_level", "vcm_level", "vrefl_level",
+        names = ["t_enable", "t_release", "t_clamp", "vdda_level", "vbg_level", "vcm_level", "vrefl_level",
                  "vdac_ff", "vdac_00", "hold_max"]
         values = read_values(log, names)
         parameters = reference_parameters(values)
         vcm, span = parameters["vcm"], parameters["vcm_vrefl"]
         levels = [f".param vcm_level={vcm:.9g}", f".param vrefl_level={vcm - span:.9g}"]
-        replay_times, replay_vcm, replay_vrefl, replay_vdac = read_table(os.path.join(folder, "references.dat"), 4)
+        replay_times, replay_vcm, replay_vrefl, replay_vdac, replay_iout = read_table(
+            os.path.join(folder, "references.dat"), 5)
         if not replay_times[-1] > DRIVER_CODE_STEP:
             raise FigureError("the references run ends before its code step")
 
@@ -422,18 +426,20 @@ def main():
         parameters.update({f"ladder_i{bit}": weight for bit, weight in enumerate(weights)})
         parameters["ladder_rf"] = rf
 
-        # Wake the drivers into each load from the references run's own waveforms and release
-        replay = replay_sources(replay_times, {"vcm": replay_vcm, "vrefl": replay_vrefl, "vdac": replay_vdac})
+        # Wake the drivers into each load from the references run's own waveforms, held by the real hold
+        replay = replay_sources(replay_times, {"vcm": replay_vcm, "vrefl": replay_vrefl, "vdac": replay_vdac,
+                                               "iout": replay_iout})
         settling = {}
         for load, end in ((HEAVY_NF, DRIVER_END), (LIGHT_NF, DRIVER_CODE_STEP)):
             name = f"drivers_{load}n"
             write_deck(folder, "drivers", replay + [
-                f".param t_enable={values['t_enable']:.9g} t_release={values['t_release']:.9g}",
+                f".param t_enable={values['t_enable']:.9g}",
                 f".param cload={load}n t_end={end:.9g}"], name)
-            finish_spice(folder, name, start_spice(folder, name))
+            log = finish_spice(folder, name, start_spice(folder, name))
+            release = read_values(log, ["t_clamp"])["t_clamp"]
             times, outp, outn = read_table(os.path.join(folder, f"{name}.dat"), 3)
             diff = [p - n for p, n in zip(outp, outn)]
-            settling[load] = drivers_settling(times, diff, values["t_release"], DRIVER_CODE_STEP, WAKEUP_WINDOW)
+            settling[load] = drivers_settling(times, diff, release, DRIVER_CODE_STEP, WAKEUP_WINDOW)
             if load == HEAVY_NF:
                 high_start = DRIVER_CODE_STEP - DRIVER_WINDOW
                 points = [{"vdac": replay_vdac[-1], "outp": window_mean(times, outp, end - DRIVER_WINDOW, end),
