@@ -4,14 +4,15 @@ jonpzdrv supply events testbench
 .param case=1
 
 * Pick the code, the piezo, the ramp and the event of each case
-* Cases 1 to 4 ramp VDDA from 0 V with PD low and then brown out to 1.8 V for 5 ms, at codes 00 and
-* 80. Cases 5 and 6 ramp up at code FF and dip to 1.5 V for 50 us with 10 us edges. A set_ parameter
-* of 0 or more takes the place of the case's own choice (set_event 0 for the brown-out, 1 for the
-* dip), which the supply_matrix target uses.
-.param case_code={case <= 2 ? 0 : (case <= 4 ? 128 : 255)}
-.param case_load={case == 2 || case == 4 || case == 6 ? 1n : 10n}
-.param case_ramp={case == 1 || case == 4 || case == 5 ? 10u : 1m}
-.param case_event={case <= 4 ? 0 : 1}
+* Cases 1 and 2 ramp VDDA from 0 V with PD low and then brown out to 1.8 V for 5 ms, at code 00 into
+* 10 nF after a 10 us ramp and at code 80 into 1 nF after a 1 ms ramp. Cases 3 and 4 ramp up the same
+* two ways at code FF, into 10 nF and 1 nF, and dip to 1.5 V for 50 us with 10 us edges. A set_
+* parameter of 0 or more takes the place of the case's own choice (set_event 0 for the brown-out, 1
+* for the dip), which the supply_matrix target uses.
+.param case_code={case == 1 ? 0 : (case == 2 ? 128 : 255)}
+.param case_load={case == 2 || case == 4 ? 1n : 10n}
+.param case_ramp={case == 1 || case == 3 ? 10u : 1m}
+.param case_event={case <= 2 ? 0 : 1}
 .param set_code=-1 set_load=-1 set_ramp=-1 set_event=-1
 .param code={set_code >= 0 ? set_code : case_code}
 .param cpiezo={set_load >= 0 ? set_load : case_load}
@@ -21,6 +22,7 @@ jonpzdrv supply events testbench
 .param width={dip > 0.5 ? 50u : 5m}
 .param edge=10u
 .param tevent=7m
+.csparam stop_time={dip > 0.5 ? 15m : 19.1m}
 
 * supplies, the logic supply on from the start
 vdda vdda 0 pwl(0 0 0.1m 0 {0.1m+ramp} {vdd} {tevent} {vdd} {tevent+edge} {low}
@@ -43,9 +45,10 @@ xtsel0 tsel0 logic_source vl={vdd_logic}
 set num_threads=1
 save vdda outp outn
 option method=gear
-* Run every case to 7 ms after the end of the brown-out. A 50 us cap on the step reads the recovery
-* to 0.5% of its 10 ms limit and takes about 30% less time than 10 us.
-tran 1u 19.1m 0 50u
+* Run each case about 7 ms past the end of its event, to 19.1 ms after a brown-out and 15 ms after
+* a dip. A 50 us cap on the step reads the recovery to 0.5% of its 10 ms limit and takes about 30%
+* less time than 10 us.
+tran 1u $&stop_time 0 50u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_events.dat v(vdda) v(outp) v(outn)

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work started, a second set of cases
 was read from the plan and the specification later, and the first cut was reviewed on cases that its
-own testbenches did not cover (R13 to R20). Each finding below gives the failing case, its severity,
+own testbenches did not cover (R13 to R20). The complete build was then run on cases outside its
+testbenches (supply events, the bus timing of the I2C-bus specification, the logic's idle power and
+the model's wake-up), which gave R21 to R30. Each finding below gives the failing case, its severity,
 the fix and the testbench or run that covers it, with its state in this build. Figures are from the
 schematic (every analog block as transistors, code and control through the level shifters), with the
 ladder simulated from its extracted layout.
@@ -218,6 +220,69 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        this way.
      - ``logic_bench`` writes 00 to TEST after a selection, armed and unarmed, and checks that no
        TPRE pulse follows and that TSEL reads 00.
+   * - R25
+     - One 50 ns spike on SCL while it is low, during a CODE write, added a clock and wrote CODE 34 as
+       3A or CB. A 50 ns spike on SDA while SCL is high aborted the transfer.
+     - serious
+     - SCL and SDA pass the same two synchronizer stages and a vote of three samples, so a spike of
+       up to 50 ns is sampled at most once and never wins.
+     - ``logic_bench`` writes CODE with one 50 ns spike on SCL in its low phase and on SDA in its
+       high phase at 5%, 35%, 65% and 95% of the phase, at 3.6, 4.0 and 4.4 MHz and four clock
+       phases each. The previous logic failed spike writes at every one of the twelve settings. The
+       new logic reads 0 failures.
+   * - R26
+     - SDA passed one synchronizer stage more than SCL. At 400 kHz with 100 ns of data setup a data
+       bit or the target's own SDA release was read as a START or STOP, and SDA was valid 1.06 us to
+       1.26 us after SCL fell, against 0.9 us.
+     - serious
+     - The same latency and filter on both lines, a START or STOP only with SCL high before the SDA
+       edge and one clock after it, and clock stretching through a new open-drain enable
+       (``scl_oe``), which holds SCL low until the target's own filter sees the new SDA level.
+     - ``logic_bench`` at 400 kHz (100 ns setup, no hold, 300 ns rise) and at 100 kHz (250 ns
+       setup, 1 us rise), at 3.6, 4.0 and 4.4 MHz and four clock phases each, with a master that
+       reads SCL back. The previous logic lost 36 checks at 3.6 MHz. The new logic reads 0 failures,
+       SDA valid 2.53 us after SCL falls at 100 kHz (3.45 us allowed), and at least 824 ns (400 kHz)
+       and 397 ns (100 kHz) of setup before a stretched SCL is released.
+   * - R27
+     - The routed interface drew 17.9 uW (about 10 uA) from the logic supply with the bus idle, half
+       in the flip-flops' clock pins and half in the clock tree.
+     - serious
+     - A flip-flop clocked by SDA falling captures a START, two flip-flops on the free-running clock
+       synchronize it and open a clock gate (sky130_fd_sc_hd__dlclkp_1), and every other register
+       runs on the gated clock, which stays open from START to STOP and while TPRE counts. The flow
+       times the START flag as its own clock, builds a tree for the gated clock only and counts
+       registers that no clock reaches as violations.
+     - ``flow`` simulates the routed netlist in Icarus through an idle window after reset and one
+       after a transfer, and reads the power of each in openroad with the routed parasitics. Row
+       ``logic_idle_current``: 0.435 uA (0.783 uW) against 1.0 uA, 0 of 76 registers unclocked.
+   * - R28
+     - After a KEY write, a read, a write to another address, a pointer-only write or a byte cut by a
+       STOP left the arm set, and a register address that was not acknowledged kept the old one for
+       the next read.
+     - minor
+     - KEY arms only the next data byte written, which must go to TEST, and the arm survives only a
+       clean end of the transfer that wrote KEY. A register address that is not acknowledged halts
+       the target until the STOP.
+     - ``logic_bench`` tries each disarming case in every timing run and then a TEST write, and
+       reads after an address that was not acknowledged. The previous logic failed 19 checks at
+       100 kHz in each run. Fault ``key_stays_armed`` fails 14 checks.
+   * - R29
+     - The model's wake-up (enable edge to within 0.5 LSB of code FF) was off from the transistors'
+       by -9.3% (tt), +13.3% (slow) and -6.4% (fast) into 10 nF and by up to +47% into 1 nF, because
+       every parameter was taken at 10 nF and one time constant from a one-code step.
+     - minor
+     - The piezo's capacitance is a model parameter. The drivers' slew and time constant are
+       measured at 1 nF and 10 nF in a run of the drivers with the gain network that replays the
+       references' waveforms and releases where the real hold cell released in the references run.
+     - The ``model`` testbench prints both wake-up times at both loads, the transistors' from the
+       16-code channel run (10 nF, counting down from FF) and one 1 nF wake-up run. Rows
+       ``model_wakeup_1n`` and ``model_wakeup_10n`` (at most 10%) at every corner.
+       MODEL_WAKEUP_FIGURES
+   * - R30
+     - Row ladder_inl has samples and named no corners, so it ran at the typical corner only.
+     - minor
+     - The locked row names tt, slow and fast.
+     - ``signoff run signoff/ladder.toml`` runs 10 samples at each corner. LADDER_FIGURES
 
 Gain error budget
 -----------------

@@ -331,7 +331,8 @@ Outputs beyond the rails in a supply dip
    capacitors, held to VDDA, dragged both outputs down with the supply. Besides the prompt supply
    check, the clamp's short is now 160 um devices (about 60 ohm, against 300 ohm), and a new cell,
    bridge_floor, floors each output with a follower from VDDA, biased only while the bridge is held
-   and enabled. Over the six cases at tt, slow and fast the outputs stay between -0.087 V and VDDA,
+   and enabled. Over the six cases then in the supply_events testbench at tt, slow and fast the
+   outputs stayed between -0.087 V and VDDA,
    and over the 96 cases of the supply_matrix target between -0.089 V and VDDA + 0.011 V.
 
 Overshoot at mid codes after a wake-up or a brown-out
@@ -450,6 +451,16 @@ Transistors' wake-up read with a 50 us time step
    transistors. Both transistor runs of the testbench now cap the step at 10 us, as the wakeup
    testbench does, and the model reads 0.7% late there. Into 1 nF the cap moved the figure by
    0.001 ms, and the drivers' own runs moved by less than 0.01 ms from 10 us to 5 us.
+
+Drivers' run released with the clamp
+   Once the hold opened the clamp about 1 ms after the drivers and tied the held pair to VCM, the
+   drivers' run, which released the drivers and the clamp together from one source at the hold's
+   release time, no longer settled by its code step, and the model testbench stopped at tt. The
+   drivers' run now contains the real bridge_hold, bridge_clamp and bridge_floor, fed from the
+   references run's VCM, VREFL, VDAC and IOUT, and the model's wake-up delay runs from the enable
+   edge to the clamp's release (1.84 ms at tt, against 0.45 ms to the old release). The runs were
+   lengthened by 2 ms to hold the later wake-up. The model then reads within 0.7% of the
+   transistors at both loads at tt, slow and fast.
 
 Register interface timing and idle current
 ------------------------------------------
