@@ -518,7 +518,7 @@ Model for chip simulation
 ``model/jonpzdrv_channel.sv`` is a real-number SystemVerilog model of the channel with the same pins
 (analog ones as ``real``). It computes the transfer from the eight leg currents of the ladder, VCM -
 VREFL and each driver's closed-loop gain and offset. After the enable edge it holds the bridge
-shorted for the hold's release delay, and the bridge then slews and settles with one time constant
+shorted until the clamp's release, and the bridge then slews and settles with one time constant
 into the piezo. It also models power-down and the ATEST precharge. Its built-in parameters are the tt
 figures. The ``model`` testbench measures them on the blocks at any corner and writes a file that you
 pass with ``+model_params=FILE``.
@@ -531,10 +531,11 @@ through those two loads, so the slew falls as the drivers' current charges a lar
 with an error at a load where either line is not positive.
 
 Each time constant is the one with which the model's bridge, after its slew, comes within 0.5 LSB of
-code FF as late after the hold's release as the drivers do in their own block run. That run replays
-the references' start-up from the references run, which contains the real hold, and releases the
-drivers when that hold released. The model's wake-up therefore includes the drivers' slow tail after
-a large step and the references' arrival after the release. A one-code step in the model settles
+code FF as late after the clamp's release as the drivers do in their own block run. That run replays
+VCM, VREFL, VDAC and IOUT from the references run and contains the real hold, clamp and output floor,
+so it releases the drivers and then the clamp as the channel does. The model's wake-up delay runs
+from the enable edge to the clamp's release in the references run. The model's wake-up therefore
+includes the drivers' slow tail after a large step and the references' arrival after the release. A one-code step in the model settles
 with the same time constant, which is longer than the drivers' small-signal one (0.28 ms against
 0.25 ms at tt into 10 nF).
 

@@ -37,8 +37,9 @@ module jonpzdrv_channel #(
 
   // Bridge settling into the piezo, characterized at 1 nF and 10 nF. Each time constant is the one
   // with which the bridge, once it has slewed, comes within 0.5 LSB of code FF as late after the
-  // hold's release as the drivers do in their block run, which replays the references' start-up. It
-  // so covers the drivers' slow tail and the references' arrival after the release.
+  // clamp's release as the drivers do in their block run, which replays the references' start-up
+  // into the real hold. It so covers the drivers' slow tail and the references' arrival after the
+  // release.
   localparam real LIGHT_NF = 1.0;
   localparam real HEAVY_NF = 10.0;
   real slew_1n_v_per_ms = 3.0515;

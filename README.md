@@ -14,8 +14,11 @@ code-dependent current returns through the low-impedance VCM. VDAC, OUTP and OUT
 of like resistors, and the reference divider is built from the ladder's own unit. The bandgap start-up
 senses the core current and turns itself off once the core runs, and the ATEST path is precharged by a
 follower before its gate closes, so a tester load cannot stop the bandgap. A hold keeps the drivers off
-and the bridge shorted until the references are up, so the piezo never sees reverse drive at wake-up or
-after a supply dip.
+and the bridge shorted and tied to VCM until VDDA is above its operating minimum, the references are up
+and vgamp regulates, so the piezo never sees a drive outside its programmed range at wake-up or through
+a supply ramp, dip or brown-out with the channel enabled. The hold follows a supply fall within about
+0.5 us, and while it holds, a 60 ohm short and a floor on each output keep both outputs within 0.2 V
+of the rails.
 
 ```
  VDDA 3.0-4.5 V, VSSA
@@ -32,7 +35,10 @@ after a supply dip.
  PD, TPRE, TSEL[1:0] -> level shifters                 VCM (+) --->|       | OUTN
                                                                    +-------+
  bridge_hold: drivers off and clamp closed while PD is high, the start-up is armed,
-              VCM is not yet above VBG or VDAC is below VCM
+              VDDA is below 2.8 V rising (2.7 V falling) against VBG, VCM is not yet
+              above VBG or IOUT is more than about 10 mV from VCM; the clamp opens
+              about 1 ms after the drivers
+ bridge_floor: held pair tied to VCM, each output floored at VSSA from VDDA
  gain_network: Rf_p, Rg_p (to VCM), Rf_n, Ri_n, Rs_n (to VREFL)
  bridge_clamp: short across OUTP and OUTN while held, then a weak pull-down
  atest_mux: VBG, VREFL or VDAC to ATEST, precharge follower while TPRE is high
@@ -40,8 +46,13 @@ after a supply dip.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the register map and test sequence, the electrical
 characteristics and the typical curves. The register interface (`rtl/jonpzdrv_regs.sv`) is an
-I2C-style target at 7-bit address 49 hex on the 4 MHz system clock, taken through the stock OpenROAD
-flow on sky130_fd_sc_hd, and `model/jonpzdrv_channel.sv` is the channel's real-number model.
+I2C-style target at 7-bit address 49 hex on a 3.6 MHz to 4.4 MHz system clock, taken through the
+stock OpenROAD flow on sky130_fd_sc_hd. It meets the Standard-mode and Fast-mode timing of the
+I2C-bus specification at its pins, suppresses 50 ns spikes on SCL and SDA, and stretches the clock
+through an open-drain SCL enable (`scl_oe`) where SDA cannot be valid in time. With the bus idle its
+clock is gated off, and a START captured on SDA's falling edge opens the gate, so it draws about
+0.4 uA from the logic supply. `model/jonpzdrv_channel.sv` is the channel's real-number model, with
+the piezo's capacitance as a parameter.
 
 The R-2R ladder with its switches, dummies and Rf is drawn by `layout/ladder.tcl` from the kit's Magic
 device generators: 54 units of two 1.41 um x 289.4 um res_high_po strips in one row, a dummy unit at
@@ -146,6 +157,7 @@ failed is on the pending list, `signoff/pending`.
 | `make layout_png` | Draws `doc/ladder_layout.png` from that GDS |
 | `make model`, `make logic`, `make flow` | Run the model testbench at tt, the register interface's testbench and reset test, and the stock flow, each through `signoff sim` |
 | `make curves` | Runs the testbenches behind the datasheet's curves at tt and draws `doc/curves/*.png` (installs matplotlib into `build/venv`; outside CI) |
+| `make supply_matrix` | Runs every supply event (brown-out and dip) at codes 00, 40, 80 and FF, both piezos and both VDDA ramps, at tt, slow and fast (96 runs, about 120 core-minutes, outside CI), results in `build/supply_matrix/summary.txt` |
 | `make crossed` | Runs each block's shortest testbench at the eight crossed corners (about 270 core-minutes, outside CI), results in `build/crossed/summary.txt` |
 
 While you design, run one testbench at one corner with
@@ -196,20 +208,18 @@ down with the test mux open.
 - The transfer testbench counts the code up in a transient, 1.2 ms a code, because a DC sweep of the
   whole channel did not converge. Each code is read at 95% of its step. Its 30 runs take 3.3 to
   4.2 minutes each.
-- The hold releases the bridge once VDAC is within about 12 mV to 17 mV of VCM (19 mV at worst over
-  8 mismatch samples at the fast corner). At code 00 VDAC equals VCM, so a wake-up at code 00 has that
-  much less margin against the -0.60 V bound than a wake-up at code FF, which is the case the
-  testbenches run.
+- The hold releases the drivers once IOUT is within about 10 mV of VCM, and opens the clamp about
+  1 ms later, so a wake-up takes up to about 5.4 ms (slow corner, 10 nF, 4.5 V), against 2.7 ms
+  before the supply and regulation checks, within the 10 ms limit.
+- The crossed-corner pass (`make crossed`) ran on the circuit before the hold's supply and regulation
+  checks, the clamp timer and bridge_floor, and has not been repeated since.
 - The crossed-corner pass ran before the power-down testbench moved to Gear integration, and at some
   crossings its start-up branch readings of 0.5 nA to 5.2 nA come from the trapezoidal rule ringing
   through power-down rather than from a branch current. The row is met there all the same.
-- The register interface reads START and STOP from SDA one system clock later than SCL, to ride
-  through a master with no data hold. A data bit that settles less than one clock (about 260 ns)
-  before SCL rises can then be taken for a STOP, so the target needs about 300 ns of data setup,
-  more than the 100 ns of Fast-mode I2C. A 4 MHz clock cannot meet both 100 ns of setup and no hold.
-  The datasheet states this for 400 kHz.
-- The model's parameters come from one load (10 nF) without mismatch, its slew from a rising step
-  only, and seven of its time constants and supply levels are estimates that no testbench measures
-  (listed in the model's source).
+- A spike on SCL or SDA less than one system clock before an edge of the same line can move that
+  edge one clock earlier. The logic testbench places its 50 ns spikes at 5% to 95% of a phase.
+- The model's parameters come from block runs without mismatch, its settling at 1 nF and 10 nF, and
+  seven of its time constants and supply levels are estimates that no testbench measures (listed with
+  their reasons in the model's source).
 - CI's time depends on the machine's speed, which was seen to vary by a factor of 2.4 on an idle
   machine. At the slowest speed seen, the 177 core-minutes of the last run would be over 400.
