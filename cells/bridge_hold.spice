@@ -188,9 +188,26 @@ xr15 r14 r15 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 xr16 r15 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 xm21 release reg_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sinks the release units' 440 nA
 xm22 release cm_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same
-xm23 release armed vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same, start-up armed
+xm23 release armed_slow vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same, start-up armed
 xm24 release pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same, power-down
 xm59 release sup_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same, supply low
+
+* Filter the start-up flag
+* The bandgap's start-up can fire a pulse of about 1 us on armed milliseconds after a brown-out, and
+* a hold that short would clear the clamp timer and close the clamp for another 1.5 ms. Through
+* 4 Mohm and 4 pF (about 16 us) such a pulse stays below the second inverter's threshold. The
+* reference flags still hold the bridge if the references leave their range, and a supply fall is
+* caught by the supply check at 2.7 V. The filter sits behind an inverter, because armed is the
+* bandgap's own start-up latch and must see no more load than a gate.
+xm85 armed_b armed vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, loads armed less than xm23 did
+xm86 armed_b armed vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
+xra1 armed_b armed_1 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xra2 armed_1 armed_2 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xra3 armed_2 armed_3 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xra4 armed_3 armed_b_slow vssa sky130_fd_pr__res_high_po w=0.35 l=1000
+xc11 armed_b_slow vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45  ; about 4 pF
+xm87 armed_slow armed_b_slow vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives xm23's gate only
+xm88 armed_slow armed_b_slow vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
 
 * Buffer hold and hold_b
 xm25 release_b release vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, loads the release node lightly
@@ -220,10 +237,20 @@ xm75 timer_b timer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.2
 xm76 timer_b timer vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm77 timer_x timer_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm78 timer_x timer_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm79 hold_clamp timer_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drives the clamp
-xm80 hold_clamp timer_x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm79 hold_clamp timer_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; closes the soft switch within the timer's edge
+xm80 hold_clamp timer_x ramp_1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm81 hold_clamp_b timer_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm82 hold_clamp_b timer_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Ramp the soft switch's gate down
+* hold_clamp drives only the clamp's soft switch, and hold_clamp_b opens the short at once. About
+* 27 nA into 12 pF lowers hold_clamp by 2 mV/us to 3 mV/us, so the soft switch rises from about
+* 5 kohm to beyond 60 kohm over about 300 us and is off about 0.7 ms after the short opens.
+xm83_1 ramp_1 ib ramp_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; four NMOS units in series, about 27 nA
+xm83_2 ramp_2 ib ramp_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm83_3 ramp_3 ib ramp_4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm83_4 ramp_4 ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc9 hold_clamp vssa sky130_fd_pr__cap_mim_m3_1 w=78 l=78  ; about 12 pF
 
 * Settle the pair at vcm while held and enabled
 xm60 settle_n release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NOR of release and pd

@@ -381,6 +381,37 @@ Second hold after a brown-out at the slow corner (open)
    was held again 0.5 ms after its first release and had not settled 0.5 LSB before the brown-out,
    so that change was withdrawn.
 
+Overshoot at code 40 into 1 nF, gradual opening
+   A ramp on the gates of both 160 um devices (27 nA into 4 pF on hold_clamp and hold_clamp_b, about
+   8 mV/us) left the overshoot at 0.103 V, against 0.106 V without it, in a 4 ms wake-up run at the
+   fast corner (4.5 V, code 40, 1 nF). The short keeps its 17 uA until the differential output nears
+   its settled value, and those devices pass from 1 kohm to 60 kohm within about 60 us near their
+   threshold, which is too fast for drv P's first stage. The short now opens at once into a soft
+   switch of W 1 um and L 1 um (about 5 kohm fully on), and the hold lowers that switch's gate,
+   hold_clamp, by 2 mV/us to 3 mV/us from 27 nA into 12 pF. The differential output then builds up
+   over a few hundred microseconds while the drivers' loops take the current over. The NMOS short
+   takes its gate from an inverter on hold_clamp_b. A soft switch of W 2 um and L 0.5 um with 6 pF
+   (about 6 mV/us) gave 0.092 V through a supply event. Code 40 into 1 nF at the fast corner now
+   passes its settled value by 0.048 V to 0.049 V after both ramps and both events, and by 0.051 V
+   at wake-up (0.049 V at tt). Into 10 nF code 40 now reads 0.049 V at worst (0.065 V before) and
+   code 80 0.009 V (fast), and the wake-up settles within 6.0 ms (slow, 10 nF, 4.5 V) rather than
+   5.4 ms, because the soft switch opens about 0.7 ms after the short. At code 00 the soft switch is
+   near its threshold when the drivers take over at -0.5 V, so case 1 at the fast corner now passes
+   code 00 by 0.086 V (0.068 V before) and reaches -0.592 V (-0.574 V before), against -0.60 V. A
+   ramp twice as slow (24 pF) brought that case to 0.080 V only and was not kept.
+
+Second hold after a brown-out, filtered start-up pulse
+   The start-up flag now reaches xm23 through an inverter, 4 Mohm with 4 pF and a second inverter,
+   so a pulse shorter than about 10 us neither holds the bridge nor clears the clamp timer. The
+   inverter in front keeps the bandgap's start-up latch at the load of a single gate. The matrix
+   case (slow, code FF, 10 nF, 10 us ramp, brown-out) now recovers in 4.2 ms, and case 3 and case 2
+   at the slow corner recover in 3.4 ms and 2.2 ms. In the fast-corner run at code 40 into 1 nF,
+   armed no longer rose early in the brown-out's fall once the clamp was changed, and the hold came
+   from the supply check at VDDA 2.65 V rather than from armed at 2.88 V, so the outputs reached
+   -0.037 V instead of 0 V. Over cases 1, 4, 5 and 6 the lowest output is now -0.095 V (case 5,
+   fast), against -0.087 V before. The supply_matrix target was not run again after these changes, so
+   the rest of its 96 cases has not been checked with them.
+
 
 Channel model
 -------------
