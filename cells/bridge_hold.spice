@@ -237,20 +237,10 @@ xm75 timer_b timer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.2
 xm76 timer_b timer vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm77 timer_x timer_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm78 timer_x timer_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm79 hold_clamp timer_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; closes the soft switch within the timer's edge
-xm80 hold_clamp timer_x ramp_1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm79 hold_clamp timer_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drives the clamp
+xm80 hold_clamp timer_x vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm81 hold_clamp_b timer_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm82 hold_clamp_b timer_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Ramp the soft switch's gate down
-* hold_clamp drives only the clamp's soft switch, and hold_clamp_b opens the short at once. About
-* 27 nA into 12 pF lowers hold_clamp by 2 mV/us to 3 mV/us, so the soft switch rises from about
-* 5 kohm to beyond 60 kohm over about 300 us and is off about 0.7 ms after the short opens.
-xm83_1 ramp_1 ib ramp_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; four NMOS units in series, about 27 nA
-xm83_2 ramp_2 ib ramp_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm83_3 ramp_3 ib ramp_4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm83_4 ramp_4 ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc9 hold_clamp vssa sky130_fd_pr__cap_mim_m3_1 w=78 l=78  ; about 12 pF
 
 * Settle the pair at vcm while held and enabled
 xm60 settle_n release_x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NOR of release and pd

@@ -365,11 +365,11 @@ Overshoot at code 40 into 1 nF (open)
    0.103 V at the fast corner after the wake-up that ends each supply event, against 0.10 V. While
    the short is closed, drv P sources drv N's class-AB limit of about 15 uA through it, and when the
    short opens that current charges 1 nF until drv P's first stage has turned its output down. Two
-   attempts are recorded above (the tie to VCM and the clamp timer). A short that opens gradually
-   over about 100 us, or a lower class-AB limit while the short is closed, was not tried. Into
-   10 nF, which the wakeup rows judge, code 40 reads 0.065 V at worst.
+   attempts are recorded above (the tie to VCM and the clamp timer), and a third, a short that opens
+   gradually, below. A lower class-AB limit while the short is closed was not tried. Into 10 nF,
+   which the wakeup rows judge, code 40 reads 0.065 V at worst.
 
-Second hold after a brown-out at the slow corner (open)
+Second hold after a brown-out at the slow corner
    At the slow corner, code FF, 10 nF, 10 us ramp, the bandgap's start-up fires a pulse of about
    1 us on its kick output 3.2 ms after VDDA returns from 5 ms at 1.8 V, and VBG steps up by 90 mV.
    The hold follows kick without a filter, as before, but the pulse now also clears the clamp
@@ -380,7 +380,7 @@ Second hold after a brown-out at the slow corner (open)
    through 0.6 Mohm, with a NAND of the timer and the release closing the clamp at once, let that
    case recover in 4.1 ms, but at the slow corner in case 3 (code 80, 10 nF, 1 ms ramp) the bridge
    was held again 0.5 ms after its first release and had not settled 0.5 LSB before the brown-out,
-   so that change was withdrawn.
+   so that change was withdrawn. The start-up pulse is filtered instead (below).
 
 Overshoot at code 40 into 1 nF, gradual opening
    A ramp on the gates of both 160 um devices (27 nA into 4 pF on hold_clamp and hold_clamp_b, about
@@ -395,11 +395,17 @@ Overshoot at code 40 into 1 nF, gradual opening
    (about 6 mV/us) gave 0.092 V through a supply event. Code 40 into 1 nF at the fast corner now
    passes its settled value by 0.048 V to 0.049 V after both ramps and both events, and by 0.051 V
    at wake-up (0.049 V at tt). Into 10 nF code 40 now reads 0.049 V at worst (0.065 V before) and
-   code 80 0.009 V (fast), and the wake-up settles within 6.0 ms (slow, 10 nF, 4.5 V) rather than
+   code 80 0.009 V (fast), and the wake-up settled within 6.0 ms (slow, 10 nF, 4.5 V) rather than
    5.4 ms, because the soft switch opens about 0.7 ms after the short. At code 00 the soft switch is
-   near its threshold when the drivers take over at -0.5 V, so case 1 at the fast corner now passes
-   code 00 by 0.086 V (0.068 V before) and reaches -0.592 V (-0.574 V before), against -0.60 V. A
-   ramp twice as slow (24 pF) brought that case to 0.080 V only and was not kept.
+   near its threshold when the drivers take over at -0.5 V, so the brown-out at code 00 into 10 nF
+   at the fast corner passed code 00 by 0.086 V (0.068 V before) and reached -0.592 V (-0.574 V
+   before), against -0.60 V. A ramp twice as slow (24 pF) brought that case to 0.080 V only. The
+   supply_matrix target, run afterwards, found code 00 into 1 nF after a 1 ms ramp and a brown-out
+   at tt at -0.678 V, 0.172 V beyond its span, where the circuit without the soft switch reads
+   -0.511 V. OUTN climbed 0.13 V within 30 us about 1 ms after the supply returned, as the short
+   opened into the soft switch. The soft switch and the ramp were withdrawn, and code 40 into 1 nF
+   at the fast corner is again 0.102 V beyond its span (after a 10 us ramp and a brown-out). This is
+   the third attempt at that case, which stays open in signoff/pending.
 
 Second hold after a brown-out, filtered start-up pulse
    The start-up flag now reaches xm23 through an inverter, 4 Mohm with 4 pF and a second inverter,
@@ -409,9 +415,10 @@ Second hold after a brown-out, filtered start-up pulse
    at the slow corner recover in 3.4 ms and 2.2 ms. In the fast-corner run at code 40 into 1 nF,
    armed no longer rose early in the brown-out's fall once the clamp was changed, and the hold came
    from the supply check at VDDA 2.65 V rather than from armed at 2.88 V, so the outputs reached
-   -0.037 V instead of 0 V. Over cases 1, 4, 5 and 6 the lowest output is now -0.095 V (case 5,
-   fast), against -0.087 V before. The supply_matrix target was not run again after these changes, so
-   the rest of its 96 cases has not been checked with them.
+   -0.037 V instead of 0 V. That lower floor came with the soft switch, which was later withdrawn.
+   With the filter alone, the matrix case recovers in 4.22 ms, and code 80 into 10 nF after a 1 ms
+   ramp and a brown-out at the slow corner, which the earlier timer change had held a second time,
+   recovers in 3.56 ms.
 
 
 Channel model
