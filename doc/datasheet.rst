@@ -236,7 +236,7 @@ with every analog block simulated from its schematic and the R-2R ladder with it
 from its extracted layout, except the rows marked as model, logic or flow. The corners are tt
 (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors high) and fast (ff, 4.5 V, 85 C,
 low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" means the whole
-``signoff run`` that CI made on a clean clone of commit c07be60, and "curves" means the tt runs of
+``signoff run`` that CI made on a clean clone of commit 7d56031, and "curves" means the tt runs of
 ``make curves`` (no mismatch).
 
 .. list-table::
@@ -260,8 +260,8 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
      - transfer, curves, schematic and extracted ladder
    * - Settled output error at codes 00 33 80 CC FF
      - 125 mV
-     - 6.24 mV
-     - 13.9 mV (fast)
+     - 6.19 mV
+     - 13.96 mV (fast)
      - function, sign-off
    * - INL, endpoint fit, 256 codes, with mismatch
      - 1 LSB
@@ -276,28 +276,38 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
    * - Gain error, endpoint, bandgap included
      - +/-4%
      - -0.025% (no mismatch)
-     - -1.51% (fast)
+     - -1.49% (fast)
      - transfer, sign-off
    * - Supply current, 3.6 V, 27 C, code 80
      - 25 uA
-     - 11.7 uA
-     - 12.14 uA (tt at 4.5 V)
-     - supply, sign-off and curves
+     - 12.18 uA
+     -
+     - supply, sign-off
    * - Power-down current, 4.5 V, 85 C, fast
      - 200 nA
      -
-     - 13.5 nA (fast)
+     - 14.9 nA (fast)
      - powerdown, sign-off
    * - Wake-up, PD edge to 0.5 LSB of code FF, 1 nF and 10 nF
      - 10 ms
-     - 1.58 ms (1 nF), 2.56 ms (10 nF) at 3.6 V
-     - 2.67 ms (tt, 10 nF, 4.5 V)
-     - wakeup, sign-off and curves
-   * - Reverse drive from the PD edge (project row)
-     - -0.60 V
-     - -0.13 mV (1 nF)
-     - -0.15 mV (tt, 1 nF, 3.0 V)
+     - 3.8 ms (1 nF), 3.95 ms (10 nF) at 3.6 V (model testbench)
+     - 5.37 ms (slow, 10 nF, 4.5 V)
      - wakeup, sign-off
+   * - Reverse drive from the PD edge, code FF (project row)
+     - -0.60 V
+     -
+     - -2.4 uV (tt, 1 nF, 4.5 V)
+     - wakeup, sign-off
+   * - Beyond the span from 0 V to the settled output from the PD edge, codes 40, 80 and FF, 10 nF (project rows)
+     - 0.10 V
+     -
+     - 0.065 V (fast, code 40)
+     - wakeup, sign-off
+   * - Supply events with PD low: beyond the span, lowest OUTP - OUTN, lowest output, above VDDA, recovery (project rows)
+     - 0.10 V, -0.60 V, -0.2 V, 0.2 V, 10 ms
+     -
+     - 0.068 V, -0.574 V, -0.101 V, 0.027 V, 4.22 ms
+     - supply_events, sign-off
    * - ATEST against the node, 200 us after selection, 100 pF
      - 1 mV
      - 0.13 mV (VDAC)
@@ -306,12 +316,12 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
    * - Bandgap start-up, enable, slow ramp and supply dip
      - 2 ms
      -
-     - 0.245 ms (slow)
+     - 0.253 ms (slow)
      - startup, sign-off
    * - Phase margin, bandgap, refbuf, vgamp, drivers
      - 45 deg
      -
-     - 109.0, 76.9, 69.9, 80.2 deg
+     - 111.0, 76.9, 69.7, 80.2 deg
      - loop testbenches, sign-off
    * - Bandgap drift, -40 C to 85 C (stretch)
      - 40 ppm/C
@@ -320,23 +330,28 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
      - bandgap_tc, sign-off, schematic
    * - Model against transistors, 16 codes
      - 5 mV
-     - 0.56 mV
-     - 0.88 mV (fast)
+     - 0.67 mV
+     - 0.89 mV (slow)
      - model, sign-off, model and schematic
    * - Model INL and gain error, 256 codes
      - 1 LSB, +/-4%
-     - 0.014 LSB, -0.027%
-     - 0.018 LSB (slow), -0.33% (fast)
+     - 0.014 LSB, -0.035%
+     - 0.019 LSB (slow), -0.35% (fast)
      - model, sign-off, model
+   * - Model's wake-up against the transistors', 1 nF and 10 nF (project rows)
+     - 10%
+     - 0.13% (1 nF), 0.60% (10 nF)
+     - 0.60% (tt, 10 nF)
+     - model, sign-off, model and schematic
    * - Register interface testbench
      - 0 failures
      - 0
      -
      - logic_bench, sign-off, logic
-   * - SDA valid after SCL falls, 100 kHz, 1 us rise
+   * - SDA valid after SCL falls, 100 kHz, 1 us rise, clock 3.6 MHz to 4.4 MHz
      - 3.45 us
-     - 2.21 us
      -
+     - 2.53 us
      - logic_bench, sign-off, logic
    * - Outputs unknown after reset
      - 0
@@ -345,7 +360,12 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
      - logic_reset, sign-off, logic
    * - Stock flow: violations, setup and hold slack with 5% derate
      - 0, 0 ns, 0 ns
-     - 0, 197.1 ns, 0.165 ns
+     - 0, 196.5 ns, 0.163 ns
+     -
+     - flow, sign-off, sky130_fd_sc_hd
+   * - Register interface idle current, logic supply, tt 1.8 V, routed with parasitics (project row)
+     - 1.0 uA
+     - 0.435 uA
      -
      - flow, sign-off, sky130_fd_sc_hd
 
@@ -405,13 +425,12 @@ When you clear PD, the bandgap starts within 0.25 ms. The bridge stays held, wit
 and the outputs shorted and tied to VCM, until VDDA is above its operating minimum, the references
 are up and the virtual-ground amplifier regulates, so that VDAC stands at the programmed code. The
 drivers are then enabled while the short stays closed for about 1 ms more, and the shorted pair
-rises to the level of the stronger driver. When the short opens, only the other output moves, so
-the differential output goes from 0 V to its settled value. Into 10 nF it passes that value by at
-most 0.065 V (code 40, fast corner) and by less than 2 mV at codes 80 and FF. Into 1 nF at code 40
-it passes it by up to 0.09 V at tt and 0.103 V at the fast corner, more than the 0.10 V that the
-rest of the range keeps. The output settles to 0.5 LSB within 5.4 ms of clearing PD at every
-corner and supply end, against 10 ms. Write the code before you clear PD, so that the output moves
-only once.
+rises to the level of the stronger driver. When the short opens, only the other output moves, and the differential output goes from 0 V to its settled value,
+passing it by at most 0.065 V (code 40 into 10 nF, fast corner) and by less than 2 mV at code FF.
+Into 1 nF at code 40 it passes it by up to 0.09 V at tt and 0.103 V at the fast corner, more than
+the 0.10 V that the rest of the range keeps. The output settles to 0.5 LSB within 5.4 ms of clearing PD at
+every corner and supply end, against 10 ms. Write the code before you clear PD, so that the output
+moves only once.
 
 Supply sequencing
 ~~~~~~~~~~~~~~~~~
@@ -428,13 +447,13 @@ virtual-ground amplifier regulates again. While the bridge is held, the outputs 
 about 60 ohm and each is floored at VSSA by a follower from VDDA, so both stay within 0.2 V of the
 rails through a supply step, and the piezo keeps at most the charge that the short has not yet
 removed. The table gives the worst figures of the supply_events testbench over the tt, slow and
-fast corners, with the limits of the project's rows. The differential output is judged against the
-span from 0 V to its settled value, and the recovery runs from VDDA back within 1% of its level to
-the output within 0.5 LSB of its settled value.
+fast corners, from the whole sign-off run that CI made on a clean clone of commit 7d56031. The
+differential output is judged against the span from 0 V to its settled value, and the recovery runs
+from VDDA back within 1% of its level to the output within 0.5 LSB of its settled value.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 14 10 22 12 12 12 12
+   :widths: 8 14 10 22 12 12 12 12 12
 
    * - Case
      - Code, piezo
@@ -443,6 +462,7 @@ the output within 0.5 LSB of its settled value.
      - Beyond the span
      - Lowest OUTP - OUTN
      - Lowest output
+     - Highest output above VDDA
      - Recovery
    * - 1
      - 00, 10 nF
@@ -451,55 +471,47 @@ the output within 0.5 LSB of its settled value.
      - 0.068 V (fast)
      - -0.574 V (fast)
      - -0.056 V (fast)
+     - 0 V
      - 3.3 ms (slow)
    * - 2
-     - 00, 1 nF
-     - 1 ms
-     - brown-out to 1.8 V for 5 ms
-     - 0.016 V (tt)
-     - -0.516 V (fast)
-     - -0.056 V (fast)
-     - 4.0 ms (tt)
-   * - 3
-     - 80, 10 nF
-     - 1 ms
-     - brown-out to 1.8 V for 5 ms
-     - 0.000 V
-     - 0.000 V
-     - -0.076 V (fast)
-     - 3.4 ms (slow)
-   * - 4
      - 80, 1 nF
-     - 10 us
+     - 1 ms
      - brown-out to 1.8 V for 5 ms
-     - 0.000 V
-     - 0.000 V
-     - -0.079 V (fast)
-     - 3.3 ms (slow)
-   * - 5
+     - 0.4 mV (tt)
+     - -0.4 mV (tt)
+     - -0.076 V (fast)
+     - 0 V
+     - 3.5 ms (slow)
+   * - 3
      - FF, 10 nF
      - 10 us
      - dip to 1.5 V for 50 us, 10 us edges
-     - 0.000 V
-     - 0.000 V
-     - -0.087 V (fast)
+     - 0 V
+     - 0 V
+     - -0.083 V (fast)
+     - 0.027 V (slow)
      - 4.2 ms (slow)
-   * - 6
+   * - 4
      - FF, 1 nF
      - 1 ms
      - dip to 1.5 V for 50 us, 10 us edges
-     - 0.000 V
-     - 0.000 V
-     - -0.075 V (fast)
-     - 4.8 ms (tt)
+     - 0 V
+     - 0 V
+     - -0.101 V (fast)
+     - 0 V
+     - 4.0 ms (slow)
 
-No output rose above VDDA in these cases. The limits are 0.10 V beyond the span, -0.60 V, -0.2 V,
-0.2 V above VDDA and 10 ms. ``make supply_matrix`` runs every event at codes 00, 40, 80 and FF,
-both piezos and both ramps (96 cases). Two of them are outside these limits. At code 40 into 1 nF
-at the fast corner the output passes its settled value by up to 0.103 V after the short opens, and
-at the slow corner, code FF into 10 nF after a 10 us ramp and a brown-out, the bandgap's start-up
-fires a 1 us pulse 3.2 ms after the supply returns, which holds the bridge again, so the output
-settles a second time and does not recover within the 7 ms that the testbench runs.
+The limits are 0.10 V beyond the span, -0.60 V, -0.2 V, 0.2 V above VDDA and 10 ms.
+``make supply_matrix`` runs both events at codes 00, 40, 80 and FF, both piezos and both ramps at the
+three corners (96 cases, outside CI). It was run in full on the hold without its start-up filter,
+where two cases fell outside these limits: code 40 into 1 nF at the fast corner passed its settled
+value by 0.102 V to 0.103 V after each event, and code FF into 10 nF at the slow corner was held a
+second time by a start-up pulse after a 10 us ramp and a brown-out and did not recover within the
+run. It was not run in full again on this circuit. Four of its cases were run again on it: code FF
+into 10 nF at slow after a 10 us ramp and a brown-out now recovers in 4.2 ms, code 80 into 10 nF at
+slow after a 1 ms ramp in 3.6 ms, code 00 into 1 nF at tt after a 1 ms ramp reaches -0.511 V, and
+code 40 into 1 nF at fast after a 10 us ramp still passes its settled value by 0.102 V. The same
+case at wake-up reads 0.103 V. Into 10 nF code 40 stays within 0.065 V.
 
 Production test with ATEST
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,17 +552,18 @@ with the same time constant, which is longer than the drivers' small-signal one 
 0.25 ms at tt into 10 nF).
 
 The testbench compares the model's wake-up time (enable edge to within 0.5 LSB of code FF) with the
-channel's on transistors at each corner's own supply:
+channel's on transistors at each corner's own supply. The figures below come from the whole sign-off
+run that CI made on a clean clone of commit 7d56031:
 
 ====== ===== =========== ================= ==========
 Corner Piezo Model (ms)  Transistors (ms)  Difference
 ====== ===== =========== ================= ==========
-tt     1 nF  1.592       1.583             +0.6%
-tt     10 nF 2.542       2.570             -1.1%
-slow   1 nF  2.143       2.135             +0.4%
-slow   10 nF 2.251       2.234             +0.7%
-fast   1 nF  1.398       1.452             -3.7%
-fast   10 nF 2.056       2.073             -0.8%
+tt     1 nF  3.807       3.802             +0.1%
+tt     10 nF 3.930       3.954             -0.6%
+slow   1 nF  4.608       4.581             +0.6%
+slow   10 nF 4.625       4.639             -0.3%
+fast   1 nF  3.020       3.018             +0.05%
+fast   10 nF 3.224       3.227             -0.1%
 ====== ===== =========== ================= ==========
 
 Both wake-ups end with an overshoot or undershoot of a few millivolts that decays over about 0.5 ms,

@@ -203,6 +203,11 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        interface, the flow and all four faults, ``.ci/run`` took 25.4 and 24.2 minutes and 184 and
        177 core-minutes, 100 and 99 of them in the transfer. Met in that run, but the machine's own speed was seen to vary by a
        factor of 2.4, and the README says so.
+       With the supply and regulation checks of the hold (R21 to R24), the supply events, the
+       wake-up at codes 40 and 80 and the model's 1 nF wake-up, ``.ci/run`` on a clean clone of
+       commit 7d56031 took 44.3 minutes and 319 core-minutes, 159 of them in the transfer. A
+       transfer sample run beside the circuit of commit bb57de1 took 14% longer. CI time is open in
+       ``signoff/pending``.
    * - R19
      - A read at 400 kHz with a 1 us SCL rise cannot meet its data-valid time.
      - minor
@@ -220,6 +225,63 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        this way.
      - ``logic_bench`` writes 00 to TEST after a selection, armed and unarmed, and checks that no
        TPRE pulse follows and that TSEL reads 00.
+   * - R21
+     - VDDA ramps from 0 V with PD already low. The hold released at VDDA 2.0 V to 2.6 V and the
+       drivers followed the rising supply: code 00 reached -0.75 V into 10 nF at the fast corner,
+       and +1.45 V the wrong way after a 10 us ramp. Reproduced in ``supply_events`` at fast, code
+       00, 10 nF: -0.600 V during the ramp.
+     - serious
+     - ``bridge_hold`` compares a 28-unit divider of VDDA with VBG (filtered through 8 Mohm and
+       8 pF) and holds below 2.8 V rising and 2.7 V falling, with no code-step filter. The hold is
+       its own default with no bias, and the held pair is tied to VCM (``bridge_floor``).
+     - ``supply_events`` cases 1 and 2 (10 us and 1 ms ramps, codes 00 and 80, 10 nF and 1 nF) at
+       every corner, rows ``supply_events_span`` (at most 0.10 V beyond the span from 0 V to the
+       settled value) and ``supply_events_reverse`` (at least -0.60 V). In the clean-clone sign-off
+       run of commit 7d56031 code 00 reads -0.574 V at worst (fast, 10 nF, 0.068 V beyond its span,
+       from the clamp's opening) and code 80 stays inside its span.
+   * - R22
+     - A 5 ms brown-out to 1.8 V with PD low. The bridge was released during the brown-out and,
+       after it, while vgamp was still railed, so the piezo saw +3.30 V at code FF and +2.49 V at
+       code 00 (fast, 1 nF). Reproduced at fast, code 00, 10 nF: +1.595 V after the brown-out.
+     - serious
+     - Release also needs vgamp in regulation, a two-sided window of about 10 mV of IOUT around VCM
+       (25 mV once released) that replaces the VDAC-below-VCM check, so VDAC is pinned to the
+       programmed code. Its flag asserts after about 300 us, so code steps do not hold the bridge.
+       The supply check presets the reference flags while VDDA is low.
+     - ``supply_events`` cases 1 and 2 (brown-out at codes 00 and 80) at every corner, rows
+       ``supply_events_span`` and ``supply_events_recovery`` (VDDA back in range to 0.5 LSB, at
+       most 10 ms). In the same run the differential output stays within 0.10 V of its span through
+       the ramp and the brown-out at both codes (0.068 V at worst, code 00, fast) and recovers within
+       3.5 ms.
+   * - R23
+     - A 50 us dip to 1.5 V with 10 us edges. The clamped outputs followed the falling supply to
+       -0.34 V (fast) and -0.42 V (ff, -40 C), and at the slow corner the hold came about 14 us late
+       and OUTP stayed 0.44 V above the falling VDDA. Reproduced at code FF, 10 nF: 0.39 V above
+       VDDA at tt and 0.455 V at slow.
+     - serious
+     - The supply check follows a fall within about 0.5 us, an 8 pF capacitor keeps the hold's bias
+       through the fall, the clamp's short is 160 um devices (about 60 ohm against 300 ohm, about
+       1 us at 10 nF with VDDA at 2 V at the slow corner), and ``bridge_floor`` floors each output
+       with a follower from VDDA while the bridge is held.
+     - ``supply_events`` cases 3 and 4 (dip at code FF, 10 nF and 1 nF) at every corner, rows
+       ``supply_events_low`` (at least -0.2 V) and ``supply_events_high`` (at most 0.2 V above
+       VDDA). In the same run the outputs stay between -0.101 V (fast, 1 nF) and 0.027 V above VDDA
+       (slow, 10 nF), and recover within 4.2 ms.
+   * - R24
+     - Wake-up into 10 nF overshot its settled value by 0.103 V at code 80 (tt) and 0.226 V at code
+       40 (ss, 85 C), because drv P arrives while drv N is still low. With the new hold and the
+       VCM tie in place, code 40 still read 0.185 V at tt.
+     - minor
+     - Both drivers are released while the short stays closed for about 1 ms more, so the shorted
+       pair rises to the stronger driver's level first and the piezo then moves one way only. This
+       lengthens the wake-up to at most about 5.4 ms, within the 10 ms limit.
+     - ``wakeup`` at codes 40 and 80 into 10 nF beside code FF at both loads and supply ends, at
+       every corner, rows ``wakeup_overshoot_codes`` and ``wakeup_reverse_codes`` (the span rule)
+       and ``wakeup_span`` at code FF. In the same run code 40 reads 0.065 V at worst (fast), code 80
+       and code FF under 2 mV, and the wake-up 5.37 ms at worst (slow, 10 nF, 4.5 V). Into 1 nF code
+       40 reads 0.090 V at tt and 0.103 V at fast (``signoff sim``), over the 0.10 V of the span rule.
+       A short that opens gradually brought it to 0.051 V but drove code 00 into 1 nF to -0.678 V
+       after a brown-out and was withdrawn. The case is open in ``signoff/pending``.
    * - R25
      - One 50 ns spike on SCL while it is low, during a CODE write, added a clock and wrote CODE 34 as
        3A or CB. A 50 ns spike on SDA while SCL is high aborted the transfer.
@@ -277,12 +339,15 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - The ``model`` testbench prints both wake-up times at both loads, the transistors' from the
        16-code channel run (10 nF, counting down from FF) and one 1 nF wake-up run. Rows
        ``model_wakeup_1n`` and ``model_wakeup_10n`` (at most 10%) at every corner.
-       MODEL_WAKEUP_FIGURES
+       In the clean-clone sign-off run of commit 7d56031 the model reads within 0.60% of the
+       transistors at every corner and both loads (3.02 ms to 4.64 ms).
    * - R30
      - Row ladder_inl has samples and named no corners, so it ran at the typical corner only.
      - minor
      - The locked row names tt, slow and fast.
-     - ``signoff run signoff/ladder.toml`` runs 10 samples at each corner. LADDER_FIGURES
+     - ``signoff run signoff/ladder.toml`` runs 10 samples at each corner. In the clean-clone run
+       the worst INL is 0.057 LSB at tt, 0.059 LSB at slow and 0.058 LSB at
+       fast, against 1 LSB.
 
 Gain error budget
 -----------------

@@ -249,6 +249,16 @@ Start-up testbench past its time-out
    testbenches now integrate with Gear. The start-up case then finishes in 3.5 minutes on a loaded
    machine and reads 0.228 ms, as the 10 nF case did with the trapezoidal rule.
 
+CI time of 319 core-minutes
+   The clean-clone ``.ci/run`` of commit 7d56031, the first with the hold's supply and regulation
+   checks, the supply events, the wake-up at codes 40 and 80 and the model's 1 nF wake-up, took
+   44.3 minutes on 8 cores and 319 core-minutes, against 30 minutes and 200. The 30 transfer runs
+   took 5.3 minutes each against 3.3 in the run of commit c07be60. Run side by side afterwards, a
+   transfer sample at tt took 4.8 core-minutes on this circuit and 4.2 on the circuit of commit
+   bb57de1, so the hold adds about 14% to every channel transient and the machine's speed most of
+   the rest. The supply events were cut from six runs a corner to four, and the dip runs end at
+   15 ms instead of 19.1 ms, before that run. CI time stays open in signoff/pending.
+
 Ladder layout
 -------------
 

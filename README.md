@@ -65,55 +65,65 @@ IOUT. Every channel testbench simulates the ladder from its extracted layout.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/jonpzdrv.toml` and `signoff/ladder.toml`
-that `.ci/run` made on a clean clone of commit c07be60, and names the testbench that made it. Every
+that `.ci/run` made on a clean clone of commit 7d56031, and names the testbench that made it. Every
 analog block is simulated as transistors from its schematic (code and control through the level
 shifters, junction areas on every MOS and estimated wire loads in `cells/channel.spice`), except the
 R-2R ladder with its switches and Rf, which every testbench simulates from its extracted layout.
 Rows marked (model) come from the real-number model with its parameters measured on the blocks at
 the same corner, rows of the register interface from Icarus and the stock flow. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors
 high) and fast (ff, 4.5 V, 85 C, low). Rows with mismatch use 10 fixed-seed samples at each corner.
-The rows from `powerdown_entry` down are the project's own checks of the design review's cases.
+Rows model_wakeup_1n, model_wakeup_10n, logic_idle_current and those from `powerdown_entry` down
+are the project's own checks of the design review's cases.
 
 | Row | Testbench | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function_tt: settled output error, codes 00 33 80 CC FF | function | at most 125 mV | 6.24 mV | tt | met |
-| function: the same at every corner | function | at most 125 mV | 13.9 mV | fast | met |
+| function_tt: settled output error, codes 00 33 80 CC FF | function | at most 125 mV | 6.19 mV | tt | met |
+| function: the same at every corner | function | at most 125 mV | 13.96 mV | fast | met |
 | inl: endpoint-fit INL, 256 codes, mismatch, ladder extracted | transfer | at most 1 LSB | 0.30 LSB | slow, sample 5 | met |
-| gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | -1.51% | fast, sample 8 (all 30 runs -1.51% to +0.55%) | met |
-| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 11.7 uA | tt | met |
-| powerdown_current: VDDA powered down | powerdown | at most 200 nA | 13.5 nA | fast | met |
-| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 2.67 ms | tt, 10 nF, 4.5 V | met |
+| gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | -1.49% | fast, sample 8 (all 30 runs -1.49% to +0.60%) | met |
+| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 12.18 uA | tt | met |
+| powerdown_current: VDDA powered down | powerdown | at most 200 nA | 14.9 nA | fast | met |
+| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 5.37 ms | slow, 10 nF, 4.5 V | met |
 | atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.13 mV | tt | met |
-| model_agreement: model against transistors, settled output at 16 codes (model and schematic) | model | at most 5 mV | 0.88 mV | fast (0.26 to 0.88 over the corners) | met |
-| stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 109.0 deg | slow | met |
+| model_agreement: model against transistors, settled output at 16 codes (model and schematic) | model | at most 5 mV | 0.89 mV | slow (0.67 to 0.89 over the corners) | met |
+| stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 111.0 deg | tt | met |
 | stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 76.9 deg | fast | met |
-| stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.9 deg | fast | met |
+| stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.7 deg | fast | met |
 | stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 80.2 deg | fast, 10 nF | met |
-| startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.245 ms | slow | met |
-| logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners | met |
+| startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.253 ms | slow | met |
+| logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners (3.6, 4.0 and 4.4 MHz inside) | met |
 | logic_reset: outputs unknown after reset in Icarus | logic_reset | 0 | 0 | no corners | met |
-| flow_violations: stock flow on sky130_fd_sc_hd, routing and antenna | flow | 0 | 0 | no corners | met |
-| flow_setup_slack: worst of slow and fast Liberty, 5% derate | flow | at least 0 ns | 197.1 ns | slow | met |
-| flow_hold_slack: the same, hold | flow | at least 0 ns | 0.165 ns | fast | met |
+| flow_violations: stock flow on sky130_fd_sc_hd, routing, antenna and unclocked registers | flow | 0 | 0 | no corners | met |
+| flow_setup_slack: worst of slow and fast Liberty, 5% derate | flow | at least 0 ns | 196.5 ns | slow | met |
+| flow_hold_slack: the same, hold | flow | at least 0 ns | 0.163 ns | fast | met |
 | bandgap_drift (stretch): box method, -40 C to 85 C | bandgap_tc | at most 40 ppm/C | 18.6 ppm/C | slow | met |
 | dnl (stretch): DNL with mismatch, ladder extracted | transfer | at most 0.3 LSB | 0.20 LSB | slow, sample 6 | met |
-| ladder_inl: ladder alone, extracted, INL of the IOUT current, 10 samples | ladder (ladder.toml) | at most 1 LSB | 0.057 LSB | tt, sample 7 | met |
-| model_inl: the model over 256 codes, endpoint-fit INL (model) | model | at most 1 LSB | 0.018 LSB | slow | met |
-| model_gain_error: the model over 256 codes, endpoint gain error (model) | model | -4% to +4% | -0.33% | fast | met |
+| ladder_inl: ladder alone, extracted, INL of the IOUT current, 10 samples at each corner | ladder (ladder.toml) | at most 1 LSB | 0.059 LSB | slow, sample 7 (tt 0.057, fast 0.058) | met |
+| model_inl: the model over 256 codes, endpoint-fit INL (model) | model | at most 1 LSB | 0.019 LSB | slow | met |
+| model_gain_error: the model over 256 codes, endpoint gain error (model) | model | -4% to +4% | -0.35% | fast | met |
 | model_dnl (stretch): the model over 256 codes, DNL (model) | model | at most 0.3 LSB | 0.035 LSB | slow | met |
+| model_wakeup_1n, model_wakeup_10n: model's wake-up against the transistors', 1 nF and 10 nF (model and schematic) | model | at most 10% | 0.60% | tt, 10 nF (0.05% to 0.60% over the corners and loads) | met |
+| logic_idle_current: routed register interface with the bus idle, logic supply, with parasitics | flow | at most 1.0 uA | 0.435 uA | tt Liberty, 1.8 V | met |
 | powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.7 mV | slow | met |
 | powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 0.010 nA | fast | met |
-| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 83.6 nA | slow, 10 us ramp | met |
-| sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.37 mV | fast, 10 us ramp | met |
+| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 84.7 nA | slow, 10 us ramp | met |
+| sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.05 mV | fast, 10 us ramp | met |
 | sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 2.0 mV | fast, 1 ms ramp | met |
 | atest_core: unit-PNP emitter during selections, over its value before | atest | at least 0.95 | 0.9996 | fast | met |
-| codestep_low: lowest output through FF to 00 and back, 1 nF and 10 nF | codestep | at least -0.2 V | 0.474 V | tt, 10 nF | met |
+| codestep_low: lowest output through FF to 00 and back, 1 nF and 10 nF | codestep | at least -0.2 V | 0.473 V | fast, 10 nF | met |
 | codestep_high: highest output above VDDA through the same steps | codestep | at most 0.2 V | -0.478 V | slow, 10 nF | met |
 | codestep_reverse: lowest differential output through the same steps | codestep | at least -0.6 V | -0.569 V | fast, 10 nF (code 00 settles at -0.51 V) | met |
 | codestep_overshoot: differential output past its settled value | codestep | at most 0.1 V | 0.063 V | fast, 10 nF | met |
-| wakeup_reverse: lowest differential output from the enable edge | wakeup | at least -0.6 V | -0.15 mV | tt, 1 nF, 3.0 V | met |
-| wakeup_overshoot: differential output above its settled value | wakeup | at most 0.1 V | 7.3 mV | slow, 10 nF, 4.5 V | met |
-| startup_reverse, startup_reverse_1n: lowest differential output through a supply dip, 10 nF and 1 nF | startup | at least -0.6 V | -1.8 uV | fast, 1 nF | met |
+| wakeup_reverse: lowest differential output from the enable edge, code FF | wakeup | at least -0.6 V | -2.4 uV | tt, 1 nF, 4.5 V | met |
+| wakeup_overshoot: differential output above its settled value, code FF | wakeup | at most 0.1 V | 1.7 mV | fast, 10 nF, 3.0 V | met |
+| wakeup_span: differential output beyond the span from 0 V to its settled value, code FF | wakeup | at most 0.1 V | 1.7 mV | fast, 10 nF, 3.0 V | met |
+| wakeup_overshoot_codes, wakeup_reverse_codes: the span rule at codes 40 and 80, 10 nF | wakeup | at most 0.1 V | 0.065 V | fast, code 40 | met |
+| startup_reverse, startup_reverse_1n: lowest differential output through a supply dip, 10 nF and 1 nF | startup | at least -0.6 V | -1.3 uV | tt, 1 nF | met |
+| supply_events_span: the span rule through a VDDA ramp with PD low and a brown-out or dip, 4 cases | supply_events | at most 0.1 V | 0.068 V | fast, case 1 (code 00, 10 nF) | met |
+| supply_events_reverse: lowest differential output through the same events | supply_events | at least -0.6 V | -0.574 V | fast, case 1 (code 00 settles at -0.51 V) | met |
+| supply_events_low: lowest level of either output | supply_events | at least -0.2 V | -0.101 V | fast, case 4 (dip, 1 nF) | met |
+| supply_events_high: highest level of either output above VDDA | supply_events | at most 0.2 V | 0.027 V | slow, case 3 (dip, 10 nF) | met |
+| supply_events_recovery: VDDA back in range to 0.5 LSB | supply_events | at most 10 ms | 4.22 ms | slow, case 3 | met |
 | swing_margin: drivers at codes 00 and FF with VBG 4% low and high, nearest rail | swing | at least 0.3 V | 0.396 V | slow | met |
 | swing_level: the same cases, output error against the ideal level | swing | at most 20 mV | 8.5 mV | slow | met |
 | headroom_refbuf: tail VDS - VDSAT | loop_refbuf | at least 0.1 V | 0.51 V | slow | met |
@@ -122,23 +132,33 @@ The rows from `powerdown_entry` down are the project's own checks of the design 
 
 `signoff run signoff/ladder.toml` ends `SIGNOFF PASS`: no DRC violation in KLayout's deck or Magic's
 full rules, an LVS match of 122 devices and 21 ports, and row ladder_inl. `signoff run
-signoff/jonpzdrv.toml` ends `SIGNOFF PASS` with every row met and `signoff/pending` empty. All four
-planted faults were caught:
+signoff/jonpzdrv.toml` ends `SIGNOFF PASS` with every row met. `signoff/pending` holds CI's time
+(below) and one case of `make supply_matrix`, outside CI: code 40 into 1 nF at the fast corner passes its settled value by
+0.102 V to 0.103 V after a supply event and at wake-up, against the 0.10 V of the span rule (three
+attempts in `doc/failures.rst`). All four planted faults were caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `ladder_wrong_tap` | a leg unit of bit 3 wired to the neighbouring tap in `layout/ladder.tcl` | LVS of the ladder |
-| `startup_enable_phase` | the bandgap start-up's enable taken from PD instead of PD_B | row powerdown_startup, 2276 nA against 10 nA |
-| `model_gain_five_units` | drv P's Rf_p of five units instead of six in `cells/gain_network.spice` | row model_gain_error, -5.31% at fast (-5.03% to -5.31% over the corners) |
-| `key_stays_armed` | the armed TEST write leaves KEY armed in `rtl/jonpzdrv_regs.sv` | row logic_bench, 34 failures |
+| `startup_enable_phase` | the bandgap start-up's enable taken from PD instead of PD_B | row powerdown_startup, 2276 nA against 10 nA at fast |
+| `model_gain_five_units` | drv P's Rf_p of five units instead of six in `cells/gain_network.spice` | row model_gain_error, -5.34% at fast (-5.03% to -5.34% over the corners) |
+| `key_stays_armed` | the TEST write that KEY allowed leaves KEY armed in `rtl/jonpzdrv_regs.sv` | row logic_bench, 14 failures |
 
-The whole `.ci/run` took 24.2 minutes on 8 cores and 177 core-minutes (user and system time), within
-CI's aim of 30 minutes and 200 core-minutes. The 30 transfer runs took 99 of them, 3.3 minutes each.
-`make test` prints each testbench's runs and minutes after the sign-off runs. The machine's own
-speed moves these minutes: the same transfer run took 4.2 minutes in the clean-clone run of commit 963fddd, and a short
-copy of it took 2.4 times longer an hour after a first timing with the machine idle both times. On a
-2-core machine of today's speed CI would take about 90 minutes (177 core-minutes over 2 cores). Each block's shortest testbench was
-also run at eight crossed corners outside CI, with every row met (table in `doc/design_review.rst`).
+The whole `.ci/run` took 44.3 minutes on 8 cores and 319 core-minutes (user and system time),
+against CI's aim of 30 minutes and 200 core-minutes, so CI time is open in `signoff/pending`. The
+30 transfer runs took 159 of them, 5.3 minutes each, against 99 and 3.3 minutes in the clean-clone
+run of commit c07be60, and every other channel testbench took longer in about the same ratio.
+Run side by side with the circuit of commit bb57de1 on the same machine after that run, a transfer
+sample at tt took 4.8 core-minutes against 4.2, so the hold's new checks cost about 14% in every
+channel transient, and the machine's own speed most of the rest (4.2 minutes here against 3.3 in the
+c07be60 run for the same circuit). The testbenches added with the supply events, the wake-up at codes 40 and 80 and the
+model's wake-up at 1 nF took 15.4, 4.2 and about 3 core-minutes. `make test` prints each
+testbench's runs and minutes after the sign-off runs. The machine's own speed moves these minutes:
+a short copy of a transfer run once took 2.4 times longer an hour after a first timing with the
+machine idle both times. On a 2-core machine of the speed seen here CI would take about 160 minutes
+(319 core-minutes over 2 cores), past CI's limit of 120 minutes. Each block's shortest testbench
+was also run at eight crossed corners outside CI on the circuit before the hold's supply and
+regulation checks, with every row met (table in `doc/design_review.rst`).
 
 ## Set-up and use
 
@@ -222,4 +242,4 @@ down with the test mux open.
   seven of its time constants and supply levels are estimates that no testbench measures (listed with
   their reasons in the model's source).
 - CI's time depends on the machine's speed, which was seen to vary by a factor of 2.4 on an idle
-  machine. At the slowest speed seen, the 177 core-minutes of the last run would be over 400.
+  machine. The last clean-clone run took 319 core-minutes, over the aim of 200.
