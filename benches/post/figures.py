@@ -196,16 +196,23 @@ def lowest(times, values, start, stop):
     return min(inside)
 
 
+def settled_value(times, values, stop, window):
+    """Mean of the last window before stop, which must be flat within 1 LSB."""
+    tail = [value for time, value in zip(times, values) if stop - window <= time <= stop]
+    if len(tail) < 2:
+        raise FigureError(f"too few points before {stop:g} s")
+    if max(tail) - min(tail) > LSB_V:
+        raise FigureError(f"the output has not settled by {stop:g} s")
+    return sum(tail) / len(tail)
+
+
 def step_excursion(times, values, start, stop, window):
     """Settled value of a step that runs from start to stop (the mean of its last window), and how
     far the signal went past it in the step's own direction."""
     inside = [value for time, value in zip(times, values) if start <= time <= stop]
-    tail = [value for time, value in zip(times, values) if stop - window <= time <= stop]
-    if len(inside) < 2 or len(tail) < 2 or stop - start <= window:
+    if len(inside) < 2 or stop - start <= window:
         raise FigureError(f"too few points in the step from {start:g} s to {stop:g} s")
-    if max(tail) - min(tail) > LSB_V:
-        raise FigureError(f"the step from {start:g} s has not settled by {stop:g} s")
-    settled = sum(tail) / len(tail)
+    settled = settled_value(times, values, stop, window)
     direction = 1 if settled >= inside[0] else -1
     return settled, max(direction * (value - settled) for value in inside)
 
@@ -448,16 +455,6 @@ def span_excess(diff, settled):
     return min(0.0, settled) - min(diff), max(diff) - max(0.0, settled)
 
 
-def settled_value(times, values, stop):
-    """Mean of the last window before stop, which must be flat within 1 LSB."""
-    tail = [value for time, value in zip(times, values) if stop - SETTLED_WINDOW <= time <= stop]
-    if len(tail) < 2:
-        raise FigureError(f"too few points before {stop:g} s")
-    if max(tail) - min(tail) > LSB_V:
-        raise FigureError(f"the output has not settled by {stop:g} s")
-    return sum(tail) / len(tail)
-
-
 def supply_windows(times, vdda):
     """End of the first ramp, start of the event and the supply's return, each where VDDA crosses
     99% of its final level."""
@@ -484,8 +481,8 @@ def supply_events(times, vdda, outp, outn):
     """Span excess, output levels and recovery times of a supply ramp followed by a supply event."""
     ramp_end, event, back = supply_windows(times, vdda)
     diff = [p - n for p, n in zip(outp, outn)]
-    final = settled_value(times, diff, times[-1])
-    before = settled_value(times, diff, event)
+    final = settled_value(times, diff, times[-1], SETTLED_WINDOW)
+    before = settled_value(times, diff, event, SETTLED_WINDOW)
     if abs(before - final) > LSB_V / 2:
         raise FigureError(f"the output settles at {before:.4f} V before the event and {final:.4f} V after it")
     low, high = span_excess(diff, final)
