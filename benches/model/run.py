@@ -178,15 +178,21 @@ def settling_time(times, values, start, final, tolerance):
     return times[last] + share * (times[last + 1] - times[last]) - start
 
 
-def wakeup_time(times, values, enable, stop, window):
-    """Enable edge to within 0.5 LSB of the settled value, the mean of the last window before stop."""
+def settled_step(times, values, start, stop, window):
+    """The waveform up to stop, its settled value (the mean of the last window) and the time from
+    start to within 0.5 LSB of it, which must end before that window."""
     inside = [(time, value) for time, value in zip(times, values) if time <= stop]
     times, values = [time for time, _ in inside], [value for _, value in inside]
-    final, _ = step_excursion(times, values, enable, stop, window)
-    settle = settling_time(times, values, enable, final, LSB_V / 2)
-    if enable + settle > stop - window:
-        raise FigureError(f"the wake-up from {enable:g} s settles inside its last {window * 1e3:g} ms")
-    return settle
+    final, _ = step_excursion(times, values, start, stop, window)
+    settle = settling_time(times, values, start, final, LSB_V / 2)
+    if start + settle > stop - window:
+        raise FigureError(f"the wake-up from {start:g} s settles inside its last {window * 1e3:g} ms")
+    return times, values, final, settle
+
+
+def wakeup_time(times, values, enable, stop, window):
+    """Enable edge to within 0.5 LSB of the settled value, the mean of the last window before stop."""
+    return settled_step(times, values, enable, stop, window)[3]
 
 
 def bridge_settling(swing, slew, tau, tolerance):
@@ -220,13 +226,8 @@ def fitted_time_constant(swing, slew, settle, tolerance):
 def drivers_settling(times, diff, release, stop, window):
     """Swing, slew (V/s) and settling time from the hold's release of the drivers' wake-up to the mean
     of its last window before stop."""
-    inside = [(time, value) for time, value in zip(times, diff) if time <= stop]
-    times, diff = [time for time, _ in inside], [value for _, value in inside]
+    times, diff, final, settle = settled_step(times, diff, release, stop, window)
     initial = sample(times, diff, release)
-    final, _ = step_excursion(times, diff, release, stop, window)
-    settle = settling_time(times, diff, release, final, LSB_V / 2)
-    if release + settle > stop - window:
-        raise FigureError(f"the drivers' wake-up from {release:g} s settles inside its last {window * 1e3:g} ms")
     return {"swing": final - initial, "slew": slew_rate(times, diff, release, initial, final), "settle": settle}
 
 
