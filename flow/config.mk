@@ -22,11 +22,15 @@ export CORE_UTILIZATION = 30
 # Keep the met3 edge pins clear of the grid's via stacks at the core's edge, which held the
 # router on a smaller die
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+# At 0.55 with the 2x clock tree the final rule check found one li1 marker at a flip-flop's output
+export PLACE_DENSITY = 0.50
 
 # Build a tree for the gated bus clock only. The free-running clock reaches just the clock gate
 # and the wake-up synchronizer, where a balanced tree's buffers drew about 8 uW with the bus idle.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets bus_clk
+# Build it from 2x clock buffers without dummy loads, because the 16x buffers and dummy loads that
+# the flow chose drew 4.2 uW of 9.7 uW through another device's writes at 400 kHz.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets bus_clk \
+  -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load
 
 # Repair timing once the tree is built, with the port budgets taken from its mean arrival.
 # SDC_FILE is unset by then, so the hook reads the path under its own name.

@@ -30,6 +30,7 @@ TOTAL_CAPACITANCE = re.compile(r"^\s*Total capacitance: (\S+?)(?:-(\S+))?\s*$", 
 LOGIC_SUPPLY_V = 1.8
 CLOCK_HZ = 4.0e6
 IDLE_WINDOWS = ("reset", "transfer")
+BUSY_WINDOW = "busy"
 
 
 def read_text(path):
@@ -94,8 +95,8 @@ def count_unclocked(text):
     return int(unclocked)
 
 
-def idle_power(text):
-    """Return the total power in watts, from a power report of a simulated idle window."""
+def window_power(text):
+    """Return the total power in watts, from a power report of a simulated window."""
     annotated = ANNOTATED.findall(text)
     if len(annotated) != 1 or not annotated[0].isdigit() or int(annotated[0]) == 0:
         raise FlowError("power report holds no pin activities read from the simulation")
@@ -129,10 +130,20 @@ def clock_input_capacitance(text):
     return max(float(value) for value in values) * scale
 
 
+def logic_supply_power(folder, window):
+    """Return the power of a window's cells and of its clock input in watts, from its power report.
+
+    The clock's driver also charges the clock input's net on every cycle, which the power report
+    leaves out.
+    """
+    text = read_text(os.path.join(folder, f"power_{window}.log"))
+    return window_power(text), clock_input_capacitance(text) * LOGIC_SUPPLY_V ** 2 * CLOCK_HZ
+
+
 # Figures
 
 def figures(folder, corners):
-    """Return the violations, the worst slacks over the corners and the idle power, with progress lines."""
+    """Return the violations, the worst slacks over the corners and the power of the windows, with progress lines."""
     if not corners:
         raise FlowError("no corners")
     violations = count_drc(read_text(os.path.join(folder, "final_drc.rpt")))
@@ -153,20 +164,24 @@ def figures(folder, corners):
     # Every register that no clock reaches counts as a violation
     violations += max(unclocked)
 
-    # Idle power, worse of the windows after reset and after a transfer. The clock's driver also
-    # charges the clock input's net on every cycle, which the power report leaves out.
+    # Idle power, worse of the windows after reset and after a transfer
     power = []
     for window in IDLE_WINDOWS:
-        text = read_text(os.path.join(folder, f"idle_power_{window}.log"))
-        cells = idle_power(text)
-        clock_input = clock_input_capacitance(text) * LOGIC_SUPPLY_V ** 2 * CLOCK_HZ
+        cells, clock_input = logic_supply_power(folder, window)
         power.append(cells + clock_input)
         lines.append(f"flow: idle window after {window}, cells {cells * 1e6:.4f} uW, "
                      f"clock input {clock_input * 1e6:.4f} uW")
     idle_uw = max(power) * 1e6
+
+    # Power through another device's writes
+    cells, clock_input = logic_supply_power(folder, BUSY_WINDOW)
+    busy_uw = (cells + clock_input) * 1e6
+    lines.append(f"flow: another device's writes, cells {cells * 1e6:.4f} uW, clock input {clock_input * 1e6:.4f} uW")
+
     found = {"violations": violations, "setup_slack_ns": min(setup), "hold_slack_ns": min(hold),
              "unclocked_registers": max(unclocked), "idle_power_uw": idle_uw,
-             "idle_current_ua": idle_uw / LOGIC_SUPPLY_V}
+             "idle_current_ua": idle_uw / LOGIC_SUPPLY_V, "busy_power_uw": busy_uw,
+             "busy_current_ua": busy_uw / LOGIC_SUPPLY_V}
     return found, lines
 
 

@@ -72,18 +72,18 @@ for corner in $corners; do
   step "timing_$corner" sta -no_init -no_splash -exit "$root/flow/timing.tcl"
 done
 
-# Simulate the routed netlist with the bus idle after reset and after a transfer, and read its
-# power at tt, 1.8 V with the parasitics
-step idle_compile iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/idle.vvp" -s jonpzdrv_idle_tb \
+# Simulate the routed netlist with the bus idle after reset and after a transfer, and through another
+# device's writes at 400 kHz, and read the power of each window at tt, 1.8 V with the parasitics
+step window_compile iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/window.vvp" -s jonpzdrv_idle_tb \
   "$cells/verilog/primitives.v" "$cells/verilog/sky130_fd_sc_hd.v" "$results/6_final.v" \
   "$root/benches/logic/jonpzdrv_idle_tb.sv"
-export IDLE_LIBERTY="$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" IDLE_SCOPE=jonpzdrv_idle_tb/dut
-for window in reset transfer; do
-  rm -f "$work/idle_$window.vcd"
-  step "idle_sim_$window" vvp -n "$work/idle.vvp" "+window=$window" "+dump=$work/idle_$window.vcd"
-  [ -s "$work/idle_$window.vcd" ] || fail "the $window window wrote no VCD"
-  export IDLE_VCD="$work/idle_$window.vcd"
-  step "idle_power_$window" openroad -no_init -no_splash -threads 2 -exit "$root/flow/idle_power.tcl"
+export WINDOW_LIBERTY="$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" WINDOW_SCOPE=jonpzdrv_idle_tb/dut
+for window in reset transfer busy; do
+  rm -f "$work/window_$window.vcd"
+  step "sim_$window" vvp -n "$work/window.vvp" "+window=$window" "+dump=$work/window_$window.vcd"
+  [ -s "$work/window_$window.vcd" ] || fail "the $window window wrote no VCD"
+  export WINDOW_VCD="$work/window_$window.vcd"
+  step "power_$window" openroad -no_init -no_splash -threads 2 -exit "$root/flow/window_power.tcl"
 done
 
 # Print the figures

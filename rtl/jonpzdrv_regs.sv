@@ -24,6 +24,9 @@ module jonpzdrv_regs (
   localparam int StretchCycles = 8;
   // The wake-up check looks at three bus samples taken after the clock gate opened
   localparam int WakeCheckCycles = 4;
+  // Clocks run after the START flag is released, so that a START whose SDA fall the flag missed
+  // reaches the engine first: four clocks later, five with a spike
+  localparam int SleepCycles = 5;
 
   typedef enum logic [2:0] {
     Idle,
@@ -34,16 +37,23 @@ module jonpzdrv_regs (
     Halted
   } state_t;
 
-  // START capture while the clock is stopped
+  // START and STOP capture while the clock is stopped
   // A flip-flop clocked by SDA falling samples SCL and then holds itself set, so a START wakes the
-  // interface however soon SCL falls after it. The engine keeps the flag cleared while it runs.
-  logic start_flag, start_clear, start_clear_n;
+  // interface however soon SCL falls after it. A second one clocked by SDA rising flags a STOP. A
+  // spike on SDA while SCL is high sets both, so a wake-up with the STOP flag set is never taken for
+  // a START. The engine keeps both flags cleared while it runs.
+  logic start_flag, stop_flag, start_clear, start_clear_n;
 
   assign start_clear_n = rst_n && !start_clear;
 
   always_ff @(negedge sda_in or negedge start_clear_n) begin
     if (!start_clear_n) start_flag <= 1'b0;
     else start_flag <= start_flag || scl;
+  end
+
+  always_ff @(posedge sda_in or negedge start_clear_n) begin
+    if (!start_clear_n) stop_flag <= 1'b0;
+    else stop_flag <= stop_flag || scl;
   end
 
   // Wake-up synchronizer, the only flip-flops on the free-running clock
@@ -54,7 +64,7 @@ module jonpzdrv_regs (
       wake_meta <= 1'b0;
       wake <= 1'b0;
     end else begin
-      wake_meta <= start_flag;
+      wake_meta <= start_flag || stop_flag;
       wake <= wake_meta;
     end
   end
@@ -67,56 +77,89 @@ module jonpzdrv_regs (
   );
 
   // Bus synchronizers and spike filters
-  // Two synchronizer stages, then a vote of the last three samples, the same for SCL and SDA. A
-  // spike of up to 50 ns is sampled at most once, so it never wins the vote. sda_held is the
-  // filtered SDA one clock later, which the engine takes as the data bit when SCL falls, so that
-  // the three samples behind it were all taken with SCL high.
-  logic scl_meta, scl_sync, scl_last, scl_older, scl_line;
-  logic sda_meta, sda_sync, sda_last, sda_older, sda_line, sda_held;
-  logic scl_next, sda_next;
+  // Each line is sampled on both edges of the clock, 114 ns to 139 ns apart. The rising-edge sample
+  // passes two flip-flops, and the falling-edge sample one on the falling edge and one on the rising
+  // edge, so each clock brings two synchronized samples, the earlier in bit 0. Every sample is voted
+  // with the two before it, the same for SCL and SDA. A spike of up to 50 ns is sampled at most once,
+  // so it never wins the vote, and can only move that line's voted edge by one sample.
+  logic scl_meta, sda_meta, scl_meta_falling, sda_meta_falling;
+  logic [1:0] scl_sample, sda_sample, scl_previous, sda_previous;
+  logic [1:0] scl_vote, sda_vote, scl_line, sda_line;
 
-  assign scl_next = (scl_sync && scl_last) || (scl_sync && scl_older) || (scl_last && scl_older);
-  assign sda_next = (sda_sync && sda_last) || (sda_sync && sda_older) || (sda_last && sda_older);
+  function automatic logic majority(input logic first, input logic second, input logic third);
+    return (first && second) || (first && third) || (second && third);
+  endfunction
 
+  assign scl_vote[0] = majority(scl_sample[0], scl_previous[1], scl_previous[0]);
+  assign scl_vote[1] = majority(scl_sample[1], scl_sample[0], scl_previous[1]);
+  assign sda_vote[0] = majority(sda_sample[0], sda_previous[1], sda_previous[0]);
+  assign sda_vote[1] = majority(sda_sample[1], sda_sample[0], sda_previous[1]);
+
+  // Reset the falling-edge samples low, which the kit's falling-edge flip-flop with a reset gives
+  // without a clock inverter. One low sample after reset never wins the vote.
+  always_ff @(negedge bus_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      scl_meta_falling <= 1'b0;
+      sda_meta_falling <= 1'b0;
+    end else begin
+      scl_meta_falling <= scl;
+      sda_meta_falling <= sda_in;
+    end
+  end
+
+  // Load every stage from the pins on the first clock after the gate opens again, because the levels
+  // held while it was closed are stale and would read as edges, for example SCL held low from the
+  // middle of another device's transfer. The engine only takes the START on that clock, so each
+  // loaded flip-flop still has a whole period to settle before it is used.
   always_ff @(posedge bus_clk or negedge rst_n) begin
     if (!rst_n) begin
       scl_meta <= 1'b1;
-      scl_sync <= 1'b1;
-      scl_last <= 1'b1;
-      scl_older <= 1'b1;
-      scl_line <= 1'b1;
       sda_meta <= 1'b1;
-      sda_sync <= 1'b1;
-      sda_last <= 1'b1;
-      sda_older <= 1'b1;
-      sda_line <= 1'b1;
-      sda_held <= 1'b1;
+      scl_sample <= 2'b11;
+      sda_sample <= 2'b11;
+      scl_previous <= 2'b11;
+      sda_previous <= 2'b11;
+      scl_line <= 2'b11;
+      sda_line <= 2'b11;
+    end else if (!awake) begin
+      scl_meta <= scl;
+      sda_meta <= sda_in;
+      scl_sample <= {2{scl}};
+      sda_sample <= {2{sda_in}};
+      scl_previous <= {2{scl}};
+      sda_previous <= {2{sda_in}};
+      scl_line <= {2{scl}};
+      sda_line <= {2{sda_in}};
     end else begin
       scl_meta <= scl;
-      scl_sync <= scl_meta;
-      scl_last <= scl_sync;
-      scl_older <= scl_last;
-      scl_line <= scl_next;
       sda_meta <= sda_in;
-      sda_sync <= sda_meta;
-      sda_last <= sda_sync;
-      sda_older <= sda_last;
-      sda_line <= sda_next;
-      sda_held <= sda_line;
+      scl_sample <= {scl_meta_falling, scl_meta};
+      sda_sample <= {sda_meta_falling, sda_meta};
+      scl_previous <= scl_sample;
+      sda_previous <= sda_sample;
+      scl_line <= scl_vote;
+      sda_line <= sda_vote;
     end
   end
 
   // Bus events
-  // An SDA edge with SCL high before and after it is held for one clock and counts as a START or
-  // STOP only if SCL is still high then, so an SDA change that reaches the target one clock ahead
-  // of SCL's fall is never taken for one.
+  // Counting d as the samples from SCL's voted rise to SDA's voted edge, a data bit with 100 ns of
+  // setup gives d of 1 or less even with a spike, and a START or STOP with 0.6 us of setup 3 or more.
+  // An SDA edge with SCL high for the two samples before it (d of 2 or more) is held for one clock,
+  // and counts as a START or STOP only if SCL is still high at the first sample of the next clock, so an
+  // SDA change that reaches the target one sample ahead of SCL's fall is never taken for one.
   logic start_pending, stop_pending;
+  logic start_edge, stop_edge;
   logic start, stop, scl_rise, scl_fall;
 
-  assign start = start_pending && scl_next;
-  assign stop = stop_pending && scl_next;
-  assign scl_rise = !scl_line && scl_next;
-  assign scl_fall = scl_line && !scl_next;
+  assign start_edge = (sda_line[1] && !sda_vote[0] && &scl_line && &scl_vote)
+                      || (sda_vote[0] && !sda_vote[1] && scl_line[1] && &scl_vote);
+  assign stop_edge = (!sda_line[1] && sda_vote[0] && &scl_line && &scl_vote)
+                     || (!sda_vote[0] && sda_vote[1] && scl_line[1] && &scl_vote);
+  assign start = start_pending && scl_vote[0];
+  assign stop = stop_pending && scl_vote[0];
+  assign scl_rise = !scl_line[1] && scl_vote[1];
+  assign scl_fall = scl_line[1] && !scl_vote[1];
 
   // Register map decode
   state_t state;
@@ -126,13 +169,16 @@ module jonpzdrv_regs (
   logic read_mode;
   logic armed, arm_fresh;
   logic bus_busy;
-  logic settled;
+  logic ignoring;
+  logic woken_by_stop;
+  logic [2:0] sleep_count;
   logic [2:0] wake_count;
   logic [3:0] stretch_count;
-  logic stretch_seen;
+  logic [1:0] stretch_seen;
   logic [8:0] precharge_count;
   logic [7:0] read_data;
   logic pointer_mapped;
+  logic lines_idle;
   logic quiet;
 
   always_comb begin
@@ -147,19 +193,22 @@ module jonpzdrv_regs (
   assign pointer_mapped = pointer == CodeAddress || pointer == ControlAddress || pointer == KeyAddress
                           || pointer == TestAddress;
 
-  // Bus idle and nothing left to do
-  assign quiet = state == Idle && !bus_busy && !tpre && !sda_oe && !scl_oe && !start_pending && !stop_pending
-                 && wake_count == 3'd0 && !wake
-                 && scl_meta && scl_sync && scl_last && scl_older && scl_line
-                 && sda_meta && sda_sync && sda_last && sda_older && sda_line && sda_held;
+  // Bus idle, or another device addressed, and nothing left to do
+  assign lines_idle = scl_meta && scl_meta_falling && &scl_sample && &scl_previous && &scl_line
+                      && sda_meta && sda_meta_falling && &sda_sample && &sda_previous && &sda_line;
+  assign quiet = state == Idle && !tpre && !sda_oe && !scl_oe && !start_pending && !stop_pending
+                 && wake_count == 3'd0 && !wake && (ignoring || (!bus_busy && lines_idle));
 
   // Byte engine
   // The bit count follows SCL's rising edges in a frame of nine clocks, and each bit is taken when
-  // SCL falls. A byte is complete on the falling edge after its eighth bit, so a START or STOP
-  // before that edge leaves every register unchanged. The register address advances after every
-  // data byte written or read. A byte written to an address outside the map is not acknowledged,
-  // and KEY and such addresses read 00. Whenever the target changes SDA after SCL falls, it holds
-  // SCL low until its own filter has seen the new level, so that SDA is set up before SCL can rise.
+  // SCL falls, from the SDA vote two or three samples before SCL's voted fall, so that a data change
+  // one sample ahead of that fall is not taken. A byte is complete on the falling edge after its
+  // eighth bit, so a START or STOP before that edge leaves every register unchanged. From the first
+  // address bit that differs from its own, the target ignores the bus until the next START or STOP,
+  // and its clock may stop. The register address advances after every data byte written or read. A
+  // byte written to an address outside the map is not acknowledged, and KEY and such addresses read
+  // 00. Whenever the target changes SDA after SCL falls, it holds SCL low until its own filter has
+  // seen the new level, so that SDA is set up before SCL can rise.
   always_ff @(posedge bus_clk or negedge rst_n) begin : engine
     logic drive;
     logic [7:0] received;
@@ -174,15 +223,17 @@ module jonpzdrv_regs (
       armed <= 1'b0;
       arm_fresh <= 1'b0;
       bus_busy <= 1'b0;
+      ignoring <= 1'b0;
+      woken_by_stop <= 1'b0;
       start_pending <= 1'b0;
       stop_pending <= 1'b0;
       sda_oe <= 1'b0;
       scl_oe <= 1'b0;
       stretch_count <= 4'd0;
-      stretch_seen <= 1'b0;
+      stretch_seen <= 2'b00;
       awake <= 1'b1;
       start_clear <= 1'b1;
-      settled <= 1'b0;
+      sleep_count <= 3'd0;
       wake_count <= 3'd0;
       code <= 8'h00;
       pd <= 1'b1;
@@ -190,14 +241,25 @@ module jonpzdrv_regs (
       tsel <= 2'b00;
       precharge_count <= 9'd0;
     end else if (!awake) begin
-      // Take the START that opened the clock gate
+      // Take the START that opened the clock gate. The STOP flag has had two clocks to settle since
+      // the gate was asked to open, and gets one more before it is used.
       awake <= 1'b1;
       start_clear <= 1'b1;
-      settled <= 1'b0;
+      sleep_count <= 3'd0;
       wake_count <= 3'(WakeCheckCycles);
       bus_busy <= 1'b1;
+      ignoring <= 1'b0;
+      woken_by_stop <= stop_flag;
       state <= Device;
       bit_count <= 4'd0;
+    end else if (woken_by_stop) begin
+      // Drop a wake-up that came with a STOP or a spike on SDA, before any bus event is taken, and
+      // let the clock stop again
+      woken_by_stop <= 1'b0;
+      wake_count <= 3'd0;
+      bus_busy <= 1'b0;
+      ignoring <= 1'b1;
+      state <= Idle;
     end else begin
       // Time the precharge phase
       if (tpre) begin
@@ -205,17 +267,18 @@ module jonpzdrv_regs (
         else precharge_count <= precharge_count - 9'd1;
       end
 
-      // Release SCL one clock after the filtered SDA shows the driven level, or after StretchCycles
-      // clocks where another device holds SDA low
+      // Release SCL once the filtered SDA has shown the driven level on three clocks in a row, or
+      // after StretchCycles clocks where another device holds SDA low
       if (scl_oe) begin
         stretch_count <= stretch_count + 4'd1;
-        stretch_seen <= sda_next != sda_oe;
-        if ((stretch_seen && sda_next != sda_oe) || stretch_count == 4'(StretchCycles - 1)) scl_oe <= 1'b0;
+        stretch_seen <= {stretch_seen[0], sda_vote[1] != sda_oe};
+        if ((&stretch_seen && sda_vote[1] != sda_oe) || stretch_count == 4'(StretchCycles - 1))
+          scl_oe <= 1'b0;
       end
 
       // Hold SDA edges seen with SCL high
-      start_pending <= scl_line && scl_next && sda_line && !sda_next;
-      stop_pending <= scl_line && scl_next && !sda_line && sda_next;
+      start_pending <= start_edge;
+      stop_pending <= stop_edge;
 
       // End a transfer at a STOP or a repeated START
       // The arm survives only the end of the transfer that wrote KEY, and only at a byte boundary.
@@ -227,6 +290,7 @@ module jonpzdrv_regs (
 
       if (start) begin
         bus_busy <= 1'b1;
+        ignoring <= 1'b0;
         sda_oe <= 1'b0;
         if (state != Halted) begin
           state <= Device;
@@ -236,12 +300,13 @@ module jonpzdrv_regs (
         state <= Idle;
         bit_count <= 4'd0;
         bus_busy <= 1'b0;
+        ignoring <= 1'b0;
         sda_oe <= 1'b0;
       end else if (state != Idle && state != Halted && scl_rise) begin
         bit_count <= bit_count + 4'd1;
       end else if (state != Idle && state != Halted && scl_fall) begin
         drive = 1'b0;
-        received = {shift[6:0], sda_held};
+        received = {shift[6:0], sda_line[0]};
         if (bit_count == 4'd8) begin
           // Finish a byte
           if (state != Read) shift <= received;
@@ -253,6 +318,7 @@ module jonpzdrv_regs (
                 if (received[0]) armed <= 1'b0;
               end else begin
                 state <= Idle;
+                ignoring <= 1'b1;
                 armed <= 1'b0;
               end
             end
@@ -293,7 +359,7 @@ module jonpzdrv_regs (
         end else if (bit_count == 4'd9) begin
           // Start the next byte
           bit_count <= 4'd0;
-          if ((state == Device && read_mode) || (state == Read && !sda_held)) begin
+          if ((state == Device && read_mode) || (state == Read && !sda_line[0])) begin
             state <= Read;
             shift <= read_data;
             drive = !read_data[7];
@@ -313,6 +379,13 @@ module jonpzdrv_regs (
           end else begin
             shift <= received;
           end
+
+          // Leave another device's address at its first bit that differs from the target's
+          if (state == Device && received[0] != DeviceAddress[3'(4'd7 - bit_count)]) begin
+            state <= Idle;
+            ignoring <= 1'b1;
+            armed <= 1'b0;
+          end
         end else begin
           drive = sda_oe;
         end
@@ -322,32 +395,33 @@ module jonpzdrv_regs (
         if (drive != sda_oe) begin
           scl_oe <= 1'b1;
           stretch_count <= 4'd0;
-          stretch_seen <= 1'b0;
+          stretch_seen <= 2'b00;
         end
       end
 
-      // Drop a wake-up that no START followed
+      // Drop a wake-up that no START followed, and let the clock stop again
       // A START wakes the interface with SDA low or, once SCL has fallen, with SCL low, for at least
       // the 1.9 us that Fast-mode allows before SCL's first rise. A spike on SDA leaves both high.
       if (wake_count != 3'd0) begin
         wake_count <= wake_count - 3'd1;
-        if (wake_count == 3'd1 && scl_next && sda_next && state == Device && bit_count == 4'd0) begin
+        if (wake_count == 3'd1 && scl_vote[1] && sda_vote[1] && state == Device && bit_count == 4'd0) begin
           state <= Idle;
           bus_busy <= 1'b0;
+          ignoring <= 1'b1;
         end
       end
 
-      // Stop the clock after two quiet clocks with the START flag free
+      // Stop the clock after quiet clocks with the START flag free
       // A START whose SDA fall comes as the flag is released may leave the flag clear or
-      // metastable, but the running synchronizer samples it and keeps the gate open. A START after
-      // the gate has closed sets the flag cleanly.
+      // metastable, so the clock runs until the filters would have passed such a START. A START
+      // after the gate has closed sets the flag cleanly.
       if (!quiet) begin
         start_clear <= 1'b1;
-        settled <= 1'b0;
+        sleep_count <= 3'd0;
       end else if (start_clear) begin
         start_clear <= 1'b0;
-      end else if (!settled) begin
-        settled <= 1'b1;
+      end else if (sleep_count != 3'(SleepCycles)) begin
+        sleep_count <= sleep_count + 3'd1;
       end else begin
         awake <= 1'b0;
       end

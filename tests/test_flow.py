@@ -96,31 +96,31 @@ class CountUnclocked(unittest.TestCase):
             flow.count_unclocked("registers 0, unclocked registers 0\n")
 
 
-class IdlePower(unittest.TestCase):
+class WindowPower(unittest.TestCase):
     def test_reads_the_total(self):
-        self.assertEqual(flow.idle_power(case("flow_power_clocked.log")), 1.765059e-05)
-        self.assertEqual(flow.idle_power(case("flow_power_gated.log")), GATED_CELLS_W)
+        self.assertEqual(flow.window_power(case("flow_power_clocked.log")), 1.765059e-05)
+        self.assertEqual(flow.window_power(case("flow_power_gated.log")), GATED_CELLS_W)
 
     def test_garbled_total_fails(self):
         with self.assertRaises(flow.FlowError):
-            flow.idle_power(case("flow_power_garbled.log"))
+            flow.window_power(case("flow_power_garbled.log"))
 
     def test_missing_total_fails(self):
         with self.assertRaises(flow.FlowError):
-            flow.idle_power(case("flow_power_no_total.log"))
+            flow.window_power(case("flow_power_no_total.log"))
 
     def test_report_without_activities_fails(self):
         with self.assertRaises(flow.FlowError):
-            flow.idle_power(case("flow_power_no_activity.log"))
+            flow.window_power(case("flow_power_no_activity.log"))
 
     def test_total_that_is_not_the_sum_fails(self):
         text = case("flow_power_clocked.log").replace("1.765059e-05 100.0%", "1.765059e-06 100.0%")
         with self.assertRaises(flow.FlowError):
-            flow.idle_power(text)
+            flow.window_power(text)
 
     def test_empty_report_fails(self):
         with self.assertRaises(flow.FlowError):
-            flow.idle_power("")
+            flow.window_power("")
 
 
 class ClockInputCapacitance(unittest.TestCase):
@@ -157,10 +157,14 @@ class FlowFigures(unittest.TestCase):
         shutil.copy(os.path.join(CASES, "flow_drc_three.rpt"), os.path.join(self.folder, "final_drc.rpt"))
         shutil.copy(os.path.join(CASES, "flow_checks.log"), os.path.join(self.folder, "checks.log"))
         self.windows("flow_power_gated.log", "flow_power_clocked.log")
+        self.busy("flow_power_gated.log")
 
     def windows(self, reset, transfer):
-        shutil.copy(os.path.join(CASES, reset), os.path.join(self.folder, "idle_power_reset.log"))
-        shutil.copy(os.path.join(CASES, transfer), os.path.join(self.folder, "idle_power_transfer.log"))
+        shutil.copy(os.path.join(CASES, reset), os.path.join(self.folder, "power_reset.log"))
+        shutil.copy(os.path.join(CASES, transfer), os.path.join(self.folder, "power_transfer.log"))
+
+    def busy(self, report):
+        shutil.copy(os.path.join(CASES, report), os.path.join(self.folder, "power_busy.log"))
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -174,7 +178,7 @@ class FlowFigures(unittest.TestCase):
         figures, lines = flow.figures(self.folder, ["slow", "fast"])
         self.assertEqual(figures["violations"], 6)
         self.assertEqual(figures["unclocked_registers"], 1)
-        self.assertEqual(len(lines), 4)
+        self.assertEqual(len(lines), 5)
 
     def test_picks_the_worse_idle_window_in_either_order(self):
         # The free-running design: 17.65 uW in its cells and 19.06 fF on its clock input at 4 MHz
@@ -194,7 +198,39 @@ class FlowFigures(unittest.TestCase):
 
     def test_missing_idle_window_fails(self):
         self.corners("flow_timing_a.log", "flow_timing_a.log")
-        os.remove(os.path.join(self.folder, "idle_power_transfer.log"))
+        os.remove(os.path.join(self.folder, "power_transfer.log"))
+        with self.assertRaises(flow.FlowError):
+            flow.figures(self.folder, ["slow", "fast"])
+
+    def test_busy_window_is_read_alone(self):
+        # The busy figure comes from its own window, whichever the idle windows hold
+        clocked_uw = 17.65059 + 19.056e-3 * 1.8 ** 2 * 4.0
+        gated_uw = GATED_CELLS_W * 1e6 + GATED_CLOCK_F * 1e15 * 1e-3 * 1.8 ** 2 * 4.0
+        self.corners("flow_timing_a.log", "flow_timing_a.log")
+        for idle, busy, idle_uw, busy_uw in (("flow_power_gated.log", "flow_power_clocked.log", gated_uw, clocked_uw),
+                                             ("flow_power_clocked.log", "flow_power_gated.log", clocked_uw, gated_uw)):
+            self.windows(idle, idle)
+            self.busy(busy)
+            figures, _ = flow.figures(self.folder, ["slow", "fast"])
+            self.assertAlmostEqual(figures["busy_power_uw"], busy_uw, places=6)
+            self.assertAlmostEqual(figures["busy_current_ua"], busy_uw / 1.8, places=6)
+            self.assertAlmostEqual(figures["idle_power_uw"], idle_uw, places=6)
+
+    def test_missing_busy_window_fails(self):
+        self.corners("flow_timing_a.log", "flow_timing_a.log")
+        os.remove(os.path.join(self.folder, "power_busy.log"))
+        with self.assertRaises(flow.FlowError):
+            flow.figures(self.folder, ["slow", "fast"])
+
+    def test_busy_window_without_activities_fails(self):
+        self.corners("flow_timing_a.log", "flow_timing_a.log")
+        self.busy("flow_power_no_activity.log")
+        with self.assertRaises(flow.FlowError):
+            flow.figures(self.folder, ["slow", "fast"])
+
+    def test_busy_window_without_clock_net_fails(self):
+        self.corners("flow_timing_a.log", "flow_timing_a.log")
+        self.busy("flow_power_no_clock_net.log")
         with self.assertRaises(flow.FlowError):
             flow.figures(self.folder, ["slow", "fast"])
 

@@ -65,6 +65,16 @@ class ReadFigures(unittest.TestCase):
             run.read_figures("failures = 3\nfailures = 0\n", "failures")
 
 
+class Runs(unittest.TestCase):
+    def test_timing_and_spike_suites_cover_every_clock(self):
+        runs = run.BENCHES["bench"]["runs"]
+        clocks = {(mhz, phase) for mhz in (3.6, 4.0, 4.4) for phase in (0.0, 0.25, 0.5, 0.75)}
+        for suite, rise in (("timing", 300.0), ("spikes", 20.0)):
+            found = [(mhz, phase) for name, mhz, phase, fast_rise in runs if name == suite and fast_rise == rise]
+            self.assertEqual(sorted(found), sorted(clocks))
+        self.assertEqual([name for name, *_ in runs].count("main"), 1)
+
+
 class CombineFigures(unittest.TestCase):
     def runs(self, *names):
         return [run.read_figures(read_case(name), "failures") for name in names]

@@ -1,4 +1,4 @@
-// jonpzdrv register interface idle testbench
+// jonpzdrv register interface idle and busy testbench
 
 `timescale 1ns / 1ps
 
@@ -12,6 +12,16 @@ module jonpzdrv_idle_tb;
   localparam logic [7:0] CodeAddress = 8'h00;
   localparam logic [7:0] CodeValue = 8'h5A;
 
+  // Another device's writes at 400 kHz: SCL low 1.3 us and high 1.2 us, START hold and STOP setup
+  // 0.6 us, 1.3 us of bus-free time
+  localparam logic [6:0] OtherAddress = 7'h48;
+  localparam real FastLowNs = 1300.0;
+  localparam real FastHighNs = 1200.0;
+  localparam real FastConditionNs = 600.0;
+  localparam real FastFreeNs = 1300.0;
+  localparam int WarmWrites = 2;
+  localparam int BusyWrites = 12;
+
   // Window and dump file
   string window = "";
   string dump = "";
@@ -21,9 +31,10 @@ module jonpzdrv_idle_tb;
   logic rst_n = 1'b0;
   logic master_scl = 1'b1;
   logic master_sda = 1'b1;
+  logic other_sda = 1'b1;
   wire scl_oe, sda_oe;
   wire scl_line = master_scl && (scl_oe !== 1'b1);
-  wire sda_line = master_sda && (sda_oe !== 1'b1);
+  wire sda_line = master_sda && other_sda && (sda_oe !== 1'b1);
   wire [7:0] code;
   wire pd, tpre;
   wire [1:0] tsel;
@@ -116,10 +127,48 @@ module jonpzdrv_idle_tb;
     $display("idle: CODE written and read back as %h", data);
   endtask
 
+  // Another device's write at 400 kHz, which that device acknowledges
+  task automatic fast_bit(input logic value, input bit acknowledge);
+    #(FastLowNs / 2.0);
+    master_sda = value;
+    other_sda = !acknowledge;
+    #(FastLowNs / 2.0);
+    raise_scl();
+    #(FastHighNs);
+    master_scl = 1'b0;
+  endtask
+
+  task automatic other_write(input logic [7:0] data);
+    logic [7:0] bytes_sent[3];
+    bytes_sent[0] = {OtherAddress, 1'b0};
+    bytes_sent[1] = CodeAddress;
+    bytes_sent[2] = data;
+    master_sda = 1'b0;
+    #(FastConditionNs);
+    master_scl = 1'b0;
+    foreach (bytes_sent[b]) begin
+      for (int i = 7; i >= 0; i--) fast_bit(bytes_sent[b][i], 1'b0);
+      fast_bit(1'b1, 1'b1);
+    end
+    #(FastLowNs / 2.0);
+    master_sda = 1'b0;
+    other_sda = 1'b1;
+    #(FastLowNs / 2.0);
+    raise_scl();
+    #(FastConditionNs);
+    master_sda = 1'b1;
+    #(FastFreeNs);
+  endtask
+
+  // Watch the target's enables through the busy window
+  bit driven = 1'b0;
+
+  always @(posedge scl_oe or posedge sda_oe) driven = 1'b1;
+
   // Sequence
   initial begin
-    if (!$value$plusargs("window=%s", window) || !(window == "reset" || window == "transfer"))
-      fail("give +window=reset or +window=transfer");
+    if (!$value$plusargs("window=%s", window) || !(window == "reset" || window == "transfer" || window == "busy"))
+      fail("give +window=reset, +window=transfer or +window=busy");
     if (!$value$plusargs("dump=%s", dump)) fail("give +dump=FILE");
 
     // Reset
@@ -129,6 +178,23 @@ module jonpzdrv_idle_tb;
 
     // Complete a transfer first where asked
     if (window == "transfer") transfer();
+
+    // Dump whole writes of another device, after a few to settle
+    if (window == "busy") begin
+      #(10_000.0);
+      for (int i = 0; i < WarmWrites; i++) other_write(8'hA5 ^ 8'(i));
+      $display("idle: busy window from %.3f us, %0d writes to address %h at 400 kHz", $realtime / 1000.0,
+               BusyWrites, OtherAddress);
+      driven = 1'b0;
+      $dumpfile(dump);
+      $dumpvars(0, dut);
+      for (int i = 0; i < BusyWrites; i++) other_write(8'h5A ^ 8'(i));
+      $dumpflush;
+      if (driven) fail("the target drove the bus in another device's writes");
+      if (code !== 8'h00) fail($sformatf("another device's writes changed CODE to %h", code));
+      $display("idle: window ends at %.3f us", $realtime / 1000.0);
+      $finish;
+    end
 
     // Dump the idle window
     $display("idle: %s window from %.3f us, %.0f us long", window, $realtime / 1000.0, WindowUs);

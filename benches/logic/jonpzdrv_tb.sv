@@ -32,6 +32,7 @@ module jonpzdrv_tb;
   string suite = "main";
   real clock_mhz = 500.0 / 131.25;
   real clock_phase = 0.0;
+  real fast_rise_ns = 300.0;
   real guard_ms = 400.0;
   bit settings_read = 1'b0;
 
@@ -39,7 +40,8 @@ module jonpzdrv_tb;
     if (!$value$plusargs("suite=%s", suite)) suite = "main";
     if (!$value$plusargs("clock_mhz=%f", clock_mhz)) clock_mhz = 500.0 / 131.25;
     if (!$value$plusargs("clock_phase=%f", clock_phase)) clock_phase = 0.0;
-    guard_ms = suite == "main" ? 400.0 : 60.0;
+    if (!$value$plusargs("fast_rise_ns=%f", fast_rise_ns)) fast_rise_ns = 300.0;
+    guard_ms = suite == "main" ? 400.0 : suite == "spikes" ? 120.0 : 60.0;
     settings_read = 1'b1;
   end
 
@@ -104,7 +106,7 @@ module jonpzdrv_tb;
     fast = to_fast;
     if (fast) begin
       speed = "400 kHz";
-      tau_ns = 300.0 * RiseToTau;
+      tau_ns = fast_rise_ns * RiseToTau;
       setup_ns = 100.0;
       valid_limit_ns = 900.0;
       low_setup_ns = 1300.0;
@@ -209,6 +211,19 @@ module jonpzdrv_tb;
   real spike_fraction = 0.0;
   integer bit_number = 0;
 
+  // Lengthen the low phase before a spiked bit or condition by this much, counted from the end of the
+  // target's stretch where it holds SCL longer. A stretched clock locks the bus to the system clock,
+  // so the spike sweeps set it from the clock phase of the run.
+  real slip_ns = 0.0;
+
+  task automatic release_scl(input bit slipped);
+    if (slipped && scl_oe === 1'b1) begin
+      wait (scl_oe !== 1'b1);
+      #(slip_ns);
+    end
+    master_scl_low = 1'b0;
+  endtask
+
   task automatic spike_scl(input real delay_ns);
     #(delay_ns);
     scl_spike = 1'b1;
@@ -221,6 +236,22 @@ module jonpzdrv_tb;
     sda_spike = 1'b1;
     #(SpikeNs);
     sda_spike = 1'b0;
+  endtask
+
+  // One 50 ns spike next to a repeated START or a STOP, planned by the window it falls in: from SCL
+  // reaching 50% to SDA's edge (setup), or from SDA's edge to SCL's fall (hold)
+  typedef enum {NoCondition, RestartSetup, RestartHold, StopSetup} condition_t;
+  condition_t spike_condition = NoCondition;
+  spike_t condition_line = NoSpike;
+
+  task automatic spike_line_after(input spike_t line, input real delay_ns);
+    if (line == SclSpike) spike_scl(delay_ns);
+    else spike_sda(delay_ns);
+  endtask
+
+  task automatic spike_after_scl_seen(input spike_t line, input real window_ns);
+    wait (scl_seen === 1'b1);
+    spike_line_after(line, spike_fraction * (window_ns - SpikeNs));
   endtask
 
   // Change SDA after a delay, which may end after SCL is released
@@ -247,12 +278,13 @@ module jonpzdrv_tb;
   // Clock one bit, the master releasing or pulling SDA, and sample SDA as SCL reaches 70%
   task automatic clock_bit(input logic drive_low, input bit target_drives, output logic value);
     real fall_time, change_ns, low_ns, high_ns, volts, valid_at, valid_ns, setup_seen;
-    bit hold_shape, rising;
+    bit hold_shape, rising, slipped;
     fall_time = scl_fall_time;
     bit_number = bit_number + 1;
     hold_shape = shape_hold;
     shape_hold = !shape_hold;
-    low_ns = hold_shape ? low_hold_ns : low_setup_ns;
+    slipped = spike_line != NoSpike && spike_bit == bit_number;
+    low_ns = (hold_shape ? low_hold_ns : low_setup_ns) + (slipped ? slip_ns : 0.0);
     high_ns = hold_shape ? high_hold_ns : high_setup_ns;
 
     // Place the master's SDA change, whose setup counts to SCL's 30% point. A master that lets the
@@ -265,7 +297,7 @@ module jonpzdrv_tb;
     #(low_ns);
 
     // Release SCL and wait for it
-    master_scl_low = 1'b0;
+    release_scl(slipped);
     wait_scl_high();
 
     // Sample SDA
@@ -301,14 +333,20 @@ module jonpzdrv_tb;
   endtask
 
   task automatic start_condition();
-    if (master_scl_low) begin
+    bit repeated;
+    repeated = master_scl_low;
+    if (repeated) begin
       master_sda_low = 1'b0;
-      #(low_setup_ns);
-      master_scl_low = 1'b0;
+      #(low_setup_ns + (spike_condition == NoCondition ? 0.0 : slip_ns));
+      release_scl(spike_condition != NoCondition);
+      if (spike_condition == RestartSetup)
+        fork spike_after_scl_seen(condition_line, tau_ns * (ReachHigh - SeenHigh) + start_setup_ns); join_none
       wait_scl_high();
       #(start_setup_ns);
     end
     master_sda_low = 1'b1;
+    if (repeated && spike_condition == RestartHold)
+      fork spike_line_after(condition_line, spike_fraction * (start_hold_ns - SpikeNs)); join_none
     #(start_hold_ns);
     master_scl_low = 1'b1;
     scl_fall_time = $realtime;
@@ -316,8 +354,10 @@ module jonpzdrv_tb;
 
   task automatic stop_condition();
     master_sda_low = 1'b1;
-    #(low_setup_ns);
-    master_scl_low = 1'b0;
+    #(low_setup_ns + (spike_condition == NoCondition ? 0.0 : slip_ns));
+    release_scl(spike_condition != NoCondition);
+    if (spike_condition == StopSetup)
+      fork spike_after_scl_seen(condition_line, tau_ns * ReachHigh + stop_setup_ns); join_none
     wait_scl_high();
     #(stop_setup_ns);
     master_sda_low = 1'b0;
@@ -684,6 +724,204 @@ module jonpzdrv_tb;
     check_registers("after the spikes");
   endtask
 
+  // One spike in a CODE write at ten offsets in each clock of the data byte
+  // Each case runs with CODE 55 and AA, so that SDA rises and falls next to the spiked bit. A spike on
+  // SCL runs with that bit in the setup shape, its SDA change just before SCL's rise, and in the hold
+  // shape, its SDA change at SCL's fall. A spike on SDA runs with it in the setup shape, the next bit
+  // then changing SDA at this bit's fall.
+  function automatic string shape_name(input bit hold);
+    if (hold) return "hold";
+    return "setup";
+  endfunction
+
+  task automatic data_spike_sweep();
+    logic [7:0] values[2] = '{8'h55, 8'hAA};
+
+    $display("logic_bench: %s, 50 ns spikes at ten offsets in every bit of a CODE byte", speed);
+    for (int position = 1; position <= 9; position++) begin
+      for (int line = 0; line < 2; line++) begin
+        for (int offset = 0; offset < 10; offset++) begin
+          for (int hold = 0; hold < 2 - line; hold++) begin
+            foreach (values[v]) begin
+              // The data byte's clocks follow the address and register bytes, and the shape
+              // alternates from clock to clock
+              spike_line = line == 0 ? SclSpike : SdaSpike;
+              spike_fraction = 0.05 + 0.1 * offset;
+              spike_bit = bit_number + 18 + position;
+              shape_hold = 1'(hold) ^ 1'((17 + position) % 2);
+              write_register(CodeAddress, values[v]);
+              spike_line = NoSpike;
+              expected_code = values[v];
+              check_outputs($sformatf("CODE %h with a spike on %s at %.2f of the phase in clock %0d, %s shape",
+                                      values[v], line == 0 ? "SCL" : "SDA", spike_fraction, position,
+                                      shape_name(hold)));
+            end
+          end
+        end
+      end
+    end
+  endtask
+
+  // One spike next to the repeated START of a read or the STOP of a CODE write, at ten offsets
+  task automatic condition_spike_sweep();
+    condition_t conditions[3] = '{RestartSetup, RestartHold, StopSetup};
+    string names[3] = '{"before a repeated START", "after a repeated START", "before a STOP"};
+    logic [7:0] value;
+
+    $display("logic_bench: %s, 50 ns spikes next to repeated STARTs and STOPs", speed);
+    value = 8'h3C;
+    foreach (conditions[c]) begin
+      for (int line = 0; line < 2; line++) begin
+        for (int offset = 0; offset < 10; offset++) begin
+          string what;
+          what = $sformatf("spike on %s at %.2f of the window %s", line == 0 ? "SCL" : "SDA", 0.05 + 0.1 * offset,
+                           names[c]);
+          value = ~value;
+          condition_line = line == 0 ? SclSpike : SdaSpike;
+          spike_fraction = 0.05 + 0.1 * offset;
+          if (conditions[c] == StopSetup) begin
+            spike_condition = conditions[c];
+            write_register(CodeAddress, value);
+            spike_condition = NoCondition;
+            expected_code = value;
+            #(10_000.0);
+            check(regs.awake === 1'b0, {what, ": clock still running 10 us after the STOP"});
+          end else begin
+            // Write CODE first, so that each case starts from a known value
+            write_register(CodeAddress, value);
+            expected_code = value;
+            spike_condition = conditions[c];
+            read_registers(CodeAddress, 1);
+            spike_condition = NoCondition;
+            check(read_back[0] === expected_code,
+                  $sformatf("%s: CODE reads %h, expected %h", what, read_back[0], expected_code));
+          end
+          check_outputs(what);
+        end
+      end
+    end
+  endtask
+
+  // Another device's traffic
+  // The interface stops its clock during an address that is not its own, but only once TPRE has
+  // finished counting, and a repeated START to its own address wakes it.
+  real sleep_time = -1.0;
+
+  always @(negedge regs.awake) sleep_time = $realtime;
+
+  task automatic other_transfer(input integer bytes);
+    logic ack;
+    start_condition();
+    send_byte({DeviceAddress ^ 7'h01, 1'b0}, ack);
+    check(ack === 1'b0, "address 48 acknowledged");
+    for (int i = 0; i < bytes; i++) send_byte(8'hA6 ^ 8'(i), ack);
+  endtask
+
+  task automatic other_device_checks();
+    real began;
+    logic [7:0] value;
+
+    $display("logic_bench: %s, another device's traffic", speed);
+
+    // Select a node and write to another device while TPRE counts
+    tpre_pulses = 0;
+    write_register(KeyAddress, KeyValue);
+    write_register(TestAddress, 8'h02);
+    began = $realtime;
+    other_transfer(fast ? 8 : 2);
+    check(sleep_time > began && tpre === 1'b0 && sleep_time > tpre_rise_time + tpre_last_us * 1000.0,
+          "clock not stopped in another device's transfer after TPRE fell");
+    stop_condition();
+    check_pulse(1'b1, 2'b10, "TEST write followed by another device's traffic");
+    expected_tsel = 2'b10;
+    check_registers("TEST write followed by another device's traffic");
+
+    // Write CODE after a repeated START
+    value = fast ? 8'h6D : 8'hD6;
+    began = $realtime;
+    other_transfer(1);
+    check(sleep_time > began, "clock not stopped after the address of another device");
+    start_condition();
+    send_byte({DeviceAddress, 1'b0}, frame_ack[0]);
+    send_byte(CodeAddress, frame_ack[1]);
+    send_byte(value, frame_ack[2]);
+    stop_condition();
+    for (int i = 0; i < 3; i++)
+      check(frame_ack[i] === 1'b1, $sformatf("byte %0d of a CODE write after another device's address not acknowledged", i));
+    expected_code = value;
+    check_outputs("CODE write after a repeated START from another device's transfer");
+
+    // Read CODE after a repeated START
+    began = $realtime;
+    other_transfer(1);
+    check(sleep_time > began, "clock not stopped after the address of another device");
+    start_condition();
+    send_byte({DeviceAddress, 1'b0}, frame_ack[0]);
+    send_byte(CodeAddress, frame_ack[1]);
+    start_condition();
+    send_byte({DeviceAddress, 1'b1}, frame_ack[2]);
+    receive_byte(1'b0, read_back[0]);
+    stop_condition();
+    check(frame_ack[0] === 1'b1 && frame_ack[1] === 1'b1 && frame_ack[2] === 1'b1,
+          "read after another device's address not acknowledged");
+    check(read_back[0] === expected_code,
+          $sformatf("CODE reads %h after another device's address, expected %h", read_back[0], expected_code));
+    check_registers("read after a repeated START from another device's transfer");
+  endtask
+
+  // One spike on SDA while SCL is high in another device's transfer, with the target's clock stopped
+  // The spike sets both capture flags, and the target must not wake into a START. The data after the
+  // spiked clock read as an address byte give 92, so that a false START would be acknowledged.
+  bit watching = 1'b0;
+  bit target_drove = 1'b0;
+
+  always @(posedge scl_oe or posedge sda_oe) if (watching) target_drove = 1'b1;
+
+  task automatic other_spike_sweep();
+    integer clocks[4] = '{2, 5, 8, 9};
+    logic ack;
+
+    $display("logic_bench: %s, 50 ns spikes on SDA in another device's transfer", speed);
+    foreach (clocks[c]) begin
+      for (int level = 0; level < (clocks[c] == 9 ? 1 : 2); level++) begin
+        for (int offset = 0; offset < 10; offset++) begin
+          logic bits[1:18];
+          logic [7:0] first, second;
+          string what, level_name;
+
+          // Lay out the two data bytes, whose acknowledge clocks stay released
+          for (int i = 1; i <= 18; i++) bits[i] = 1'b1;
+          if (clocks[c] != 9) bits[clocks[c]] = 1'(level);
+          for (int i = 0; i < 8; i++) bits[clocks[c] + 1 + i] = 8'h92 >> (7 - i);
+          for (int i = 0; i < 8; i++) begin
+            first[7 - i] = bits[1 + i];
+            second[7 - i] = bits[10 + i];
+          end
+          if (bits[clocks[c]]) level_name = "high";
+          else level_name = "low";
+          what = $sformatf("spike on SDA at %.2f of the phase in clock %0d of another device's data, SDA %s",
+                           0.05 + 0.1 * offset, clocks[c], level_name);
+
+          start_condition();
+          send_byte({DeviceAddress ^ 7'h01, 1'b0}, ack);
+          check(ack === 1'b0, "address 48 acknowledged");
+          target_drove = 1'b0;
+          watching = 1'b1;
+          spike_line = SdaSpike;
+          spike_fraction = 0.05 + 0.1 * offset;
+          spike_bit = bit_number + clocks[c];
+          send_byte(first, ack);
+          send_byte(second, ack);
+          spike_line = NoSpike;
+          watching = 1'b0;
+          stop_condition();
+          check(!target_drove, {what, ": the target drove the bus"});
+          check_outputs(what);
+        end
+      end
+    end
+  endtask
+
   // Each transfer after KEY other than a TEST write disarms it
   task automatic key_checks();
     logic ack;
@@ -804,7 +1042,20 @@ module jonpzdrv_tb;
       spike_checks();
       key_checks();
       idle_checks();
+      other_device_checks();
     end
+  endtask
+
+  task automatic spike_suite();
+    slip_ns = clock_phase * 1000.0 / clock_mhz;
+    $display("logic_bench: spiked bits and conditions %.1f ns late", slip_ns);
+    set_speed(1'b1);
+    data_spike_sweep();
+    condition_spike_sweep();
+    other_spike_sweep();
+    write_register(CodeAddress, 8'h00);
+    expected_code = 8'h00;
+    check_registers("after the spike sweeps");
   endtask
 
   // Sequence
@@ -815,7 +1066,8 @@ module jonpzdrv_tb;
       stretched_setup_ns[i] = 1.0e6;
       stretched_bits[i] = 0;
     end
-    $display("logic_bench: suite %s, clock %.3f MHz, phase %.2f of a period", suite, clock_mhz, clock_phase);
+    $display("logic_bench: suite %s, clock %.3f MHz, phase %.2f of a period, Fast-mode rise %.0f ns", suite, clock_mhz,
+             clock_phase, fast_rise_ns);
     set_speed(1'b0);
     $display("logic_bench: reset");
     #(2000.0);
@@ -825,6 +1077,7 @@ module jonpzdrv_tb;
 
     if (suite == "main") main_suite();
     else if (suite == "timing") timing_suite();
+    else if (suite == "spikes") spike_suite();
     else check(1'b0, {"unknown suite ", suite});
 
     $display("sda_valid_us = %.3f", valid_worst_us[0]);

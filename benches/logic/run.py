@@ -12,14 +12,18 @@ RTL = "rtl/jonpzdrv_regs.sv"
 MODEL = "model/jonpzdrv_channel.sv"
 CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 
-# The main suite runs at 4 MHz 5% slow; the timing suite at 10% slow, nominal and 10% fast, each at
-# four phases of the clock against the bus
+# The main suite runs at 4 MHz 5% slow; the timing and spike suites at 10% slow, nominal and 10% fast,
+# each at four phases of the clock against the bus. The timing suite's Fast-mode rise is the slowest
+# allowed, 300 ns, and the spike suite's the fastest, 20 ns, which brings a data bit's SDA change and
+# a START's or STOP's closest to SCL's rise at the target's threshold.
 MAIN_MHZ = 500.0 / 131.25
-TIMING_RUNS = [("timing", mhz, phase) for mhz in (3.6, 4.0, 4.4) for phase in (0.0, 0.25, 0.5, 0.75)]
+CLOCKS = [(mhz, phase) for mhz in (3.6, 4.0, 4.4) for phase in (0.0, 0.25, 0.5, 0.75)]
+TIMING_RUNS = ([("timing", mhz, phase, 300.0) for mhz, phase in CLOCKS]
+               + [("spikes", mhz, phase, 20.0) for mhz, phase in CLOCKS])
 
 BENCHES = {
     "bench": {"top": "jonpzdrv_tb", "source": "benches/logic/jonpzdrv_tb.sv", "figure": "failures",
-              "model": True, "runs": [("main", MAIN_MHZ, 0.0)] + TIMING_RUNS},
+              "model": True, "runs": [("main", MAIN_MHZ, 0.0, 300.0)] + TIMING_RUNS},
     "reset": {"top": "jonpzdrv_reset_tb", "source": "benches/logic/jonpzdrv_reset_tb.sv",
               "figure": "unknown_outputs", "model": False, "runs": [None]},
 }
@@ -103,6 +107,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--model", default=MODEL, help="channel model source, from the project root")
+    parser.add_argument("--rtl", default=RTL, help="register interface source, from the project root")
     args = parser.parse_args()
     bench = BENCHES[args.bench]
 
@@ -115,7 +120,7 @@ def main():
         print("logic: PDK_ROOT is not set, so the kit's cell models can't be found", file=sys.stderr)
         return 1
     cells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
-    sources = [os.path.join(cells, name) for name in CELL_MODELS] + [RTL, bench["source"]]
+    sources = [os.path.join(cells, name) for name in CELL_MODELS] + [args.rtl, bench["source"]]
     if bench["model"]:
         sources.insert(-1, args.model)
     for source in sources:
@@ -137,9 +142,10 @@ def main():
         command = ["vvp", "-n", image]
         label = "run"
         if settings:
-            suite, mhz, phase = settings
-            command += [f"+suite={suite}", f"+clock_mhz={mhz:.6f}", f"+clock_phase={phase:.3f}"]
-            label = f"{suite} suite, {mhz:.3f} MHz, phase {phase:.2f}"
+            suite, mhz, phase, rise = settings
+            command += [f"+suite={suite}", f"+clock_mhz={mhz:.6f}", f"+clock_phase={phase:.3f}",
+                        f"+fast_rise_ns={rise:.1f}"]
+            label = f"{suite} suite, {mhz:.3f} MHz, phase {phase:.2f}, Fast-mode rise {rise:.0f} ns"
         status, text = run(command, os.path.join(folder, f"simulation_{index}.log"))
         if status != 0:
             print(f"logic: vvp failed with status {status} ({label})", file=sys.stderr)
