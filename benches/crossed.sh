@@ -11,8 +11,9 @@ out=build/crossed
 [ "$per_run" -gt "$jobs" ] && per_run=$jobs
 parallel=$((jobs / per_run))
 
-# Pick each block's shortest testbench
-benches="startup loop_bandgap loop_refbuf loop_tia loop_driver atest sequencing powerdown function wakeup"
+# Pick each block's shortest testbench, or the testbenches and crossings named in BENCHES and CROSSINGS
+benches=${BENCHES:-"startup loop_bandgap loop_refbuf loop_tia loop_driver atest sequencing powerdown function wakeup"}
+only=${CROSSINGS:-}
 # Take a [[bench]] once its deck exists, or at once when it is a command bench
 has_bench() {
   deck=$(awk -v want="$2" '
@@ -22,13 +23,17 @@ has_bench() {
     found && /^command = / { print "command"; exit }' "$1")
   [ "$deck" = command ] || { [ -n "$deck" ] && [ -f "$deck" ]; }
 }
-if has_bench signoff/jonpzdrv.toml swing; then
+if [ -n "${BENCHES:-}" ]; then
+  :
+elif has_bench signoff/jonpzdrv.toml swing; then
   benches="$benches swing"
 else
   echo "crossed: no swing testbench in signoff/jonpzdrv.toml, left out"
 fi
 ladder=no
-if has_bench signoff/ladder.toml ladder; then
+if [ -n "${BENCHES:-}" ]; then
+  :
+elif has_bench signoff/ladder.toml ladder; then
   ladder=yes
 else
   echo "crossed: no ladder testbench in signoff/ladder.toml, left out"
@@ -55,7 +60,9 @@ corner() {
       echo "params = {vdd_logic = $logic}"
     } >$out/$name.$config.toml
   done
-  echo "$name"
+  case " $only " in
+    "  " | *" $name "*) echo "$name" ;;
+  esac
 }
 crossings=$(
   corner ss_cold_high ss 4.5 -40 high 1.6
@@ -66,7 +73,9 @@ crossings=$(
   corner sf_hot_low sf 3.0 85 nominal 1.95
   corner fs_cold_high fs 4.5 -40 nominal 1.6
   corner fs_hot_low fs 3.0 85 nominal 1.95
+  corner ss_hot_low ss 3.0 85 high 1.6
 )
+[ -n "$crossings" ] || { echo "crossed: no crossing named $only"; exit 1; }
 
 # Draw the ladder, which every channel testbench simulates from its extraction
 make --no-print-directory layout || { echo "crossed: ladder layout failed"; exit 1; }

@@ -30,8 +30,8 @@ vvdac vdac_drive 0 pwl(0 {1.25*low} {tcase} {1.25*low} {tcase+tedge} {(1.25+span
 rvdac vdac_drive vdac 1k
 
 * drivers and gain network, wired as in the channel
-xdrvp vdac fbp outp ib_drvp pd pd_b vdda 0 driver
-xdrvn vcm fbn outn ib_drvn pd pd_b vdda 0 driver
+xdrvp vdac fbp outp ib_drvp pd pd_b pd_b vdda 0 driver
+xdrvn vcm fbn outn ib_drvn pd pd_b pd_b vdda 0 driver cc_length=27
 xgain outp fbp outn fbn vdac vcm vrefl 0 gain_network
 cw_fbp fbp 0 30f
 cw_fbn fbn 0 30f

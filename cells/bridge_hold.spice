@@ -77,16 +77,17 @@ xm19_2 cm_low cm_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.
 * 150 us at the slow corner, and vcm below vbg for about 5 us. The regulation flag charges 8 pF from
 * its 27 nA load and asserts after about 300 us, the vcm flag from 110 nA after about 60 us, and
 * both clear at once.
-* The capacitors sit on VDDA, so a rising supply step sets the flags. A falling one pulls them
-* towards VSSA, and the supply flag presets them instead.
-xc1 reg_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
-xc2 cm_low vdda sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
+* The capacitors sit on VSSA, so a step of VDDA inside its operating range leaves the flags
+* where they are. A fall below the supply check's threshold sets them through the supply flag.
+xc1 reg_low vssa sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
+xc2 cm_low vssa sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF
 
 * Divide VDDA for the supply check
 * Twelve of 28 units put the tap at VBG with VDDA at 2.8 V. Shorting one top unit while released
 * moves the falling threshold to 2.7 V. The capacitors, six units above and four below, divide a
 * fast step by about 0.5 with the resistors' own capacitance, a little more than the resistors do,
-* so a fast fall trips the check early rather than late.
+* so a fast fall trips the check early rather than late. A fall of 0.5 V in 10 us from 3.5 V still
+* leaves the tap about 90 mV above VBG.
 xm47 div_top pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; off in power-down
 xm48 div_top hold div_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; hysteresis, shorts one unit while released
 xrd1 div_top div_1 vssa sky130_fd_pr__res_high_po w=0.35 l=1000

@@ -27,10 +27,11 @@ xtia vcm tia_inn vdac ib_tia pdn pdn_b vdda vssa vgamp
 
 * bridge drivers
 * The hold keeps the drivers off and the clamp closed until the supply and the references are up,
-* and opens the clamp about 1 ms after the drivers.
+* and opens the clamp about 1 ms after the drivers. Until then the drivers run at a sixth of their
+* class-AB sink limit.
 xhold vcm vbg tia_inn armed ib_hold hold hold_b hold_clamp hold_clamp_b settle floor pdn pdn_b vdda vssa bridge_hold
-xdrvp vdac drvp_inn outp ib_drvp hold hold_b vdda vssa driver
-xdrvn vcm drvn_inn outn ib_drvn hold hold_b vdda vssa driver
+xdrvp vdac drvp_inn outp ib_drvp hold hold_b hold_clamp_b vdda vssa driver
+xdrvn vcm drvn_inn outn ib_drvn hold hold_b hold_clamp_b vdda vssa driver cc_length=27
 xgain outp fbp outn fbn vdac vcm vrefl vssa gain_network
 xclamp outp outn hold_clamp hold_clamp_b vdda vssa bridge_clamp
 xfloor outp outn vcm settle floor vdda vssa bridge_floor

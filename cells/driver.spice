@@ -1,6 +1,6 @@
 * Class-AB bridge driver
 
-.subckt driver inp inn out ib pd pd_b vdda vssa
+.subckt driver inp inn out ib pd pd_b full vdda vssa params: cc_length=50
 
 * bias diode, two 50 nA units
 xmb1 ib ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,9 +36,16 @@ xrl7 load2b load2c vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 xrl8 load2c load2 vssa sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * class-AB reference sink, three units
-xma1 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma3 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Only half a unit stays on while full is low, which the hold keeps low while the bridge short is
+* closed. The sink limit, and with it the current in the short, is then a sixth, so the driver that
+* sources it has little to take back when the short opens.
+xma1 sense ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; half unit, always on
+xma4 sense ib limit_4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; half unit
+xma2 sense ib limit_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma3 sense ib limit_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf4 limit_4 full vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; switch, a few millivolts at 50 nA
+xmf2 limit_2 full vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmf3 limit_3 full vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense four output PMOS units
 * The NMOS side gets 100 x (150 nA - Is), with Is near Ip/7, and the sink limit is 16 uA to
@@ -104,14 +111,16 @@ xmn2 out drive_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5
 * Miller capacitor 30 pF and nulling resistor 125 kohm
 * Cc sets the 3.3 V/ms internal slew from the 100 nA tail. Rz is far above 1/gm2 (about 2 kohm),
 * so the Miller zero sits in the left half plane near 40 kHz. 30 pF rather than 20 pF halves the
-* differential overshoot after a full-scale step into 10 nF.
+* differential overshoot after a full-scale step into 10 nF. Above a few hundred hertz each output
+* follows VDDA through Cc, so the bridge rejects supply ripple only where both loops have the same
+* gain. drv N, with a feedback factor of 1/4.5 against drv P's 1/2.5, takes cc_length = 27 (16 pF).
 xrz out comp vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xcc1 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc2 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc3 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc4 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc5 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc6 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc1 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l={cc_length}
+xcc2 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l={cc_length}
+xcc3 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l={cc_length}
+xcc4 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l={cc_length}
+xcc5 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l={cc_length}
+xcc6 drive_p comp sky130_fd_pr__cap_mim_m3_1 w=50 l={cc_length}
 
 * power-down clamps, minimum size for low leakage
 xsb ib pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

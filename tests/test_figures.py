@@ -745,7 +745,10 @@ class SupplyEvents(Folder):
         for points, wave in ((outp_points, outp), (outn_points, outn)):
             for instant, level in points:
                 wave[times.index(instant)] = level
-        write(self.folder, "supply_events.dat", table(["time", "vdda", "outp", "outn"], zip(times, vdda, outp, outn)))
+        hold = [0.0] * len(times)
+        write(self.folder, "supply_events.dat",
+              table(["time", "vdda", "outp", "outn", "hold"], zip(times, vdda, outp, outn, hold)))
+        write(self.folder, "run.log", "event_kind = 0\nt_steps = 0.007\nt_wide = 0.01504\n")
 
     def test_known_span_levels_and_recovery(self):
         # settles at 0.75 V 2 ms after the ramp, dips to -0.05 V and peaks at 0.83 V after the return
@@ -824,10 +827,84 @@ class SupplyEvents(Folder):
     def test_missing_and_garbled_waveforms_fail(self):
         with self.assertRaises(figures.FigureError):
             figures.bench_supply_events(self.folder)
-        write(self.folder, "supply_events.dat", "time vdda outp outn\n0 0 0 0\n1e-3 3.6 nan 1.2\n2e-3 3.6 1 1\n")
+        write(self.folder, "run.log", "event_kind = 0\nt_steps = 0.007\nt_wide = 0.01504\n")
+        write(self.folder, "supply_events.dat", "time vdda outp outn hold\n0 0 0 0 0\n1e-3 3.6 nan 1.2 0\n2e-3 3.6 1 1 0\n")
         with self.assertRaises(figures.FigureError):
             figures.bench_supply_events(self.folder)
-        write(self.folder, "supply_events.dat", "time vdda outp\n0 0 0\n1e-3 3.6 1\n2e-3 3.6 1\n")
+        write(self.folder, "supply_events.dat", "time vdda outp outn\n0 0 0 0\n1e-3 3.6 1 1\n2e-3 3.6 1 1\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+
+    def test_unknown_or_missing_event_kind_fails(self):
+        self.write_events([(0, 0), (1e-3, 0.75), (7e-3, 0.75), (7.01e-3, 0), (13e-3, 0.75), (19e-3, 0.75)])
+        write(self.folder, "run.log", "event_kind = 3\nt_steps = 0.007\nt_wide = 0.01504\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+        write(self.folder, "run.log", "t_steps = 0.007\nt_wide = 0.01504\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+
+
+class SupplySteps(Folder):
+    # VDDA at 3.6 V steps to 3.1 V at 7 ms and back at 9.02 ms, to 4.1 V at 11.02 ms and back at
+    # 13.04 ms, and to 4.5 V at 15.04 ms and back at 17.24 ms; the run ends at 19.5 ms
+    SUPPLY = [(0, 0), (0.1e-3, 0), (0.11e-3, 3.6), (7e-3, 3.6), (7.01e-3, 3.1), (9.01e-3, 3.1), (9.02e-3, 3.6),
+              (11.02e-3, 3.6), (11.03e-3, 4.1), (13.03e-3, 4.1), (13.04e-3, 3.6), (15.04e-3, 3.6),
+              (15.14e-3, 4.5), (17.14e-3, 4.5), (17.24e-3, 3.6), (19.5e-3, 3.6)]
+    END = 19.5e-3
+
+    def write_steps(self, diff_points, hold_points=((0, 0), (19.5e-3, 0)), kind=2, start=7e-3, wide=15.04e-3):
+        waves = [self.SUPPLY, list(diff_points), list(hold_points)]
+        times, _ = corners([point for wave in waves for point in wave], end=self.END)
+        vdda, diff, hold = ([figures.sample([t for t, _ in wave], [v for _, v in wave], time) for time in times]
+                            for wave in waves)
+        outp = [1.5 + d / 2 for d in diff]
+        outn = [1.5 - d / 2 for d in diff]
+        write(self.folder, "supply_events.dat",
+              table(["time", "vdda", "outp", "outn", "hold"], zip(times, vdda, outp, outn, hold)))
+        write(self.folder, "run.log", f"event_kind = {kind}\nt_steps = {start}\nt_wide = {wide}\n")
+
+    def test_known_excursions(self):
+        # settled at 0.75 V, 12 mV up after the first step, 7 mV down after the second, 40 mV after the wide one
+        self.write_steps([(0, 0), (2e-3, 0.75), (7e-3, 0.75), (7.5e-3, 0.762), (8.5e-3, 0.75), (11.02e-3, 0.75),
+                          (11.5e-3, 0.743), (12.5e-3, 0.75), (15.04e-3, 0.75), (15.5e-3, 0.79), (17e-3, 0.75),
+                          (19.5e-3, 0.75)])
+        result = figures.bench_supply_events(self.folder)
+        self.assertAlmostEqual(result["settled_v"], 0.75, places=9)
+        self.assertAlmostEqual(result["step_error_mv"], 12.0, places=6)
+        self.assertAlmostEqual(result["wide_error_mv"], 40.0, places=6)
+        self.assertEqual(result["holds"], 0)
+
+    def test_worse_step_in_either_order(self):
+        for first, second in ((0.009, -0.015), (-0.015, 0.009)):
+            self.write_steps([(0, 0), (2e-3, 0.75), (7e-3, 0.75), (7.5e-3, 0.75 + first), (8.5e-3, 0.75),
+                              (11.5e-3, 0.75 + second), (12.5e-3, 0.75), (19.5e-3, 0.75)])
+            result = figures.bench_supply_events(self.folder)
+            self.assertAlmostEqual(result["step_error_mv"], 15.0, places=6)
+            self.assertAlmostEqual(result["wide_error_mv"], 0.0, places=6)
+
+    def test_holds_are_counted(self):
+        # the bridge is held twice after the steps start, and released between
+        self.write_steps([(0, 0), (2e-3, 0.75), (19.5e-3, 0.75)],
+                         hold_points=[(0, 3.6), (1e-3, 3.6), (1.01e-3, 0), (7.2e-3, 0), (7.21e-3, 3.1),
+                                      (7.4e-3, 3.1), (7.41e-3, 0), (15.2e-3, 0), (15.21e-3, 4.5), (15.3e-3, 4.5),
+                                      (15.31e-3, 0), (19.5e-3, 0)])
+        self.assertEqual(figures.bench_supply_events(self.folder)["holds"], 2)
+
+    def test_held_at_the_first_step_fails(self):
+        self.write_steps([(0, 0), (2e-3, 0.75), (19.5e-3, 0.75)], hold_points=[(0, 3.6), (19.5e-3, 3.6)])
+        with self.assertRaises(figures.FigureError):
+            figures.bench_supply_events(self.folder)
+
+    def test_unsettled_or_moved_output_fails(self):
+        for points in ([(0, 0), (6.9e-3, 0.75), (19.5e-3, 0.75)], [(0, 0), (2e-3, 0.75), (7e-3, 0.75), (19e-3, 0.76),
+                                                                      (19.5e-3, 0.76)]):
+            self.write_steps(points)
+            with self.assertRaises(figures.FigureError):
+                figures.bench_supply_events(self.folder)
+
+    def test_steps_outside_the_run_fail(self):
+        self.write_steps([(0, 0), (2e-3, 0.75), (19.5e-3, 0.75)], start=16e-3, wide=15.04e-3)
         with self.assertRaises(figures.FigureError):
             figures.bench_supply_events(self.folder)
 

@@ -500,8 +500,44 @@ def supply_events(times, vdda, outp, outn):
     return figures
 
 
+def crossings_up(times, values, reference, start):
+    """How many times the waveform rises through half the reference waveform from start on."""
+    above = [value > 0.5 * level for time, value, level in zip(times, values, reference) if time >= start]
+    return sum(1 for before, after in zip(above, above[1:]) if after and not before)
+
+
+def supply_steps(times, vdda, diff, hold, start, wide):
+    """Worst departure of the differential output from its settled value through the 0.5 V steps
+    (start to wide) and through the step across the range (wide on), and how often the bridge was
+    held again from start on."""
+    if not times[0] < start < wide < times[-1]:
+        raise FigureError(f"the steps at {start:g} s and {wide:g} s lie outside the run")
+    settled = settled_value(times, diff, start, SETTLED_WINDOW)
+    final = settled_value(times, diff, times[-1], SETTLED_WINDOW)
+    if abs(final - settled) > LSB_V / 2:
+        raise FigureError(f"the output settles at {settled:.4f} V before the steps and {final:.4f} V after them")
+    if sample(times, hold, start) > 0.5 * sample(times, vdda, start):
+        raise FigureError("the bridge is still held when the steps start")
+    windows = {"step": (start, wide), "wide": (wide, times[-1] + 1)}
+    figures = {"settled_v": settled}
+    for name, (begin, end) in windows.items():
+        inside = [abs(value - settled) for time, value in zip(times, diff) if begin <= time < end]
+        if len(inside) < 2:
+            raise FigureError(f"too few points from {begin:g} s")
+        figures[f"{name}_error_mv"] = max(inside) * 1e3
+    figures["holds"] = float(crossings_up(times, hold, vdda, start))
+    return figures
+
+
 def bench_supply_events(folder):
-    times, vdda, outp, outn = read_table(os.path.join(folder, "supply_events.dat"), 4)
+    """The ramp and event figures of cases 1 to 4, or the step figures of case 5."""
+    values = read_values(os.path.join(folder, "run.log"), ["event_kind", "t_steps", "t_wide"])
+    times, vdda, outp, outn, hold = read_table(os.path.join(folder, "supply_events.dat"), 5)
+    if values["event_kind"] == 2:
+        diff = [p - n for p, n in zip(outp, outn)]
+        return supply_steps(times, vdda, diff, hold, values["t_steps"], values["t_wide"])
+    if values["event_kind"] not in (0, 1):
+        raise FigureError(f"unknown supply event {values['event_kind']:g}")
     return supply_events(times, vdda, outp, outn)
 
 
