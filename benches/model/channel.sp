@@ -15,9 +15,8 @@ xtpre tpre logic_source vl={vdd_logic}
 xtsel1 tsel1 logic_source vl={vdd_logic}
 xtsel0 tsel0 logic_source vl={vdd_logic}
 
-* Cap the time step at 10 us as the wakeup testbench does. With 50 us the wake-up's last overshoot
-* comes out smaller, and its end 0.12 ms (5%) early at the slow corner into 10 nF. KLU solves the
-* channel faster than Sparse.
+* Cap the time step at 10 us as the wakeup testbench does, so each code's last 0.2 ms holds about 20
+* points. KLU solves the channel faster than Sparse.
 .tran 2u {t_end} 0 10u
 .options klu
 

@@ -1,8 +1,7 @@
 jonpzdrv model drivers
 .param edge=10n
 
-* supplies
-vdda vdda 0 {vdd}
+* VDDA comes from the lines above, as in the references run
 vlogic vdd_logic 0 {vdd_logic}
 
 * bandgap for the drivers' bias, enabled at the references run's enable edge
@@ -13,15 +12,15 @@ rref ib_ref 0 1meg
 rtia ib_tia 0 1meg
 rtest ib_test 0 1meg
 
-* VCM, VREFL, VDAC and IOUT replay the references run from the sources above: code FF through the
-* wake-up, code 00 from 7 ms, then each holds its last level
+* VCM, VREFL, VDAC and IOUT replay the references run from the sources above, and each then holds
+* its last level
 
 * hold from the replayed references, so it releases the drivers and the clamp as in the channel
 xhold vcm vbg iout armed ib_hold hold hold_b hold_clamp hold_clamp_b settle floor pdn pdn_b vdda 0 bridge_hold
 
 * bridge with the piezo
-xdrvp vdac fbp outp ib_drvp hold hold_b vdda 0 driver
-xdrvn vcm fbn outn ib_drvn hold hold_b vdda 0 driver
+xdrvp vdac fbp outp ib_drvp hold hold_b hold_clamp_b vdda 0 driver
+xdrvn vcm fbn outn ib_drvn hold hold_b hold_clamp_b vdda 0 driver cc_length=27
 xgain outp fbp outn fbn vdac vcm vrefl 0 gain_network
 xclamp outp outn hold_clamp hold_clamp_b vdda 0 bridge_clamp
 xfloor outp outn vcm settle floor vdda 0 bridge_floor
@@ -45,13 +44,13 @@ cw_floor floor 0 50f
 
 .control
 set num_threads=1
-save outp outn hold_clamp vdda
+save outp outn hold hold_clamp vdda
 run
 meas tran vdda_level find v(vdda) at=0.1m
 let hold_edge = 0.5 * vdda_level
 meas tran t_clamp when v(hold_clamp)=$&hold_edge fall=1
 set wr_singlescale
 set wr_vecnames
-wrdata drivers.dat v(outp) v(outn)
+wrdata drivers.dat v(outp) v(outn) v(hold) v(hold_clamp) v(vdda)
 .endc
 .end

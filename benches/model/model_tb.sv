@@ -5,7 +5,7 @@ module model_tb;
 
   real vdda = 3.6;
   real vdd_logic = 1.8;
-  logic [7:0] code = 8'hFF;
+  logic [7:0] code = 8'h00;
   logic pd = 1'b1;
   logic tpre = 1'b0;
   logic [1:0] tsel = 2'b00;
@@ -14,35 +14,19 @@ module model_tb;
   jonpzdrv_channel dut (.*);
 
   localparam real ENABLE_MS = 1.0;
-  localparam real WAKEUP_RUN_MS = 16.0;
   localparam real FIRST_CODE_MS = 10.0;
   localparam real CODE_STEP_MS = 2.0;
 
   integer file;
-  string wakeup_file = "model_wakeup.dat";
 
   initial begin
     if (!$value$plusargs("vdda=%f", vdda)) $fatal(1, "model_tb: no +vdda");
     if (!$value$plusargs("vdd_logic=%f", vdd_logic)) $fatal(1, "model_tb: no +vdd_logic");
-
-    // Wake up at code FF, sampling the differential output every 10 us
-    void'($value$plusargs("wakeup_file=%s", wakeup_file));
-    file = $fopen(wakeup_file, "w");
-    $fdisplay(file, "time diff");
-    $display("t_enable = %.9e", ENABLE_MS * 1e-3);
-    fork
-      #(ENABLE_MS * 1e6) pd = 1'b0;
-      for (int i = 0; i <= WAKEUP_RUN_MS * 100; i++) begin
-        $fdisplay(file, "%.9e %.9e", $realtime * 1e-9, outp - outn);
-        #10000;
-      end
-    join
-    $fclose(file);
-    $display("model_tb: wake-up written");
     $display("piezo_nf = %.9e", dut.piezo_nf);
-    if ($test$plusargs("wakeup_only")) $finish;
 
-    // Count the code up from 00 to FF and read each settled code; the first step is full scale
+    // Enable, then count the code up from 00 to FF and read each settled code; the first code gets
+    // the wake-up
+    #(ENABLE_MS * 1e6) pd = 1'b0;
     file = $fopen("model_transfer.dat", "w");
     $fdisplay(file, "code diff");
     for (int value = 0; value < 256; value++) begin

@@ -18,41 +18,35 @@ from figures import (LSB_V, FigureError, linearity, read_table, read_values, sam
 MODEL = os.path.join(ROOT, "model", "jonpzdrv_channel.sv")
 MODEL_BENCH = os.path.join(HERE, "model_tb.sv")
 
-# Channel on transistors: code FF from the enable edge through the wake-up into 10 nF, then 15 more
-# codes 17 apart down to 00
+# Channel on transistors: code FF from the enable edge into 10 nF, then 15 more codes 17 apart down
+# to 00
 CHANNEL_CODES = list(range(255, -1, -17))
 CHANNEL_ENABLE = 0.2e-3
-CHANNEL_FIRST = 9e-3
+CHANNEL_FIRST = 7e-3
 CHANNEL_STEP = 2e-3
 CHANNEL_WINDOW = 0.1e-3
 CHANNEL_DRIFT_V = 0.5e-3
+CHANNEL_NF = 10
 EDGE = 10e-9
 
-# Piezo loads (nF) at which the drivers' settling is measured; the channel run uses the heavy one
-LIGHT_NF = 1
-HEAVY_NF = 10
+# References: code FF from the enable edge and code 00 from the code step, each read over the window
+# before its end, with the hold released from REFERENCE_HOLD_FROM on
+REFERENCE_ENABLE = 0.2e-3
+REFERENCE_CODE_STEP = 7e-3
+REFERENCE_END = 8e-3
+REFERENCE_WINDOW = 0.4e-3
+REFERENCE_HOLD_FROM = 3e-3
 
-# Wake-up into the light load on transistors, code FF from the same enable edge
-LIGHT_END = 6e-3
-
-# Drivers with the gain network: the references run replayed, code FF until its code step at 7 ms,
-# then code 00 until the end (the heavy load only)
-DRIVER_CODE_STEP = 7e-3
+# Drivers with the gain network into 10 nF: the references run replayed to its end, then held
 DRIVER_END = 10.5e-3
 DRIVER_WINDOW = 0.2e-3
 
 # Largest step of a replayed reference from its straight segments, 0.1 mV on the differential output
 REPLAY_TOLERANCE_V = 20e-6
 
-# Last stretch of a wake-up whose mean is its settled value
-WAKEUP_WINDOW = 0.5e-3
-
 # Shares of a large step between which its slew is read
 SLEW_FROM = 0.1
 SLEW_TO = 0.7
-
-# Bisection steps of the fitted time constant, each halving its bracket
-FIT_STEPS = 100
 
 # ngspice log lines that void a run
 SPICE_FAILURE = re.compile(r"error|failed|aborted|singular matrix|timestep too small", re.IGNORECASE)
@@ -98,20 +92,24 @@ def crossing(times, values, start, level):
 # Parameters from the blocks
 
 def reference_parameters(values):
-    """VBG, VCM, VCM - VREFL, VDAC - VCM at code 00 and the wake-up delay from the references run, from
-    the enable edge to the clamp's release, which lets the piezo move."""
-    if not values["t_release"] > values["t_enable"]:
-        raise FigureError("the hold released before the enable edge")
-    if not values["t_clamp"] >= values["t_release"]:
-        raise FigureError("the clamp released before the drivers")
+    """VBG, VCM, VCM - VREFL and VDAC - VCM at code 00 from the references run."""
     if values["hold_max"] > 0.5 * values["vdda_level"]:
         raise FigureError("the hold asserted again after its release")
     span = values["vcm_level"] - values["vrefl_level"]
     if not 0.4 < span < 0.6:
         raise FigureError(f"VCM - VREFL is {span:.4g} V")
     return {"vbg": values["vbg_level"], "vcm": values["vcm_level"], "vcm_vrefl": span,
-            "vdac_offset": values["vdac_00"] - values["vcm_level"],
-            "wake_ms": (values["t_clamp"] - values["t_enable"]) * 1e3}
+            "vdac_offset": values["vdac_00"] - values["vcm_level"]}
+
+
+def hold_timing(values):
+    """Enable edge to the drivers' release and the release to the clamp's opening, which lets the
+    piezo move, in ms, from a references run."""
+    if not values["t_release"] > values["t_enable"]:
+        raise FigureError("the hold released before the enable edge")
+    if not values["t_clamp"] >= values["t_release"]:
+        raise FigureError("the clamp released before the drivers")
+    return (values["t_release"] - values["t_enable"]) * 1e3, (values["t_clamp"] - values["t_release"]) * 1e3
 
 
 def ladder_parameters(codes, currents, rf_current, rf_drive):
@@ -195,42 +193,6 @@ def wakeup_time(times, values, enable, stop, window):
     return settled_step(times, values, enable, stop, window)[3]
 
 
-def bridge_settling(swing, slew, tau, tolerance):
-    """Time the model's bridge takes to come within tolerance of a step of swing: it slews until the
-    error falls to slew * tau, then settles with tau."""
-    if swing > slew * tau:
-        return (swing - slew * tau) / slew + tau * math.log(slew * tau / tolerance)
-    return tau * math.log(swing / tolerance)
-
-
-def fitted_time_constant(swing, slew, settle, tolerance):
-    """Time constant with which the model's bridge, slewing at slew, settles a step of swing to within
-    tolerance in settle."""
-    if not (swing > tolerance and slew > 0 and settle > 0):
-        raise FigureError(f"no step to fit: swing {swing:.4g} V, slew {slew:.4g} V/s, settle {settle:.4g} s")
-    low, high = tolerance / slew, settle
-    if bridge_settling(swing, slew, low, tolerance) >= settle:
-        raise FigureError(f"a step of {swing:.4g} V at {slew * 1e-3:.4g} V/ms cannot settle in "
-                          f"{settle * 1e3:.4g} ms")
-    if bridge_settling(swing, slew, high, tolerance) <= settle:
-        raise FigureError(f"no time constant up to {settle * 1e3:.4g} ms fits")
-    for _ in range(FIT_STEPS):
-        middle = 0.5 * (low + high)
-        if bridge_settling(swing, slew, middle, tolerance) > settle:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
-
-
-def drivers_settling(times, diff, release, stop, window):
-    """Swing, slew (V/s) and settling time from the hold's release of the drivers' wake-up to the mean
-    of its last window before stop."""
-    times, diff, final, settle = settled_step(times, diff, release, stop, window)
-    initial = sample(times, diff, release)
-    return {"swing": final - initial, "slew": slew_rate(times, diff, release, initial, final), "settle": settle}
-
-
 def error_pct(model, transistors):
     """|model - transistors| in percent of the transistors' figure."""
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (model, transistors)) \
@@ -303,6 +265,32 @@ def code_sources(schedule):
     return lines
 
 
+def switch_sources(steps):
+    """Complementary gate levels of the ladder's switches from VDDA-level sources through 1 kohm with
+    10 ns edges; steps holds (time, code) pairs, the first at time 0."""
+    lines = []
+    for bit in range(7, -1, -1):
+        for name, invert in ((f"b{bit}", 0), (f"bn{bit}", 1)):
+            levels = [((code >> bit) & 1) ^ invert for _, code in steps]
+            points = [(0.0, f"{{vdd*{levels[0]}}}")]
+            for (instant, _), before, after in zip(steps[1:], levels, levels[1:]):
+                points += [(instant, f"{{vdd*{before}}}"), (instant + EDGE, f"{{vdd*{after}}}")]
+            lines.append(f"v{name} drive_{name} 0 {pwl(points)}")
+            lines.append(f"r{name} drive_{name} {name} 1k")
+    return lines
+
+
+def switch_ties(code):
+    """Gate levels of the ladder's switches for one code, each tied to VDDA or VSSA through 1 kohm, so
+    the gates follow VDDA through a supply event as the level shifters' outputs do."""
+    lines = []
+    for bit in range(7, -1, -1):
+        level = (code >> bit) & 1
+        lines.append(f"rb{bit} {'vdda' if level else '0'} b{bit} 1k")
+        lines.append(f"rbn{bit} {'0' if level else 'vdda'} bn{bit} 1k")
+    return lines
+
+
 def thinned(times, values, tolerance):
     """Indices of the points that keep a waveform within tolerance of its straight segments; a time
     that does not rise is dropped."""
@@ -370,20 +358,29 @@ def finish_spice(folder, name, started):
     return os.path.join(folder, f"{name}.log")
 
 
-def run_model(folder, name, load_nf, options=()):
-    """Run the compiled model testbench with the parameter file at one piezo load; its log is name.log
-    and its wake-up name_wakeup.dat."""
+def run_model(folder):
+    """Run the compiled model testbench with the parameter file into the channel run's piezo; its log
+    is model.log and its settled codes model_transfer.dat."""
     begin = time.monotonic()
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        subprocess.run(["vvp", "-n", "model.vvp", "+model_params=model.params", f"+piezo_nf={load_nf}",
-                        f"+wakeup_file={name}_wakeup.dat", f"+vdda={os.environ['SIGNOFF_VDD']}",
-                        f"+vdd_logic={os.environ['SIGNOFF_VDD_LOGIC']}", *options],
+    with open(os.path.join(folder, "model.log"), "w") as log:
+        subprocess.run(["vvp", "-n", "model.vvp", "+model_params=model.params", f"+piezo_nf={CHANNEL_NF}",
+                        f"+vdda={os.environ['SIGNOFF_VDD']}", f"+vdd_logic={os.environ['SIGNOFF_VDD_LOGIC']}"],
                        cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
-    print(f"{name}: Icarus took {time.monotonic() - begin:.1f} s", flush=True)
-    values = read_values(os.path.join(folder, f"{name}.log"), ["t_enable", "piezo_nf"])
-    if abs(values["piezo_nf"] - load_nf) > 1e-6 * load_nf:
-        raise FigureError(f"{name}: the model ran at {values['piezo_nf']:g} nF, not {load_nf:g} nF")
-    return values["t_enable"]
+    print(f"model: Icarus took {time.monotonic() - begin:.1f} s", flush=True)
+    values = read_values(os.path.join(folder, "model.log"), ["piezo_nf"])
+    if abs(values["piezo_nf"] - CHANNEL_NF) > 1e-6 * CHANNEL_NF:
+        raise FigureError(f"the model ran at {values['piezo_nf']:g} nF, not {CHANNEL_NF:g} nF")
+
+
+def references_run(folder, name, supply, switches, enable, end, level_from, level_to):
+    """Run the references deck under its own name and return its measures and its waveforms (time,
+    VCM, VREFL, VDAC, IOUT, hold, clamp's hold and VDDA)."""
+    write_deck(folder, "references", [supply] + switches + [
+        f".param t_enable={enable:.9g} t_end={end:.9g} t_level={level_from:.9g} t_level_end={level_to:.9g}"],
+        name)
+    log = finish_spice(folder, name, start_spice(folder, name))
+    names = ["t_enable", "t_release", "t_clamp", "vdda_level", "vbg_level", "vcm_level", "vrefl_level", "vdac_level"]
+    return read_values(log, names), read_table(os.path.join(folder, f"{name}.dat"), 8)
 
 
 def main():
@@ -395,28 +392,25 @@ def main():
         return 1
     begin = time.monotonic()
     running = []
-    results = {}
     try:
-        # Start the channel on transistors into the heavy load, the longest run, beside the rest
+        # Start the channel on transistors, the longest run, beside the rest
         schedule = channel_schedule(CHANNEL_CODES, CHANNEL_ENABLE, CHANNEL_FIRST, CHANNEL_STEP)
         write_deck(folder, "channel", code_sources(schedule) + [
-            f".param t_end={schedule[-1][2]:.9g} t_enable={CHANNEL_ENABLE:.9g} cload={HEAVY_NF}n"])
+            f".param t_end={schedule[-1][2]:.9g} t_enable={CHANNEL_ENABLE:.9g} cload={CHANNEL_NF}n"])
         channel = start_spice(folder, "channel")
         running.append(channel[0])
 
-        # Read the references with their loads and the real hold
-        write_deck(folder, "references", [])
-        log = finish_spice(folder, "references", start_spice(folder, "references"))
-        names = ["t_enable", "t_release", "t_clamp", "vdda_level", "vbg_level", "vcm_level", "vrefl_level",
-                 "vdac_ff", "vdac_00", "hold_max"]
-        values = read_values(log, names)
+        # Read the references with their loads and the real hold, code FF and then code 00
+        values, table = references_run(
+            folder, "references", "vdda vdda 0 {vdd}",
+            switch_sources([(0.0, 0xFF), (REFERENCE_CODE_STEP, 0x00)]), REFERENCE_ENABLE, REFERENCE_END,
+            REFERENCE_CODE_STEP - REFERENCE_WINDOW, REFERENCE_CODE_STEP)
+        replay_times, replay_vcm, replay_vrefl, replay_vdac, replay_iout, hold, _, _ = table
+        values["vdac_00"] = window_mean(replay_times, replay_vdac, REFERENCE_END - REFERENCE_WINDOW, REFERENCE_END)
+        values["hold_max"] = max(level for instant, level in zip(replay_times, hold) if instant >= REFERENCE_HOLD_FROM)
         parameters = reference_parameters(values)
         vcm, span = parameters["vcm"], parameters["vcm_vrefl"]
         levels = [f".param vcm_level={vcm:.9g}", f".param vrefl_level={vcm - span:.9g}"]
-        replay_times, replay_vcm, replay_vrefl, replay_vdac, replay_iout = read_table(
-            os.path.join(folder, "references.dat"), 5)
-        if not replay_times[-1] > DRIVER_CODE_STEP:
-            raise FigureError("the references run ends before its code step")
 
         # Measure the ladder
         rf_drive = 0.5
@@ -427,54 +421,30 @@ def main():
         parameters.update({f"ladder_i{bit}": weight for bit, weight in enumerate(weights)})
         parameters["ladder_rf"] = rf
 
-        # Wake the drivers into each load from the references run's own waveforms, held by the real hold
+        # Settle the drivers at code FF and then code 00 from the references run's own waveforms
         replay = replay_sources(replay_times, {"vcm": replay_vcm, "vrefl": replay_vrefl, "vdac": replay_vdac,
                                                "iout": replay_iout})
-        settling = {}
-        for load, end in ((HEAVY_NF, DRIVER_END), (LIGHT_NF, DRIVER_CODE_STEP)):
-            name = f"drivers_{load}n"
-            write_deck(folder, "drivers", replay + [
-                f".param t_enable={values['t_enable']:.9g}",
-                f".param cload={load}n t_end={end:.9g}"], name)
-            log = finish_spice(folder, name, start_spice(folder, name))
-            release = read_values(log, ["t_clamp"])["t_clamp"]
-            times, outp, outn = read_table(os.path.join(folder, f"{name}.dat"), 3)
-            diff = [p - n for p, n in zip(outp, outn)]
-            settling[load] = drivers_settling(times, diff, release, DRIVER_CODE_STEP, WAKEUP_WINDOW)
-            if load == HEAVY_NF:
-                high_start = DRIVER_CODE_STEP - DRIVER_WINDOW
-                points = [{"vdac": replay_vdac[-1], "outp": window_mean(times, outp, end - DRIVER_WINDOW, end),
-                           "outn": window_mean(times, outn, end - DRIVER_WINDOW, end)},
-                          {"vdac": window_mean(replay_times, replay_vdac, high_start, DRIVER_CODE_STEP),
-                           "outp": window_mean(times, outp, high_start, DRIVER_CODE_STEP),
-                           "outn": window_mean(times, outn, high_start, DRIVER_CODE_STEP)}]
-                parameters.update(driver_parameters(points[0], points[1], vcm, span))
-
-        # Set each load's slew and the time constant that settles the model's bridge as late as the drivers
-        for load, found in settling.items():
-            tau = fitted_time_constant(found["swing"], found["slew"], found["settle"], LSB_V / 2)
-            parameters[f"slew_{load}n_v_per_ms"] = found["slew"] * 1e-3
-            parameters[f"tau_{load}n_ms"] = tau * 1e3
-            results[f"wakeup_{load}n_blocks_ms"] = parameters["wake_ms"] + found["settle"] * 1e3
+        write_deck(folder, "drivers", ["vdda vdda 0 {vdd}"] + replay + [
+            f".param t_enable={values['t_enable']:.9g}",
+            f".param cload={CHANNEL_NF}n t_end={DRIVER_END:.9g}"])
+        finish_spice(folder, "drivers", start_spice(folder, "drivers"))
+        times, outp, outn, _, _, _ = read_table(os.path.join(folder, "drivers.dat"), 6)
+        high_start = REFERENCE_CODE_STEP - DRIVER_WINDOW
+        points = [{"vdac": replay_vdac[-1], "outp": window_mean(times, outp, DRIVER_END - DRIVER_WINDOW, DRIVER_END),
+                   "outn": window_mean(times, outn, DRIVER_END - DRIVER_WINDOW, DRIVER_END)},
+                  {"vdac": window_mean(replay_times, replay_vdac, high_start, REFERENCE_CODE_STEP),
+                   "outp": window_mean(times, outp, high_start, REFERENCE_CODE_STEP),
+                   "outn": window_mean(times, outn, high_start, REFERENCE_CODE_STEP)}]
+        parameters.update(driver_parameters(points[0], points[1], vcm, span))
         for name, value in parameters.items():
             print(f"parameter {name}: {value:.6g}")
 
-        # Wake the channel into the light load on transistors
-        write_deck(folder, "wakeup", [
-            f".param t_end={LIGHT_END:.9g} t_enable={CHANNEL_ENABLE:.9g} cload={LIGHT_NF}n"])
-        finish_spice(folder, "wakeup", start_spice(folder, "wakeup"))
-        times, diff = read_table(os.path.join(folder, "wakeup.dat"), 2)
-        transistors_wakeup = {LIGHT_NF: wakeup_time(times, diff, CHANNEL_ENABLE, LIGHT_END, WAKEUP_WINDOW)}
-
-        # Run the model over every code and through a wake-up into each load
+        # Run the model over every code; its settling keeps the typical values, because every code
+        # settles well inside its 2 ms
         write_parameters(os.path.join(folder, "model.params"), parameters)
         compiled = os.path.join(folder, "model.vvp")
         subprocess.run(["iverilog", "-g2012", "-o", compiled, MODEL, MODEL_BENCH], check=True)
-        model_wakeup = {}
-        for load, name, options in ((HEAVY_NF, "model", ()), (LIGHT_NF, f"model_{LIGHT_NF}n", ("+wakeup_only",))):
-            enable = run_model(folder, name, load, options)
-            times, diff = read_table(os.path.join(folder, f"{name}_wakeup.dat"), 2)
-            model_wakeup[load] = wakeup_time(times, diff, enable, times[-1], WAKEUP_WINDOW)
+        run_model(folder)
         codes, outputs = read_table(os.path.join(folder, "model_transfer.dat"), 2)
         inl, dnl, gain_error = linearity(codes, outputs)
         model = {round(code): level for code, level in zip(codes, outputs)}
@@ -482,16 +452,11 @@ def main():
         # Compare the model with the channel on transistors
         finish_spice(folder, "channel", channel)
         times, diff = read_table(os.path.join(folder, "channel.dat"), 2)
-        transistors_wakeup[HEAVY_NF] = wakeup_time(times, diff, CHANNEL_ENABLE, CHANNEL_FIRST, WAKEUP_WINDOW)
         transistors = settled_levels(times, diff, schedule, CHANNEL_WINDOW, CHANNEL_DRIFT_V)
         for code, level in sorted(transistors.items()):
             print(f"code {code:02X}: transistors {level:.6f} V, model {model[code]:.6f} V, "
                   f"difference {(model[code] - level) * 1e3:+.3f} mV")
         agree, worst = agreement_mv(model, transistors)
-        for load in (LIGHT_NF, HEAVY_NF):
-            results[f"wakeup_{load}n_model_ms"] = model_wakeup[load] * 1e3
-            results[f"wakeup_{load}n_transistors_ms"] = transistors_wakeup[load] * 1e3
-            results[f"wakeup_{load}n_error_pct"] = error_pct(model_wakeup[load], transistors_wakeup[load])
     except (FigureError, subprocess.CalledProcessError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -506,8 +471,6 @@ def main():
     print(f"gain_error_pct = {gain_error:.6g}")
     print(f"agree_mv = {agree:.6g}")
     print(f"agree_code = {worst}")
-    for name, value in sorted(results.items()):
-        print(f"{name} = {value:.6g}")
     print(f"model: all steps took {time.monotonic() - begin:.1f} s")
     return 0
 

@@ -18,13 +18,14 @@ module model_check_tb;
   endtask
 
   initial begin
-    // Held for the wake-up delay, then settled at three codes
+    // Held and shorted through the wake-up delay, then settled at three codes
     wait_ms(0.1);
     $display("pd_outp = %.9e", outp);
     pd = 1'b0;
     wait_ms(0.5);
     $display("held_diff = %.9e", outp - outn);
     $display("held_outp = %.9e", outp);
+    $display("held_outn = %.9e", outn);
     wait_ms(10.0);
     $display("diff_00 = %.9e", outp - outn);
     $display("common_00 = %.9e", 0.5 * (outp + outn));
@@ -73,7 +74,7 @@ module model_check_tb;
     $display("nologic_outp = %.9e", outp);
     $display("nologic_outn = %.9e", outn);
 
-    // With VDDA below its range the outputs collapse
+    // With VDDA below its range the bridge is held, shorted and tied to VCM
     vdd_logic = 1.8;
     wait_ms(10.0);
     $display("enabled_outp = %.9e", outp);
@@ -81,6 +82,11 @@ module model_check_tb;
     wait_ms(5.0);
     $display("lowvdda_outp = %.9e", outp);
     $display("lowvdda_outn = %.9e", outn);
+
+    // Without a supply the references collapse too
+    vdda = 0.5;
+    wait_ms(5.0);
+    $display("nosupply_outp = %.9e", outp);
     $finish;
   end
 
