@@ -18,9 +18,11 @@ logic:
 	$(SIGNOFF) sim $(CONFIG) logic_bench --corner tt
 	$(SIGNOFF) sim $(CONFIG) logic_reset --corner tt
 
-# Measure the model's parameters on the blocks, run the model and compare it with the transistors
+# Measure the model's parameters on the blocks, run the model and compare it with the transistors,
+# in its transfer and in its wake-up and dip recovery
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(SIGNOFF) sim $(CONFIG) model_dynamics --corner tt
 
 # Take the register interface through the stock flow and print its violations and slacks
 flow:
@@ -74,10 +76,11 @@ $(VENV)/.installed:
 curves: layout $(VENV)/.installed
 	SIGNOFF=$(SIGNOFF) $(VENV)/bin/python benches/post/curves.py --jobs $(CURVES_JOBS)
 
-# Run each block's shortest testbench at the crossed corners, JOBS ngspice processes at most
+# Run each block's shortest testbench at the crossed corners, JOBS ngspice processes at most;
+# CROSSINGS and BENCHES narrow the run to some crossings and testbenches
 JOBS ?= 6
 crossed:
-	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) sh benches/crossed.sh
+	JOBS=$(JOBS) CROSSINGS="$(CROSSINGS)" BENCHES="$(BENCHES)" SIGNOFF=$(SIGNOFF) sh benches/crossed.sh
 
 # Run every supply event at every code, load and ramp at tt, slow and fast, JOBS ngspice processes
 # at most (96 runs, about 120 core minutes, outside CI); results in build/supply_matrix/summary.txt
