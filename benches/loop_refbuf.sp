@@ -35,7 +35,13 @@ set num_threads=1
 * saturation margin of tails and loads, |VDS| - |VDSAT|
 let sat_tail = abs(@m.xdut.xrb.xm5_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xrb.xm5_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 echo "sat_tail_v = $&sat_tail"
+* The PMOS mirror into drive, whose headroom the follower's gate-source voltage takes
+let sat_drive = abs(@m.xdut.xrb.xm13_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xrb.xm13_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "sat_drive_v = $&sat_drive"
 let sat_min = sat_tail
+if sat_drive < sat_min
+  let sat_min = sat_drive
+end
 echo "sat_min_v = $&sat_min"
 .endc
 

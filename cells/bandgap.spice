@@ -208,8 +208,20 @@ xm9_6 tail gate tail_source vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as
 xm9_7 tail gate tail_source vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, eight give about 170 nA after xrt
 xm9_8 tail gate tail_source vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, eight give about 170 nA after xrt
 
-* Compensate across the output device
-xc1 gate_drive core_top sky130_fd_pr__cap_mim_m3_1 w=60 l=60  ; 7 pF, holds the crossover below the loaded output pole
+* Compensate through the cascode node of xm6
+* The capacitor feeds m6_1, and xm6_1 carries its current on to the common gate. On the gate itself
+* it would tie the gate to core_top, and every PMOS source would then pass the supply ripple to
+* core_top once the loop gain falls. Here xc2 holds the gate on VDDA instead.
+xc1 m6_1 core_top sky130_fd_pr__cap_mim_m3_1 w=60 l=60  ; 7 pF, holds the crossover below the loaded output pole
+xc2 gate vdda sky130_fd_pr__cap_mim_m3_1 w=60 l=60  ; 7 pF against under 1 pF of PMOS gates, refers the common gate to VDDA
+
+* Bleed the cascode node at start-up
+* core_top rises by volts within microseconds once the core runs, and through xc1 it lifts m6_1 past
+* the cascode's gate. The cascode then stops and the gate rises unchecked, and without this diode
+* the core falls back to zero current after the start-up has let go. The long diode brings m6_1
+* back within about 25 us. A wide one holds m6_1 down for good, but then also holds a false
+* operating point with the gate low and core_top at VDDA, which a DC sweep finds at 85 C, fast.
+xm21 m6_1 m6_1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long diode, weak on purpose
 
 * Feed the core legs and the divider
 xm10_1 core_top gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, seven carry the 0.77 uA of legs and divider
@@ -230,18 +242,20 @@ xm11_6 ib_hold gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.
 
 * Sense the core current for start-up
 * The latch flips once xm12 outruns the hold, and then draws no static current. Power-down
-* arms it (sense low) and cuts the injector, so it fires on the falling edge of pd.
+* arms it (sense low) and cuts the injector, so it fires on the falling edge of pd. With xc2 the
+* gate rises with a ramping VDDA and xm12 stays off, so xc3 holds sense low against its junction
+* to the well; the latch then arms itself when the channel is enabled while VDDA comes up.
 xm12 sense gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; four units, flips near four times the run current
 xm13_1 sense kick m13_1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_2 m13_1 kick m13_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_3 m13_2 kick m13_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_4 m13_3 kick vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
+xc3 sense vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF, some fifty times what couples sense to VDDA
 xm14 kick sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
 xm15 kick sense vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
 
 * Pull gate_drive down until the core runs
-* Keep the injector near 1 uA, because a hard pull on gate_drive drags core_top below vssa
-* through xc1 and the core stays off.
+* Keep the injector near 1 uA, a current-limited pull on the common gate and xc2.
 xm16_1 gate_drive kick m16_1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull
 xm16_2 m16_1 kick m16_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull
 xm16_3 m16_2 kick m16_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull

@@ -27,8 +27,9 @@ xm5_1 tail bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58
 xm5_2 tail bias_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, two for a 220 nA tail
 
 * Compare vbg with fb_in
-xm6 mirror_a vbg tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; WL 800 um2 for 0.6 mV pair sigma
-xm7 mirror_b fb_in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to xm6
+* fb_in goes to the side whose current drive sinks, because the follower below does not invert.
+xm6 mirror_a fb_in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; WL 800 um2 for 0.6 mV pair sigma
+xm7 mirror_b vbg tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to xm6
 
 * Mirror the pair currents to drive, in stacks because the models stop at L = 20 um
 * Keep these gates small, because the mirror poles sit only a few times above the crossover.
@@ -45,19 +46,22 @@ xm12_2 m12_1 mirror_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as
 xm13_1 drive mirror_p m13_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; matched to xm12
 xm13_2 m13_1 mirror_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; matched to xm12
 
-* Drive vcm
-xm14 vcm drive vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; sources 5 uA within the headroom at the slow corner
-xm15_1 vcm ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS unit, keeps xm14 on while vcm sinks
-xm15_2 vcm ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS unit, keeps xm14 on while vcm sinks
+* Drive vcm from an NMOS source follower
+* vcm only ever sources, 0.6 uA at code FF to 2.6 uA at code 00 (tt), so the follower carries what
+* the load takes and no more. Its drain on VDDA passes little supply ripple, where a PMOS output under
+* a Miller capacitor had its gate tied to vcm and passed the ripple once the loop gain fell, and an
+* NMOS output needed a PMOS load above the largest load current at every corner (4.3 uA at tt).
+xm14 vdda drive vcm vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; weak inversion at 2.6 uA, leaves 0.47 V above drive at the slow corner
+xm15_1 vcm ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS unit, keeps the follower on at the lightest load
+xm15_2 vcm ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS unit, keeps the follower on at the lightest load
 
-* Compensate with a Miller capacitor and nulling resistor
-xrz vcm comp vssa sky130_fd_pr__res_high_po w=0.35 l=133.6  ; one unit, puts the Miller zero in the left half plane
-xc1 comp drive sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF, crossover near 30 kHz
+* Compensate at drive, the one high-impedance node, to VSSA
+xc1 drive vssa sky130_fd_pr__cap_mim_m3_1 w=63 l=63  ; about 8 pF, dominant pole well below the follower's
 
 * Hold everything off in power-down
 xm16 ib pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, NMOS bias off
 xm17 bias_p pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, tail off
-xm18 drive pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, output device off
+xm18 drive pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, follower off
 xm19 vcm pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, discharges vcm
 
 .ends refbuf

@@ -151,13 +151,12 @@ xml29 ml2_9 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.
 * output stage
 xmo out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; sources 3 uA with margin at ss
 xmsink out ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; about 700 nA, sets the second pole with 100 pF
-xcc out zero sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; about 7.2 pF
-xrz0 zero rz_1 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6 ; 6 units put the zero near the crossover
-xrz1 rz_1 rz_2 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrz2 rz_2 rz_3 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrz3 rz_3 rz_4 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrz4 rz_4 rz_5 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
-xrz5 rz_5 stage1 vssa sky130_fd_pr__res_high_po w=0.35 l=133.6
+
+* Compensate into the folded node
+* xmc2 carries the capacitor's current up to stage1, so the loop keeps its dominant pole while stage1
+* stays on its PMOS mirror and follows VDDA. On stage1 itself the capacitor would tie xmo's gate to
+* out, and out would follow the supply once the loop gain falls.
+xcc out fold2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; about 7.2 pF
 
 * power-down clamps, small devices because only their leakage matters
 xpd1 ib pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -24,6 +24,7 @@ class PlannedRuns(unittest.TestCase):
         self.assertEqual(sum(run.bench == "wakeup" for run in runs), 2)
         self.assertEqual(names[0], "transfer")
         self.assertIn("atest", names)
+        self.assertIn("psrr", names)
 
     def test_command_of_a_supply_point(self):
         run = [run for run in curves.planned_runs() if run.name == curves.supply_name(3.0, 27)][0]
@@ -211,3 +212,34 @@ class AtestCurves(Folder):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PsrrCurves(Folder):
+    def write_sweeps(self, rows=None):
+        for code, gain in ((0, 0.01), (255, 0.02)):
+            lines = rows or [[10.0, gain, 0.0, 0.0, gain / 2, 0.0, 0.0, 0.0, 0.0],
+                             [100.0, 0.0, gain * 10, gain / 100, 0.0, 0.0, 0.0, 0.0, 0.0]]
+            write(self.folder, f"psrr_{code}.dat", table(["frequency"] + ["v"] * 8, lines))
+
+    def test_known_rejection_of_each_code_and_vbg(self):
+        self.write_sweeps()
+        result = curves.psrr_curves(self.folder)
+        self.assertEqual(sorted(result), [0, 255])
+        frequencies, diff, vbg = result[255]
+        self.assertEqual(frequencies, [10.0, 100.0])
+        self.assertAlmostEqual(diff[0], -20 * math.log10(0.02), places=9)
+        self.assertAlmostEqual(diff[1], -20 * math.log10(0.2), places=9)
+        self.assertAlmostEqual(vbg[0], -20 * math.log10(0.01), places=9)
+        self.assertAlmostEqual(vbg[1], -20 * math.log10(0.0002), places=9)
+        self.assertAlmostEqual(result[0][1][0], 40.0, places=9)
+
+    def test_missing_code_fails(self):
+        self.write_sweeps()
+        os.remove(os.path.join(self.folder, "psrr_255.dat"))
+        with self.assertRaises(figures.FigureError):
+            curves.psrr_curves(self.folder)
+
+    def test_garbled_sweep_fails(self):
+        self.write_sweeps(rows=[[10.0, 0.01, 0.0, 0.0], [100.0, 0.01, 0.0, 0.0]])
+        with self.assertRaises(figures.FigureError):
+            curves.psrr_curves(self.folder)

@@ -930,6 +930,205 @@ class WakeupSpan(Folder):
         self.assertAlmostEqual(result["span_high_v"], 0.01, places=9)
 
 
+def sine_samples(frequency, peak, offset, stop, phase=0.0):
+    """A sine on an uneven grid of about 300 points a period, as a transient writes it."""
+    times, time, k = [], 0.0, 0
+    while time < stop:
+        times.append(time)
+        time += (0.6 + 0.8 * ((k * 7) % 5) / 4) / (300 * frequency)
+        k += 1
+    times.append(stop)
+    return times, [offset + peak * math.sin(2 * math.pi * frequency * t + phase) for t in times]
+
+
+class Fundamental(unittest.TestCase):
+    def test_known_amplitude_on_a_large_offset(self):
+        times, values = sine_samples(1e3, 1.6e-3, 2.5, 6e-3)
+        amplitude = figures.fundamental(times, values, 1e3, 2e-3, 6e-3)
+        self.assertAlmostEqual(abs(amplitude), 1.6e-3, delta=1e-7)
+
+    def test_other_frequency_is_rejected(self):
+        times, values = sine_samples(2e3, 1.0, 0.0, 6e-3)
+        self.assertLess(abs(figures.fundamental(times, values, 1e3, 2e-3, 6e-3)), 1e-4)
+
+    def test_part_of_a_period_fails(self):
+        times, values = sine_samples(1e3, 1.0, 0.0, 6e-3)
+        with self.assertRaises(figures.FigureError):
+            figures.fundamental(times, values, 1e3, 2e-3, 5.5e-3)
+
+    def test_window_outside_the_run_fails(self):
+        times, values = sine_samples(1e3, 1.0, 0.0, 6e-3)
+        with self.assertRaises(figures.FigureError):
+            figures.fundamental(times, values, 1e3, 3e-3, 7e-3)
+
+
+def rejection_transfer(frequency, floor_db=60.0, dips=((1e3, 20.0),)):
+    """A supply transfer with a flat floor and a narrow peak at each (frequency, rejection in dB)."""
+    transfer = 10 ** (-floor_db / 20)
+    for centre, depth in dips:
+        transfer += 10 ** (-depth / 20) / (1 + 40 * abs(math.log10(frequency / centre)))
+    return transfer
+
+
+class RejectionSweep(unittest.TestCase):
+    FREQUENCIES = [10 ** (k / 10) for k in range(0, 61)]
+
+    def test_worst_in_band_and_named_points(self):
+        transfers = [rejection_transfer(f) for f in self.FREQUENCIES]
+        worst, at, points = figures.rejection_sweep(self.FREQUENCIES, transfers)
+        self.assertAlmostEqual(at, 1e3, delta=1e-6)
+        self.assertAlmostEqual(worst, -20 * math.log10(rejection_transfer(1e3)), places=9)
+        self.assertAlmostEqual(points["10"], -20 * math.log10(rejection_transfer(10.0)), places=9)
+        self.assertEqual(sorted(points), ["10", "100k", "10k", "1k"])
+
+    def test_worse_peak_in_either_order(self):
+        for dips, expected in ((((100.0, 24.0), (1e4, 28.0)), 100.0), (((100.0, 28.0), (1e4, 24.0)), 1e4)):
+            transfers = [rejection_transfer(f, dips=dips) for f in self.FREQUENCIES]
+            self.assertAlmostEqual(figures.rejection_sweep(self.FREQUENCIES, transfers)[1], expected, delta=1e-3)
+
+    def test_peaks_outside_the_band_are_ignored(self):
+        transfers = [rejection_transfer(f, dips=((1e3, 30.0), (1e6, 10.0))) for f in self.FREQUENCIES]
+        worst, at, _ = figures.rejection_sweep(self.FREQUENCIES, transfers)
+        self.assertAlmostEqual(at, 1e3, delta=1e-6)
+        self.assertGreater(worst, 29.0)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.rejection_sweep(self.FREQUENCIES[:46], [1e-3] * 46)
+        with self.assertRaises(figures.FigureError):
+            figures.rejection_sweep([2 * f for f in self.FREQUENCIES], [1e-3] * 61)
+
+
+class Psrr(Folder):
+    FREQUENCIES = [10 ** (k / 10) for k in range(10, 61)]
+
+    def write_run(self, worst=1e3, depths=(46.0, 40.0), tran_db=None, ripple_peak=0.05, held=False,
+                  frequency=None, code=None, drop=None, noise="2.5e-04"):
+        # Per code (00, FF): VBG passes its depth at the worst frequency, VCM follows it with 1.04,
+        # VDAC - VCM is 0.417 VBG, and the output gains 1.665
+        ac = {}
+        for swept, depth in zip((0, 255), depths):
+            rows = []
+            for f in self.FREQUENCIES:
+                vbg = rejection_transfer(f, floor_db=70.0, dips=((worst, depth),))
+                vcm, dac = 1.04 * vbg, 0.417 * vbg
+                rows.append([f, 1.665 * vbg, 0.0, vbg, 0.0, vcm, 0.0, vcm + dac, 0.0])
+            write(self.folder, f"psrr_{swept}.dat", table(["frequency"] + ["v"] * 8, rows))
+            ac[swept] = -20 * math.log10(1.665 * rejection_transfer(worst, floor_db=70.0, dips=((worst, depth),)))
+        code_worst = min(ac, key=ac.get)
+        tran_db = ac[code_worst] if tran_db is None else tran_db
+        period = 1 / worst
+        times, vdda = sine_samples(worst, ripple_peak, 3.6, 6 * period)
+        gain = 10 ** (-tran_db / 20)
+        diff = [1.99 + gain * (v - 3.6) for v in vdda]
+        vbg = [1.2 + gain / 1.665 * (v - 3.6) for v in vdda]
+        write(self.folder, "ripple.dat", table(["time", "vdda", "diff", "vbg"], zip(times, vdda, diff, vbg)))
+        settled = {0: (1.25, 1.252, 1.757), 255: (1.75, 2.5, 0.51)}
+        values = {"tran_vbg": 1.2, "tran_vcm": 1.25, "tran_vdac": settled[code_worst][0],
+                  "tran_diff": settled[code_worst][1] - settled[code_worst][2]}
+        for swept, (vdac, outp, outn) in settled.items():
+            values.update({f"op{swept}_vbg": 1.2, f"op{swept}_vcm": 1.25, f"op{swept}_vdac": vdac,
+                           f"op{swept}_outp": outp, f"op{swept}_outn": outn})
+        values.update({"f_ripple": f"{frequency or worst:.6g}", "code_ripple": code_worst if code is None else code,
+                       "ripple_start": f"{2 * period:.6g}", "ripple_stop": f"{6 * period:.6g}",
+                       "hold_max": 3.55 if held else 1e-8, "clamp_max": 1e-8, "vdda_min": 3.55, "noise_rms": noise})
+        write(self.folder, "run.log", "".join(f"{name} = {value}\n" for name, value in values.items() if name != drop))
+        return ac
+
+    def replace(self, old, new):
+        with open(os.path.join(self.folder, "run.log")) as log:
+            text = log.read()
+        self.assertIn(old, text)
+        write(self.folder, "run.log", text.replace(old, new))
+
+    def test_known_rejection_and_worst_frequency(self):
+        ac = self.write_run(worst=1e3)
+        result = figures.bench_psrr(self.folder)
+        self.assertAlmostEqual(result["psrr_db"], ac[255], delta=0.01)
+        self.assertAlmostEqual(result["diff_psrr_0_db"], ac[0], delta=0.01)
+        self.assertAlmostEqual(result["f_worst_hz"], 1e3, delta=0.01)
+        self.assertEqual(result["code_worst"], 255)
+        self.assertAlmostEqual(result["vbg_at_worst_db"], ac[255] + 20 * math.log10(1.665), delta=0.01)
+        self.assertAlmostEqual(result["vbg_psrr_255_db"], ac[255] + 20 * math.log10(1.665), delta=0.01)
+        self.assertAlmostEqual(result["dac_psrr_255_db"], result["vbg_psrr_255_db"] - 20 * math.log10(0.417), delta=0.01)
+        self.assertAlmostEqual(result["vcm_psrr_255_db"], result["vbg_psrr_255_db"] - 20 * math.log10(1.04), delta=0.01)
+        self.assertAlmostEqual(result["psrr_tran_db"], ac[255], delta=0.05)
+        self.assertAlmostEqual(result["ripple_mvpp"], 100 * 10 ** (-ac[255] / 20), delta=0.002)
+        self.assertAlmostEqual(result["noise_uv_rms"], 250.0, delta=1e-6)
+        self.assertEqual(result["held"], 0)
+
+    def test_worse_code_in_either_order(self):
+        for depths, code in (((40.0, 46.0), 0), ((46.0, 40.0), 255)):
+            ac = self.write_run(worst=1e3, depths=depths)
+            result = figures.bench_psrr(self.folder)
+            self.assertEqual(result["code_worst"], code, msg=str(depths))
+            self.assertAlmostEqual(result["psrr_db"], min(ac.values()), delta=0.01)
+            self.assertGreater(max(ac.values()) - result["psrr_db"], 5.0)
+
+    def test_worse_transient_is_taken(self):
+        ac = self.write_run(worst=1e4)
+        self.write_run(worst=1e4, tran_db=ac[255] - 0.8)
+        result = figures.bench_psrr(self.folder)
+        self.assertAlmostEqual(result["psrr_db"], ac[255] - 0.8, delta=0.05)
+        self.assertAlmostEqual(result["psrr_ac_db"], ac[255], delta=0.01)
+
+    def test_transient_that_disagrees_fails_in_either_direction(self):
+        for shift in (3.0, -3.0):
+            ac = self.write_run(worst=100.0)
+            self.write_run(worst=100.0, tran_db=ac[255] + shift)
+            with self.assertRaises(figures.FigureError, msg=str(shift)):
+                figures.bench_psrr(self.folder)
+
+    def test_held_bridge_is_reported_with_the_transient(self):
+        ac = self.write_run(worst=1e3)
+        self.write_run(worst=1e3, tran_db=ac[255] - 20, held=True)
+        result = figures.bench_psrr(self.folder)
+        self.assertEqual(result["held"], 1)
+        self.assertAlmostEqual(result["psrr_db"], ac[255] - 20, delta=0.05)
+
+    def test_transient_at_another_frequency_or_code_fails(self):
+        self.write_run(worst=1e3, frequency=1258.93)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_psrr(self.folder)
+        self.write_run(worst=1e3, code=0)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_psrr(self.folder)
+        self.write_run(worst=1e3, code=128)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_psrr(self.folder)
+
+    def test_ripple_of_twice_the_amplitude_fails(self):
+        self.write_run(worst=1e3, ripple_peak=0.1)
+        with self.assertRaises(figures.FigureError):
+            figures.bench_psrr(self.folder)
+
+    def test_false_operating_points_fail(self):
+        for old, new in (("op255_vbg = 1.2", "op255_vbg = 2.89"), ("op0_vcm = 1.25", "op0_vcm = 3.4"),
+                         ("op0_outp = 1.252", "op0_outp = 2.9")):
+            self.write_run(worst=1e3)
+            self.replace(old, new)
+            with self.assertRaises(figures.FigureError, msg=new):
+                figures.bench_psrr(self.folder)
+
+    def test_missing_and_garbled_inputs_fail(self):
+        for name in ("hold_max", "noise_rms", "op0_outn", "code_ripple"):
+            self.write_run(worst=1e3, drop=name)
+            with self.assertRaises(figures.FigureError, msg=name):
+                figures.bench_psrr(self.folder)
+        for noise in ("nan", "-nan", "0"):
+            self.write_run(worst=1e3, noise=noise)
+            with self.assertRaises(figures.FigureError, msg=noise):
+                figures.bench_psrr(self.folder)
+        self.write_run(worst=1e3)
+        os.remove(os.path.join(self.folder, "ripple.dat"))
+        with self.assertRaises(figures.FigureError):
+            figures.bench_psrr(self.folder)
+        self.write_run(worst=1e3)
+        write(self.folder, "psrr_0.dat", "frequency a b\n10 1 x\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_psrr(self.folder)
+
+
 class Command(Folder):
     def test_garbled_input_exits_non_zero(self):
         write(self.folder, "run.log", "t_code1 = 8.6e-3\nt_code2 = 9.2e-3\n")

@@ -13,8 +13,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 
-from figures import (FigureError, bench_atest, bench_supply, bench_wakeup, inl_profile,  # noqa: E402
-                     read_table, read_values, transfer_outputs)
+from figures import (PSRR_CODES, FigureError, bench_atest, bench_psrr, bench_supply, bench_wakeup, inl_profile,  # noqa: E402
+                     read_table, read_values, rejection_db, transfer_outputs)
 
 CONFIG = "signoff/jonpzdrv.toml"
 CORNER = "tt"
@@ -64,6 +64,7 @@ def planned_runs():
     for vdd, temp in dict.fromkeys(points):
         runs.append(Run(supply_name(vdd, temp), "supply", (("vdd", f"{vdd:.1f}"), ("temp", f"{temp}"))))
     runs.append(Run("atest", "atest", ()))
+    runs.append(Run("psrr", "psrr", ()))
     return runs
 
 
@@ -157,6 +158,16 @@ def atest_curves(folder):
     return curves
 
 
+def psrr_curves(folder):
+    """Frequencies (Hz) and, for each swept code, the rejection (dB) of VDDA at OUTP - OUTN and at VBG."""
+    curves = {}
+    for code in PSRR_CODES:
+        frequencies, diff_re, diff_im, vbg_re, vbg_im, *_ = read_table(os.path.join(folder, f"psrr_{code}.dat"), 9)
+        curves[code] = (frequencies, [rejection_db(complex(re, im)) for re, im in zip(diff_re, diff_im)],
+                        [rejection_db(complex(re, im)) for re, im in zip(vbg_re, vbg_im)])
+    return curves
+
+
 # Drawing
 
 def new_figure(rows=1, columns=1, **options):
@@ -240,6 +251,26 @@ def draw_atest(curves):
          f"code 80, atest testbench ({SOURCE}, 3.6 V, 27 C)")
 
 
+def draw_psrr(curves, figures):
+    figure, axes = new_figure()
+    for code, color in zip(PSRR_CODES, ("tab:blue", "tab:red")):
+        frequencies, diff, _ = curves[code]
+        axes.semilogx(frequencies, diff, color=color, label=f"OUTP - OUTN, code {code:02X}")
+    frequencies, _, vbg = curves[PSRR_CODES[-1]]
+    axes.semilogx(frequencies, vbg, color="tab:gray", linestyle="--", label="VBG")
+    axes.axhline(30, color="black", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("Frequency of the VDDA ripple (Hz)")
+    axes.set_ylabel("Rejection (dB)")
+    axes.set_xlim(frequencies[0], frequencies[-1])
+    axes.set_ylim(0, None)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.text(0.02, 0.04, f"worst {figures['psrr_db']:.1f} dB at {figures['f_worst_hz']:.0f} Hz, code "
+              f"{int(figures['code_worst']):02X}; {figures['noise_uv_rms']:.0f} µV rms output noise, 0.1 Hz to 100 kHz",
+              transform=axes.transAxes, fontsize=8)
+    save(figure, "psrr.png", f"Rejection of a sine on VDDA at OUTP - OUTN (codes 00 and FF) and at VBG against its "
+         f"frequency, 10 nF piezo, psrr testbench ({SOURCE}, 3.6 V, 27 C)")
+
+
 # Main
 
 def main(arguments):
@@ -287,6 +318,11 @@ def main(arguments):
         selections = atest_curves(folders["atest"])
         print("curves: ATEST error at 200 us: " + ", ".join(f"{node} {error:.3f} mV" for node, _, _, _, error in selections))
         draw_atest(selections)
+
+        rejection = bench_psrr(folders["psrr"])
+        print(f"curves: psrr: worst {rejection['psrr_db']:.2f} dB at {rejection['f_worst_hz']:.0f} Hz, "
+              f"{rejection['ripple_mvpp']:.3f} mVpp for 100 mVpp, noise {rejection['noise_uv_rms']:.0f} uV rms")
+        draw_psrr(psrr_curves(folders["psrr"]), rejection)
     except FigureError as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1

@@ -541,6 +541,133 @@ def bench_supply_events(folder):
     return supply_events(times, vdda, outp, outn)
 
 
+# Supply rejection
+
+REJECTION_BAND_HZ = (10.0, 100e3)
+REJECTION_POINTS_HZ = {"10": 10.0, "1k": 1e3, "10k": 10e3, "100k": 100e3}
+RIPPLE_PEAK_V = 0.05
+RIPPLE_AGREEMENT_DB = 2.0
+
+
+def rejection_db(transfer):
+    """Rejection in dB of a transfer from the supply to a node."""
+    if transfer == 0:
+        raise FigureError("the transfer from the supply is exactly zero")
+    return -20 * math.log10(abs(transfer))
+
+
+def same_frequency(a, b):
+    """Equal within the six digits that ngspice prints."""
+    return abs(a - b) <= 1e-5 * max(abs(a), abs(b))
+
+
+def fundamental(times, values, frequency, start, stop):
+    """Complex peak amplitude at frequency over the whole periods from start to stop, with the mean
+    taken out first and the waveform integrated piecewise by the trapezoidal rule."""
+    periods = (stop - start) * frequency
+    if frequency <= 0 or round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
+        raise FigureError(f"{start:g} s to {stop:g} s is not a whole number of periods at {frequency:g} Hz")
+    if not times[0] <= start < stop <= times[-1]:
+        raise FigureError(f"no data from {start:g} s to {stop:g} s")
+    inside = [(time, value) for time, value in zip(times, values) if start < time < stop]
+    if len(inside) < 20 * round(periods):
+        raise FigureError(f"fewer than 20 points a period from {start:g} s to {stop:g} s")
+    points = [(start, sample(times, values, start))] + inside + [(stop, sample(times, values, stop))]
+    steps = list(zip(points, points[1:]))
+    mean = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in steps) / (stop - start)
+    omega = 2 * math.pi * frequency
+    total = 0
+    for (t0, v0), (t1, v1) in steps:
+        total += (t1 - t0) * ((v0 - mean) * cmath.exp(-1j * omega * t0)
+                              + (v1 - mean) * cmath.exp(-1j * omega * t1)) / 2
+    return 2 * total / (stop - start)
+
+
+def rejection_sweep(frequencies, transfers):
+    """Worst rejection (dB) inside the band and its frequency, and the rejection at each named point."""
+    if len(frequencies) < 2 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise FigureError("frequencies must rise")
+    low, high = REJECTION_BAND_HZ
+    if frequencies[0] > low * (1 + 1e-6) or frequencies[-1] < high * (1 - 1e-6):
+        raise FigureError(f"the sweep does not cover {low:g} Hz to {high:g} Hz")
+    band = [(rejection_db(transfer), frequency) for frequency, transfer in zip(frequencies, transfers)
+            if low * (1 - 1e-6) <= frequency <= high * (1 + 1e-6)]
+    worst, at = min(band)
+    points = {}
+    for name, target in REJECTION_POINTS_HZ.items():
+        matches = [transfer for frequency, transfer in zip(frequencies, transfers)
+                   if same_frequency(frequency, target)]
+        if not matches:
+            raise FigureError(f"the sweep has no point at {target:g} Hz")
+        points[name] = rejection_db(matches[0])
+    return worst, at, points
+
+
+PSRR_CODES = (0, 255)
+POINT_IDEAL_V = 0.125  # the function row's bound on a settled output against the ideal line
+
+
+def bench_psrr(folder):
+    """Rejection of VDDA at the differential output, VBG, VCM and VDAC - VCM from the AC sweeps at codes
+    00 and FF, the worst frequency and code, a transient there that must confirm it, and the output
+    noise. The transient's code has its sweep's point checked against the transient's settled point;
+    the other code's point its references against the same, and its output against the ideal line."""
+    names = [f"tran_{node}" for node in POINT_NODES + ["diff"]]
+    names += [f"op{code}_{node}" for code in PSRR_CODES for node in POINT_NODES + ["outp", "outn"]]
+    names += ["f_ripple", "code_ripple", "ripple_start", "ripple_stop", "hold_max", "clamp_max", "vdda_min",
+              "noise_rms"]
+    values = read_values(os.path.join(folder, "run.log"), names)
+    if values["code_ripple"] not in PSRR_CODES:
+        raise FigureError(f"the transient ran at code {values['code_ripple']:g}, not at a swept code")
+    figures = {}
+    worst = None
+    for code in PSRR_CODES:
+        prefix = f"op{code}"
+        if code == values["code_ripple"]:
+            check_point(values, prefix)
+        else:
+            for node in ("vbg", "vcm"):
+                settled, point = values[f"tran_{node}"], values[f"{prefix}_{node}"]
+                if settled <= 0 or abs(point - settled) > POINT_SHARE * settled:
+                    raise FigureError(f"{prefix}: {node.upper()} is {point:.4g} V at the operating point "
+                                      f"against {settled:.4g} V settled at the other code")
+            diff = values[f"{prefix}_outp"] - values[f"{prefix}_outn"]
+            if abs(diff - ideal_output(code)) > POINT_IDEAL_V:
+                raise FigureError(f"{prefix}: OUTP - OUTN is {diff:.4g} V at the operating point against "
+                                  f"{ideal_output(code):.4g} V ideal")
+        frequencies, *parts = read_table(os.path.join(folder, f"psrr_{code}.dat"), 9)
+        diff, vbg, vcm, vdac = ([complex(re, im) for re, im in zip(parts[k], parts[k + 1])] for k in range(0, 8, 2))
+        nodes = {"diff": diff, "vbg": vbg, "vcm": vcm, "dac": [a - b for a, b in zip(vdac, vcm)]}
+        for node, transfers in nodes.items():
+            low, at, points = rejection_sweep(frequencies, transfers)
+            figures[f"{node}_psrr_{code}_db"] = low
+            figures.update({f"{node}_{name}_{code}_db": value for name, value in points.items()})
+            if node == "diff" and (worst is None or low < worst[0]):
+                worst = (low, at, code, rejection_db(vbg[frequencies.index(at)]))
+    ac_worst, f_worst, code_worst, vbg_at_worst = worst
+    if values["code_ripple"] != code_worst or not same_frequency(values["f_ripple"], f_worst):
+        raise FigureError(f"the transient ran at code {values['code_ripple']:g}, {values['f_ripple']:g} Hz; the "
+                          f"worst sweep is code {code_worst}, {f_worst:g} Hz")
+    times, vdda, ripple_diff, ripple_vbg = read_table(os.path.join(folder, "ripple.dat"), 4)
+    start, stop = values["ripple_start"], values["ripple_stop"]
+    supply = fundamental(times, vdda, f_worst, start, stop)
+    if abs(abs(supply) - RIPPLE_PEAK_V) > 0.05 * RIPPLE_PEAK_V:
+        raise FigureError(f"the supply ripple is {2 * abs(supply) * 1e3:.4g} mVpp, not 100 mVpp")
+    output = fundamental(times, ripple_diff, f_worst, start, stop)
+    tran = rejection_db(output / supply)
+    held = 1 if max(values["hold_max"], values["clamp_max"]) > values["vdda_min"] / 2 else 0
+    if not held and abs(tran - ac_worst) > RIPPLE_AGREEMENT_DB:
+        raise FigureError(f"the transient reads {tran:.3g} dB at {f_worst:g} Hz against {ac_worst:.3g} dB "
+                          f"from the AC sweep")
+    if not 0 < values["noise_rms"] < 1:
+        raise FigureError(f"the output noise reads {values['noise_rms']:g} V rms")
+    figures.update({"psrr_db": min(ac_worst, tran), "psrr_ac_db": ac_worst, "psrr_tran_db": tran,
+                    "f_worst_hz": f_worst, "code_worst": code_worst, "vbg_at_worst_db": vbg_at_worst,
+                    "vbg_tran_db": rejection_db(fundamental(times, ripple_vbg, f_worst, start, stop) / supply),
+                    "ripple_mvpp": 2 * abs(output) * 1e3, "held": held, "noise_uv_rms": values["noise_rms"] * 1e6})
+    return figures
+
+
 BENCHES = {
     "function": bench_function,
     "transfer": bench_transfer,
@@ -556,6 +683,7 @@ BENCHES = {
     "ladder": bench_ladder,
     "swing": bench_swing,
     "supply_events": bench_supply_events,
+    "psrr": bench_psrr,
 }
 
 
