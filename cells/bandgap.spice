@@ -241,16 +241,19 @@ xm11_5 ib_test gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.
 xm11_6 ib_hold gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, about 110 nA
 
 * Sense the core current for start-up
-* The latch flips once xm12 outruns the hold, and then draws no static current. Power-down
+* The latch flips once xm12 outruns the hold, and then draws no static current. With four units it
+* flipped near four times the run current, and the common gate, slowed by xc2, went on past its level:
+* VBG rose to 3.3 V for some 20 us after the enable edge. With 32 units it flips while the core
+* still runs below its current and the loop takes it the rest of the way. Power-down
 * arms it (sense low) and cuts the injector, so it fires on the falling edge of pd. With xc2 the
 * gate rises with a ramping VDDA and xm12 stays off, so xc3 holds sense low against its junction
 * to the well; the latch then arms itself when the channel is enabled while VDDA comes up.
-xm12 sense gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; four units, flips near four times the run current
+xm12 sense gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; 32 units, flips below the run current, before the pull on the gate overshoots
 xm13_1 sense kick m13_1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_2 m13_1 kick m13_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_3 m13_2 kick m13_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_4 m13_3 kick vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
-xc3 sense vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF, some fifty times what couples sense to VDDA
+xc3 sense vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF, about ten times what couples sense to VDDA through xm12
 xm14 kick sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
 xm15 kick sense vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
 
