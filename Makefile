@@ -83,15 +83,20 @@ crossed:
 	JOBS=$(JOBS) CROSSINGS="$(CROSSINGS)" BENCHES="$(BENCHES)" SIGNOFF=$(SIGNOFF) sh benches/crossed.sh
 
 # Run every supply event at every code, load and ramp at tt, slow and fast, JOBS ngspice processes
-# at most (96 runs, about 120 core minutes, outside CI); results in build/supply_matrix/summary.txt
+# at most (96 runs, about 120 core minutes, outside CI); results in build/supply_matrix/summary.txt.
+# The deck also serves the supply_steps rows, whose step case the matrix does not run, so signoff sim
+# reports those as not measured; the target judges the five supply_events rows, each of which must
+# be printed as met.
 supply_matrix: layout
 	@mkdir -p build/supply_matrix
 	@$(SIGNOFF) sim $(CONFIG) supply_events --corner tt,slow,fast -j $(JOBS) --out build/supply_matrix/run \
 	  --at case=0 --at set_event=0,1 --at set_code=0,64,128,255 --at set_load=1n,10n --at set_ramp=10u,1m \
 	  >build/supply_matrix/sim.log 2>&1; status=$$?; \
-	{ echo "supply_matrix: signoff sim exit status $$status"; cat build/supply_matrix/sim.log; echo; \
+	met=$$(grep -c '^row supply_events_[a-z]*, met ' build/supply_matrix/sim.log); \
+	verdict="supply_matrix: $$met of 5 supply_events rows met (signoff sim exit status $$status)"; \
+	{ echo "$$verdict"; cat build/supply_matrix/sim.log; echo; \
 	  cat build/supply_matrix/run/spec/table.md; } >build/supply_matrix/summary.txt; \
-	echo "wrote build/supply_matrix/summary.txt"; exit $$status
+	echo "$$verdict; wrote build/supply_matrix/summary.txt"; [ "$$met" -eq 5 ]
 
 clean:
 	rm -rf build

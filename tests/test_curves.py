@@ -39,6 +39,7 @@ class PlannedRuns(unittest.TestCase):
         for run in curves.planned_runs():
             if run.bench == "wakeup":
                 self.assertIn(("vdd", "3.6"), run.at)
+                self.assertIn(("code", "255"), run.at)
 
 
 class Simulate(Folder):

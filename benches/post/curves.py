@@ -59,7 +59,8 @@ def supply_name(vdd, temp):
 def planned_runs():
     """Every simulation the curves need, longest first."""
     runs = [Run("transfer", "transfer", ())]
-    runs += [Run(f"wakeup_{load}", "wakeup", (("vdd", f"{TT_VDD}"), ("cload", load))) for load in reversed(WAKEUP_LOADS)]
+    runs += [Run(f"wakeup_{load}", "wakeup", (("vdd", f"{TT_VDD}"), ("cload", load), ("code", "255")))
+             for load in reversed(WAKEUP_LOADS)]
     points = [(vdd, TT_TEMP) for vdd in SUPPLY_VDD] + [(TT_VDD, temp) for temp in SUPPLY_TEMP]
     for vdd, temp in dict.fromkeys(points):
         runs.append(Run(supply_name(vdd, temp), "supply", (("vdd", f"{vdd:.1f}"), ("temp", f"{temp}"))))
@@ -263,7 +264,7 @@ def draw_psrr(curves, figures):
     axes.set_ylabel("Rejection (dB)")
     axes.set_xlim(frequencies[0], frequencies[-1])
     axes.set_ylim(0, None)
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="upper center", fontsize=8)
     axes.text(0.02, 0.04, f"worst {figures['psrr_db']:.1f} dB at {figures['f_worst_hz']:.0f} Hz, code "
               f"{int(figures['code_worst']):02X}; {figures['noise_uv_rms']:.0f} µV rms output noise, 0.1 Hz to 100 kHz",
               transform=axes.transAxes, fontsize=8)
