@@ -5,8 +5,11 @@ The plan was reviewed against the specification before design work started, a se
 was read from the plan and the specification later, and the first cut was reviewed on cases that its
 own testbenches did not cover (R13 to R20). The complete build was then run on cases outside its
 testbenches (supply events, the bus timing of the I2C-bus specification, the logic's idle power and
-the model's wake-up), which gave R21 to R30. Each finding below gives the failing case, its severity,
-the fix and the testbench or run that covers it, with its state in this build. Figures are from the
+the model's wake-up), which gave R21 to R30, and the build with those protections was run on a
+rippling and stepping supply, at more codes and corners, on a spike sweep at Fast-mode setup and
+against the model at other codes and through a dip, which gave R31 to R36. Each finding below gives
+the failing case, its severity, the fix and the testbench or run that covers it, with its state in
+this build. Figures are from the
 schematic (every analog block as transistors, code and control through the level shifters), with the
 ladder simulated from its extracted layout.
 "tt" means the figure was read at the typical corner with ``signoff sim``; the corner figures come from
@@ -216,8 +219,9 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        with 300 ns. At 400 kHz SDA is valid 1.21 us after SCL falls. The target reads START and
        STOP from SDA one system clock later than SCL, so a data bit that settles less than one
        clock before SCL rises can be taken for a STOP (tried on a copy with SDA released 100 ns
-       ahead of SCL, which failed). It needs about 300 ns of data setup, more than Fast-mode I2C's
-       100 ns, and the datasheet states this.
+       ahead of SCL, which failed). It then needed about 300 ns of data setup. Since R26 and R34
+       the target meets Fast-mode's 100 ns, which ``logic_bench`` runs, and the datasheet gives the
+       timing table instead.
    * - R20
      - Raising TPRE on a deselect runs the follower from a floating input.
      - minor
@@ -279,9 +283,9 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        every corner, rows ``wakeup_overshoot_codes`` and ``wakeup_reverse_codes`` (the span rule)
        and ``wakeup_span`` at code FF. In the same run code 40 reads 0.065 V at worst (fast), code 80
        and code FF under 2 mV, and the wake-up 5.37 ms at worst (slow, 10 nF, 4.5 V). Into 1 nF code
-       40 reads 0.090 V at tt and 0.103 V at fast (``signoff sim``), over the 0.10 V of the span rule.
-       A short that opens gradually brought it to 0.051 V but drove code 00 into 1 nF to -0.678 V
-       after a brown-out and was withdrawn. The case is open in ``signoff/pending``.
+       40 then read 0.090 V at tt and 0.103 V at fast (``signoff sim``), over the 0.10 V of the span
+       rule. A short that opens gradually brought it to 0.051 V but drove code 00 into 1 nF to
+       -0.678 V after a brown-out and was withdrawn. R33 closes the 1 nF case.
    * - R25
      - One 50 ns spike on SCL while it is low, during a CODE write, added a clock and wrote CODE 34 as
        3A or CB. A 50 ns spike on SDA while SCL is high aborted the transfer.
@@ -348,6 +352,102 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - ``signoff run signoff/ladder.toml`` runs 10 samples at each corner. In the clean-clone run
        the worst INL is 0.057 LSB at tt, 0.059 LSB at slow and 0.058 LSB at
        fast, against 1 LSB.
+   * - R31
+     - 100 mV peak-to-peak of 1 kHz ripple on VDDA put 42 mVpp across the piezo at tt (7.6 dB of
+       rejection) and 47 mVpp at the slow corner. VBG passed it at 9 dB: the Miller capacitor on the
+       bandgap's common PMOS gate tied that gate to the core's top node, so every PMOS source passed
+       the ripple once the loop gain fell. An AC sweep of the previous build read VBG at -9.3 dB at
+       1 kHz and 0 dB at 10 kHz (tt).
+     - serious
+     - Bandgap: the Miller capacitor feeds the cascode node of the input leg, whose cascode carries
+       its current to the common gate, a 7 pF capacitor refers that gate to VDDA, a long diode bleeds
+       the cascode node at start-up, 0.5 pF holds the start-up's sense node low, and a sense device of
+       32 units lets the start-up go before VBG overshoots (3.31 V with 4 units). Reference buffer:
+       an NMOS source follower from VDDA drives VCM, with the compensation capacitor on its gate to
+       VSSA, in place of a PMOS output whose gate its Miller capacitor tied to VCM. vgamp: the
+       compensation capacitor feeds its folded node, not the output device's gate. Drivers: drv N's
+       Miller capacitor is 27/50 of drv P's, so both loops cross together and the outputs move
+       alike. No filter on VBG.
+     - ``psrr`` at every corner: AC sweeps from VDDA to OUTP - OUTN, VBG, VCM and VDAC at codes 00
+       and FF from points solved by a 6 ms transient, a transient with 100 mVpp at the worst
+       frequency and code from a power-down release, whose settled point the sweeps' points must
+       match, and the output noise. Rows ``psrr`` (at least 30 dB), ``psrr_ripple`` (at most
+       3.2 mVpp) and ``psrr_hold`` (the bridge stays released). With ``signoff sim`` the output
+       rejects 35.2 dB at tt (1 kHz, code 00; 1.73 mVpp for 100 mVpp) and 34.2 dB at slow, and VBG
+       55 dB at 1 kHz. The noise of OUTP - OUTN from 0.1 Hz to 100 kHz at code FF reads 0.52 mV rms
+       at tt. The channel draws 12.1 uA at tt (row ``supply_current``).
+   * - R32
+     - Steps of VDDA by 0.3 V to 0.5 V in 10 us moved the output by 33 mV to 120 mV for about a
+       millisecond, and a step from 3.0 V to 4.5 V in 100 us set the hold's flags through their
+       capacitors to VDDA, so the piezo went to 0 V and woke again.
+     - serious
+     - The excursion follows from R31. The regulation and VCM flags' 8 pF capacitors sit on VSSA
+       instead of VDDA, and the supply check still presets both flags below 2.7 V. Only a fall below
+       the supply check's 2.7 V holds the bridge.
+     - ``supply_steps`` (case 5 of the supply-event deck) at every corner: code 80 into 10 nF, VDDA
+       up 0.5 V and back in 10 us from 3.0 V and 3.6 V, down first from 4.5 V, then across the whole
+       range in 100 us. Rows ``supply_steps_error`` (at most 19.6 mV from the settled value through
+       the 0.5 V steps) and ``supply_steps_holds`` (no hold). The earlier build with the same
+       flags read 6.4 mV at tt, 9.5 mV at slow and 5.1 mV at fast, without a hold.
+   * - R33
+     - Code 40 into 1 nF passed its settled value by 0.142 V at ss, 85 C after wake-up (0.103 V at
+       fast), and code 20 into 1 nF read 0.087 V at fast: drv P sourced drv N's class-AB limit
+       through the closed short, and that current charged 1 nF as the short opened.
+     - serious
+     - The drivers take the control input ``full`` from the hold. While the short is closed their
+       class-AB reference sink keeps half a unit of its three, so the sink limit and the current in
+       the short are a sixth; the full limit returns a few microseconds before the short opens.
+     - ``wakeup`` at codes 20 and 40 into 1 nF beside the present cases at every corner, rows
+       ``wakeup_overshoot_codes_1n`` and ``wakeup_reverse_codes_1n`` (the span rule, 0.10 V). Both
+       codes read under 1 mV at tt, slow and fast (``signoff sim``). ``make crossed
+       CROSSINGS=ss_hot_low`` (ss, 3.0 V, 85 C) met every wakeup row, codes 20 and 40 into 1 nF
+       within 1.4 mV. ``make supply_matrix`` ran its 96 cases, code 40 into 1 nF within 0.7 mV of
+       its span everywhere; its summary is in the README.
+   * - R34
+     - A 50 ns spike on SCL late in its low phase, or on SDA early in SCL's high phase, moved that
+       line's voted edge by one clock, and the master's SDA change 100 ns before SCL rose read as a
+       STOP: 36 of 2,160 writes lost at 3.6 MHz and 4.0 MHz in RTL. At one sample a clock a spiked
+       data bit and a spiked repeated START gave the same samples.
+     - serious
+     - SCL and SDA are sampled on both clock edges; a START or STOP needs SCL high for two samples
+       before the SDA edge and at the next clock's first sample. A stretched SCL is released once the
+       driven level has shown on three clocks in a row.
+     - ``logic_bench``: single 50 ns spikes at ten offsets across every bit of a data byte (SCL in
+       its low phase, SDA in SCL's high phase) at Fast-mode 100 ns setup and a 2.5 us SCL period,
+       and spikes next to repeated STARTs and STOPs at 0.6 us setup, at 3.6, 4.0 and 4.4 MHz with four
+       clock phases each. 0 failures in 1,364,600 checks; the previous logic failed 423. Fault
+       ``key_stays_armed`` still fails 14 checks. A spike on SCL that overlaps another device's SDA
+       fall can still set the START flag alone (5 and 8 of 330 probe frames woke the target, which
+       never drove the bus); that case is not in the testbench.
+   * - R35
+     - Another device's traffic kept the interface's clock running: 14.3 uA at 400 kHz.
+     - minor
+     - The clock stops again after an address bit that differs from 49, only with TPRE idle, the
+       synchronizers and filters are loaded from the pins when it starts, a repeated START wakes it
+       as a START does, and a flag clocked by SDA rising records a STOP so that a spike with SCL high
+       does not wake it. The gated tree uses 2x buffers without dummy loads.
+     - ``logic_bench`` runs a TEST write followed at once by another device's traffic (TPRE still
+       falls 100 us later) and a repeated START to 49 after another address at 100 kHz. ``flow``
+       prints ``busy_current_ua`` from a VCD of the routed netlist with its parasitics through writes
+       of three bytes to address 48 at 400 kHz: 3.90 uA against 5 uA (row
+       ``logic_busy_current``), idle 0.411 uA, 87 registers, setup slack 72.1 ns and hold slack
+       0.166 ns at tt.
+   * - R36
+     - The model's wake-up, fitted to code FF, read +51% at code 00 and +25% at code 40 into 1 nF at
+       tt and never overshot; through a 50 us dip it recovered 18% late, waiting a whole enable delay
+       after VDDA returned, and its 20 us clamp estimate left 73.5 mV across the piezo. At 22 nF it
+       said nothing.
+     - minor
+     - The model carries the release per anchor code, the clamp's delay, a dump rate, a slew-limited
+       lag and a decay fitted at codes 00, 40 and FF into 1 nF and 10 nF to the drivers' block runs,
+       the measured clamp resistance, and a 2.8 V rising and 2.7 V falling supply check that holds
+       and releases as the hold does. Outside 1 nF to 10 nF it warns that it extrapolates.
+     - ``model_dynamics`` at every corner compares the model with the transistors at codes 00, 40
+       and FF into 1 nF and 10 nF and through a 50 us dip to 1.5 V at code FF into 10 nF, apart from
+       the ``model`` testbench so that fault ``model_gain_five_units`` does not rerun it. Rows
+       ``model_wakeup_codes`` (10%), ``model_overshoot`` (20 mV) and ``model_recovery`` (10%).
+       With ``signoff sim``: wake-up within 1.13%, 0.82% and 0.99%, overshoot within 1.45 mV,
+       5.33 mV and 1.23 mV, recovery within 0.71%, 1.02% and 0.18% at tt, slow and fast.
 
 Gain error budget
 -----------------

@@ -52,6 +52,42 @@ False operating point
    a transient started from it settles to 1.2056 V. Operating points of this block are only trusted
    where a transient agrees.
 
+Supply ripple through the common PMOS gate
+   An AC sweep from VDDA read VBG at -9.3 dB at 1 kHz and 0 dB at 10 kHz (tt), and 100 mVpp of
+   1 kHz ripple put 42 mVpp across the piezo. The 7 pF Miller capacitor from the amplifier's output
+   to the core's top node also tied the common PMOS gate to that node, so once the loop gain fell
+   every PMOS source passed the ripple into the core. The capacitor now feeds the cascode node of
+   the input leg, whose cascode carries its current on to the common gate, and a second 7 pF refers
+   that gate to VDDA. VBG now rejects 55 dB at 1 kHz and at least 34 dB up to 100 kHz at tt, slow and
+   fast.
+
+Core back at zero current after the start-up let go
+   With the capacitor on the cascode node, the core's top node rose by volts within microseconds of
+   the core starting and lifted that node past the cascode's gate through the capacitor. The cascode
+   stopped, the common gate rose unchecked, and the core fell back to zero current. A diode on the
+   cascode node bleeds it back within about 25 us.
+
+False operating point with a wide bleed diode
+   A wide diode held the cascode node down for good, but bandgap_tc at the fast corner then read VBG
+   at 4.341 V at the sweep's hot end: the DC sweep found a second operating point with the common
+   gate low and the core's top node at VDDA. A long, weak diode (W 0.42 um, L 20 um) leaves only the
+   intended point; bandgap_tc reads 18.2, 18.6 and 18.4 ppm/C at tt, slow and fast, and startup
+   0.19 ms, 0.30 ms and 0.17 ms.
+
+VBG at 3.3 V after the enable edge
+   With the common gate held to VDDA by 7 pF, the start-up's pull on the gate went on past its level
+   before the latch let go (it flipped near four times the run current), and the amplifier, with
+   about 170 nA, needed tens of microseconds to lift the gate back. VBG rose to 3.31 V about 20 us
+   after the enable edge at tt, against 1.43 V on the previous bandgap, and VCM to 1.67 V, whose
+   follower sinks only its bias. vgamp then rang as VCM came back, its regulation window passed
+   while IOUT crossed VCM, and the hold released at code 40 with IOUT 0.6 V from VCM at the slow
+   corner. The release times in the references run then no longer matched the channel's, and the
+   model's wake-up read 14.7% off at code 00 and code FF into 10 nF at the slow corner. A sense device
+   of 8 units took VBG's peak to 2.61 V, 16 units to 1.79 V and 32 units to 1.21 V. With 32 units the
+   latch flips while the core still runs below its current; the start-up after the enable edge takes
+   0.72 ms at the slow corner instead of 0.30 ms (2 ms allowed), and the model reads within 6.3% at
+   every corner.
+
 Reference buffer
 ----------------
 
@@ -67,6 +103,18 @@ VCM - VREFL off centre
    input resistance loads VREFL and no longer tracked the divider's 0.35 um units. The divider is now
    built from the ladder's own unit, with the lower leg trimmed to two 594.3 um segments, and reads
    500.6 mV to 502.0 mV over tt, slow and fast (0.4181 to 0.4186 of VBG).
+
+Supply ripple through the PMOS output
+   With the bandgap's common gate referred to VDDA, the buffer's PMOS output under its Miller
+   capacitor still had its gate tied to VCM, and the channel rejected only 25.4 dB at tt (code FF,
+   4 kHz, 5.36 mVpp for 100 mVpp). An NMOS output under the capacitor against a PMOS load whose gate
+   follows VDDA met the rejection (34.8 dB at tt), but VCM sources up to 2.6 uA at code 00, so the
+   load needed 56 units (4.3 uA at tt) and the channel drew 14.5 uA at tt against 13 uA. At the slow
+   corner the load's bias falls faster than the demand: with 44 and 40 units the output device was
+   starved at code 00 and the operating point read 0 V across the piezo. VCM only ever sources
+   (0.6 uA at code FF to 2.6 uA at code 00), so the output is now an NMOS source follower from VDDA
+   with a two-unit bias sink and the compensation capacitor on its gate to VSSA, and the input pair's
+   sides are swapped because the follower does not invert. The channel draws 12.1 uA at tt.
 
 Ladder and virtual-ground amplifier
 -----------------------------------
@@ -87,6 +135,13 @@ Folded nodes without headroom
 vgamp phase margin of 47 degrees with the tester load
    The top mirror's gate area put a pole-zero doublet near 12 kHz. A six-unit nulling resistor in
    series with the Miller capacitor brought the worst case to 53 degrees.
+
+Supply ripple through the output device's gate
+   The Miller capacitor from the output to the output PMOS's gate tied that gate to the output, so
+   the output followed VDDA once the loop gain fell. The capacitor now feeds the folded node, whose
+   cascode carries its current up to the gate, and the gate stays on its PMOS mirror, which follows
+   VDDA. The nulling resistor went with it; loop_tia reads 85.2, 88.1 and 81.3 degrees at tt, slow and
+   fast with the tester load.
 
 Bridge drivers
 --------------
@@ -123,6 +178,21 @@ Overshoot after a full-scale step into 10 nF
    together with the hold. The outputs that a 10 us VDDA ramp lifts with the logic supply absent
    now discharge through a larger Miller capacitor and more drain junction, which raised the
    sequencing current at fast from 50 nA to 84 nA.
+
+Supply ripple across the piezo from unequal loops
+   The drivers with the gain network, ideal references and bias currents, and 1 V of AC on VDDA
+   passed -10.4 dB to OUTP - OUTN at 1 kHz (tt, code 80, 10 nF), and each output followed VDDA
+   within 3 dB from about 1 kHz up. Above a few hundred hertz the Miller capacitor ties each output
+   to its PMOS gate, which holds its gate-source voltage, so both outputs ride the supply, and only
+   the part that the loops remove differs. drv N, with a feedback factor of 1/4.5 against drv P's
+   1/2.5, removed less. drv N's Miller capacitor is now 27/50 of drv P's (16 pF), so both loops
+   cross at the same frequency and the outputs move alike. Over tt, slow and fast, 1 nF and 10 nF,
+   and VDAC at code 00 and code FF, the drivers then pass -36.4 dB at worst. The optimum is narrow:
+   26.5 and 27.8 gave -31.7 dB and -31.8 dB, and 30 gave -25 dB, so the two capacitors are drawn as
+   the same six units at two lengths. drv N now slews at about 6 V/ms, and at the fast corner the
+   loop_driver phase margin reads 79.5 degrees into 10 nF (80.2 before), the codestep overshoot into
+   10 nF 0.049 V (0.063 V before), and the wake-up at code FF into 10 nF at the slow corner settles
+   in 4.39 ms (5.37 ms before).
 
 Level shifters
 --------------
@@ -259,6 +329,22 @@ CI time of 319 core-minutes
    the rest. The supply events were cut from six runs a corner to four, and the dip runs end at
    15 ms instead of 19.1 ms, before that run. CI time stays open in signoff/pending.
 
+CI time with supply rejection and more wake-up cases
+   The CI run on record for commit 0b15150 (supply steps, wake-ups at codes 20 and 40 into 1 nF, the
+   model's dynamics testbench) took 57.5 minutes and failed with exit status 2; the part of its
+   output on record does not name the failed check. Its testbench runs added up to 407 minutes, 190
+   of them in the 30 transfer runs (6.3 minutes each). Run side by side, three at a time, a transfer
+   sample at tt took 6.9, 7.0 and 7.4 minutes on the circuits of commits 7b39f69 and 0b15150 and
+   on the circuit with the supply rejection, so the circuits add about 7% and the machine's speed
+   the rest, against 3.2 minutes a run in the clean-clone timing of commit 7b39f69. Two cuts were
+   tried on the transfer again. A 1 nF piezo with 0.4 ms a code saved 11% of the CPU time and read
+   0.112 LSB of INL against 0.037 LSB, because the codes were read before they settled. A DC sweep
+   with every node shunted by 1e15 ohm still fell back to a transient operating point at each code,
+   as before. Both were dropped. The psrr testbench was folded from one run per code and corner
+   (six runs, each with its own 8 ms settling transient) into one run per corner, whose transient
+   from the enable edge both checks the sweeps' points and carries the ripple. CI time stays open in
+   signoff/pending.
+
 Ladder layout
 -------------
 
@@ -369,15 +455,15 @@ Hold fired on code steps through the regulation check
    flag. The codestep figures are back at their earlier values (codestep_overshoot 0.063 V and
    codestep_reverse -0.569 V at the fast corner, 10 nF).
 
-Overshoot at code 40 into 1 nF (open)
+Overshoot at code 40 into 1 nF
    The supply_matrix target runs codes 40 and FF besides the testbench's cases. At code 40 into
    1 nF the differential output passes its settled value by 0.089 V to 0.090 V at tt and 0.102 V to
    0.103 V at the fast corner after the wake-up that ends each supply event, against 0.10 V. While
    the short is closed, drv P sources drv N's class-AB limit of about 15 uA through it, and when the
    short opens that current charges 1 nF until drv P's first stage has turned its output down. Two
    attempts are recorded above (the tie to VCM and the clamp timer), and a third, a short that opens
-   gradually, below. A lower class-AB limit while the short is closed was not tried. Into 10 nF,
-   which the wakeup rows judge, code 40 reads 0.065 V at worst.
+   gradually, below. A lower class-AB limit while the short is closed was not tried then, and is the
+   fix (below). Into 10 nF, which the wakeup rows judge, code 40 read 0.065 V at worst.
 
 Second hold after a brown-out at the slow corner
    At the slow corner, code FF, 10 nF, 10 us ramp, the bandgap's start-up fires a pulse of about
@@ -430,6 +516,34 @@ Second hold after a brown-out, filtered start-up pulse
    ramp and a brown-out at the slow corner, which the earlier timer change had held a second time,
    recovers in 3.56 ms.
 
+
+Overshoot at code 40 into 1 nF, reduced sink limit
+   The same case at ss, 85 C read 0.142 V past its settled value at wake-up, and code 20 into 1 nF
+   at the fast corner 0.087 V. The wake-up testbench's circuit, run at the fast corner with 4.5 V
+   and printing both drivers' gates, showed drv N's NMOS at its limit and drv P's NMOS off until the
+   short opened, and drv P's NMOS gate rising only 27 us later, by which time OUTP had risen 0.117 V
+   above the level that the shorted pair held. The drivers now take a control input, full, from
+   hold_clamp_b, and while the short is closed their class-AB reference sink keeps half a unit of
+   its three, so the sink limit and the current in the short are a sixth. With a third (one unit)
+   code 40 read 0.027 V at the fast corner and 0.061 V at ss, 85 C. With a sixth it reads under
+   1 mV at tt, slow, fast and ss, 85 C, code 20 the same, and code 40 into 10 nF 0.018 V at
+   ss, 85 C. The full limit returns a few microseconds before the short opens, because hold_clamp_b
+   comes one inverter ahead of hold_clamp, and in that time the sinking driver pulls the shorted
+   pair towards its own level, so the other output then approaches its level from the inside of
+   the span. The wake-up time into 10 nF at the slow corner is unchanged (5.37 ms).
+
+Flags set by a rising supply step
+   The supply_events testbench's step case (case 5) steps VDDA by 0.5 V in 10 us inside its
+   operating range and then across the whole range in 100 us. At the fast corner the step from
+   3.0 V back to 4.5 V held the bridge at VDDA 4.42 V, because the regulation and VCM flags sat
+   on 8 pF capacitors to VDDA, which lifted them with the supply faster than their comparators
+   could pull them down. The capacitors now sit on VSSA, and the supply flag still presets both
+   flags whenever VDDA falls below 2.7 V. A divider whose capacitors match the resistors' ratio
+   (five units above and five below, 0.445 with the strings' own capacitance) was tried for the
+   supply check as well, so that a fast fall inside the range would not trip it early. It let a
+   50 us dip at code FF into 1 nF take OUTN to -0.167 V at the fast corner (-0.083 V with six units
+   above and four below) and was not kept. The 0.5 V steps did not hold the bridge with either
+   divider.
 
 Channel model
 -------------
@@ -510,6 +624,52 @@ Drivers' run released with the clamp
    lengthened by 2 ms to hold the later wake-up. The model then reads within 0.7% of the
    transistors at both loads at tt, slow and fast.
 
+Model's wake-up fitted to code FF only
+   At tt the model's wake-up read +51% at code 00 and +25% at code 40 into 1 nF and +15% into
+   10 nF, and it never overshot where the transistors passed their settled value by 50 mV to 90 mV.
+   One first-order lag and slew fitted to code FF cannot show the short's current dumped into the
+   piezo when the clamp opens, nor the code-dependent decay after it. The model now starts the
+   bridge at a dump rate and lets its rate lag a slew-limited demand, with dump, lag and time
+   constant fitted at codes 00, 40 and FF into 1 nF and 10 nF to the drivers' block runs. On the
+   drivers before the reduced sink limit it read 90.07 mV against 90.11 mV at code 40 into 1 nF.
+
+Whole enable delay after a supply dip
+   The model treated VDDA below 2.7 V as power-down: it reset its references and enable timer and
+   released a whole enable-to-clamp delay (1.84 ms) after VDDA returned. Its estimated 20 us clamp
+   also left 73.5 mV across the piezo, and the recovery read 17.7% late. The hold only holds the
+   bridge, its supply check releases within tens of microseconds, and the clamp opens 1.28 ms
+   later. The model now holds on a 2.8 V rising and 2.7 V falling supply check, shorts the piezo
+   through the measured 101 ohm, and releases 31 us after VDDA is back (tt). It reads within 0.7%
+   at tt and 1.0% at slow.
+
+One release delay for every code
+   With one release delay from the code FF references run, the model woke 3.5% late at codes 00
+   and 40 at tt. vgamp first slews VDAC to the code's level, so the drivers are released at
+   0.477 ms (00), 0.500 ms (40) and 0.566 ms (FF). The release is now read at each anchor code and
+   interpolated, and those cases read within 0.5%.
+
+Wake-ups in turn after a short power-down
+   A transient that woke the channel at each code in turn after 2 ms of power-down released the
+   drivers 0.12 ms earlier than a cold start (0.380 ms against 0.499 ms at code 40, tt). vgamp's
+   tail node floats at about 0.82 V through power-down, where the operating point puts it at
+   1.20 V. Every case now wakes from its own operating point in a run of its own, which also costs
+   less than the one long transient. The model does not carry the earlier release after a short
+   power-down.
+
+Response counted from the clamped level
+   The fit first counted the drivers' response from their clamped level (-6 mV at code 00 into
+   1 nF on the earlier drivers), while the model's bridge starts from 0 V. With an overshoot of
+   4.7 mV, just inside the 4.9 mV settling band, the model's wake-up read 7.5% short (1.98 ms
+   against 2.14 ms). The response is now counted from 0 V as in the model, and the case reads
+   0.03%.
+
+Fit stalled at zero overshoot
+   At the slow corner the fit of code FF into 10 nF reached 1.59 ms and 0 mV against 1.591 ms and
+   19.9 mV, and the testbench stopped. A simplex search on settling, overshoot and waveform together
+   stalls where the overshoot is zero and flat. The fit now finds, at each lag of a grid, the time
+   constant that matches the overshoot (which falls monotonically with it), then bisects the lag
+   where the settling crosses its own, and polishes the best.
+
 Register interface timing and idle current
 ------------------------------------------
 
@@ -585,3 +745,57 @@ SDA's data path taken for a clock
    corner. A clock defined on an inverter's output was lost when the flow rebuilt the inverters
    before its tree, and openroad stopped with a segmentation fault. The clock is now defined at the
    flag's own clock pin, and the hold slack is 0.163 ns.
+
+Spikes next to data bits and repeated STARTs
+   A spike suite in the logic testbench (Fast-mode, 100 ns of setup, 20 ns rises) failed 351 checks
+   on the logic that sampled once a clock. 67 of 6,480 CODE writes of 55 were lost, each followed by
+   a write of AA whose data byte was not acknowledged, 32 of 720 reads lost their repeated START and
+   wrote C9 into CODE, and in 11 of 840 frames of another device's traffic the target acknowledged.
+   The lost writes had a spike on SCL at 0.75 to 0.95 of its low phase, or on SDA at 0.05 to 0.35 of
+   SCL's high phase, next to a bit with short setup. With one sample a clock, a spiked data bit and a
+   spiked repeated START both gave one sample from SCL's rise to SDA's edge, so no decoder could tell
+   them apart. Both lines are now sampled on both clock edges, and a START or STOP needs SCL high for
+   two samples before the SDA edge and at the next clock's first sample. The suite passes at every
+   setting, and with 300 ns rises as well (0 against 116 failed checks, outside CI).
+
+Clock phases without effect
+   The first spike sweep failed the same cases at all four clock phases, because clock stretching
+   after each acknowledge locks the master's timing to the system clock. The spiked bit's low phase,
+   and the low phase before a spiked repeated START or STOP, is now lengthened by the run's phase
+   times the clock period, counted from the end of any stretch. The previous logic then failed 0 to
+   61 checks a run.
+
+Stretch released before 250 ns of setup
+   The first build with samples on both edges released a stretched SCL with SDA set up only 246 ns
+   at 100 kHz and 3.6 MHz, 63 failed checks in one timing run against 250 ns. Its newest sample
+   arrives half a clock earlier, and SCL was released one clock after the filter first saw the
+   driven level. The target now waits until the level has shown on three clocks in a row, and the
+   least setup is back to 397 ns.
+
+Busy current of 5.4 uA
+   The first routed build with the clock stopped in another device's traffic drew 9.72 uW (5.40 uA)
+   through back-to-back writes to address 48 at 400 kHz, against 5 uA. The flow had built the gated
+   tree from a 16x root, eight 16x buffers and two dummy loads, together 4.23 uW, and the target
+   stayed awake to the end of the address byte. The tree now uses 2x buffers without dummy loads
+   (1.54 uW), and the target leaves an address at its first bit that differs from 49. That gave
+   3.62 uA, and 3.90 uA with the STOP flag (below).
+
+One routing marker after the new tree
+   With the 2x tree at a placement density of 0.55, the final rule check found one NS Metal marker on
+   li1 at the output of flip-flop scl_previous[1], although the detailed router had finished clean.
+   At a density of 0.50 the check is clean.
+
+Spikes in another device's traffic read as a START
+   With the clock stopped during another device's transfer, the START flag saw every SDA fall with
+   SCL high, so a 50 ns SDA spike in SCL's high phase woke the target into a START at an arbitrary
+   bit. A sweep whose data read as 92 after the spiked clock made it drive the bus in 826 of 840
+   frames. A second flag, clocked by SDA rising, now records a STOP. A spike with SCL high sets both
+   flags, and a wake-up with the STOP flag set is dropped on the next clock, so the sweep passes. A
+   spike on SCL that overlaps another device's SDA fall still sets the START flag alone: a probe of
+   330 such frames woke the target 5 and 8 times at two settings, and it never drove the bus. That
+   case is not in the testbench.
+
+STOP flag timed against the START flag
+   With the new clock on the STOP flag, SCL's input delay against it was also timed into the START
+   flag on SDA's falling edge, which gave -651 ns of setup slack. That path is now cut from the other
+   edge's flag, and the worst setup slack is 72.1 ns.
