@@ -273,14 +273,17 @@ POINT_SHARE = 0.01
 POINT_DIFF_V = LSB_V / 2
 
 
-def check_point(values, prefix):
+def check_point(values, prefix, nodes=POINT_NODES, output=True):
     """Raise unless the loop's operating point (prefix_op_*) lies within 1% of the settled transient
-    (tran_*) on every reference node, and its differential output within 0.5 LSB."""
-    for node in POINT_NODES:
+    (tran_*) on every reference node in nodes, and, with output, its differential output within
+    0.5 LSB."""
+    for node in nodes:
         settled, point = values[f"tran_{node}"], values[f"{prefix}_{node}"]
         if settled <= 0 or abs(point - settled) > POINT_SHARE * settled:
             raise FigureError(f"{prefix}: {node.upper()} is {point:.4g} V at the operating point "
                               f"against {settled:.4g} V settled")
+    if not output:
+        return
     diff = values[f"{prefix}_outp"] - values[f"{prefix}_outn"]
     if abs(diff - values["tran_diff"]) > POINT_DIFF_V:
         raise FigureError(f"{prefix}: OUTP - OUTN is {diff:.4g} V at the operating point "
@@ -626,11 +629,7 @@ def bench_psrr(folder):
         if code == values["code_ripple"]:
             check_point(values, prefix)
         else:
-            for node in ("vbg", "vcm"):
-                settled, point = values[f"tran_{node}"], values[f"{prefix}_{node}"]
-                if settled <= 0 or abs(point - settled) > POINT_SHARE * settled:
-                    raise FigureError(f"{prefix}: {node.upper()} is {point:.4g} V at the operating point "
-                                      f"against {settled:.4g} V settled at the other code")
+            check_point(values, prefix, nodes=("vbg", "vcm"), output=False)
             diff = values[f"{prefix}_outp"] - values[f"{prefix}_outn"]
             if abs(diff - ideal_output(code)) > POINT_IDEAL_V:
                 raise FigureError(f"{prefix}: OUTP - OUTN is {diff:.4g} V at the operating point against "
