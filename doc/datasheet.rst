@@ -148,12 +148,15 @@ the register address, and a transfer whose byte a START or STOP cuts.
 Bus timing
 ~~~~~~~~~~
 
-SCL and SDA pass through the same two synchronizer stages on the system clock and a vote of the last
-three samples, so both lines see the same latency and a spike of up to 50 ns never counts. An SDA edge
-is a START or STOP only if SCL is high before it and still high one clock after it, so neither a
-master's data nor the target's own SDA release can read as one. The target takes each data bit as
-SCL falls, from samples taken while SCL was high. With the system clock anywhere from 3.6 MHz to
-4.4 MHz and at any phase against SCL, the interface meets these characteristics of the I2C-bus
+SCL and SDA are sampled on both edges of the system clock, 114 ns to 139 ns apart at 4.4 MHz and
+3.6 MHz, and each sample is voted with the two before it, so both lines see the same latency and a
+spike of up to 50 ns is sampled at most once and never counts. Counting the samples from SCL's voted
+rise to SDA's voted edge, a data bit gives at most one and a START or STOP at least three, even with a
+spike next to either. An SDA edge is therefore a START or STOP only if SCL was high on the two samples
+before it and is still high on the next clock's first sample, so neither a master's data nor the
+target's own SDA release can read as one. The target takes each data bit as SCL falls, from the SDA
+vote two or three samples earlier. With the system clock anywhere from 3.6 MHz to 4.4 MHz and at any
+phase against SCL, the interface meets these characteristics of the I2C-bus
 specification (Standard-mode and Fast-mode) at its pins:
 
 .. list-table::
@@ -188,17 +191,19 @@ specification (Standard-mode and Fast-mode) at its pins:
      - 4.7 us
      - 1.3 us
 
-The logic testbench checks these limits at 3.6, 4.0 and 4.4 MHz with four clock phases each, and
-places single spikes at 5% to 95% of the SCL low and high phases. A spike less than one system clock
-before an edge of the same line can move that edge one clock earlier.
+The logic testbench checks these limits at 3.6, 4.0 and 4.4 MHz with four clock phases each. It
+places single spikes at 5% to 95% of the SCL low and high phases, and at ten offsets in each clock of
+a CODE byte written with 100 ns of setup (on SCL in its low phase and on SDA in SCL's high phase), and
+next to repeated STARTs and STOPs at 0.6 us. A spike may move the voted edge of its own line by one
+sample.
 
 Clock stretching
 ~~~~~~~~~~~~~~~~
 
 The target changes SDA three to four system clocks after SCL falls, and a released SDA is then valid
-up to 1.5 us after SCL falls, later than Fast-mode's 0.9 us. Whenever the target changes SDA (its
+up to 1.2 us after SCL falls at 400 kHz, later than Fast-mode's 0.9 us. Whenever the target changes SDA (its
 acknowledge, a read bit, or the release after either), it holds SCL low through ``scl_oe`` until its
-own filter has seen SDA at the new level, and one clock more. Where another device holds SDA low, it
+own filter has shown SDA at the new level on three clocks in a row. Where another device holds SDA low, it
 releases SCL after eight clocks (1.8 us to 2.2 us). SDA is then set up at least 100 ns (250 ns at
 100 kHz) before the target releases SCL, which is the rule of the I2C-bus specification for a
 target that stretches the clock. Your master must support clock stretching at 400 kHz. At 100 kHz
@@ -208,14 +213,21 @@ within 2.6 us of SCL falling (3.45 us allowed).
 Idle current
 ~~~~~~~~~~~~
 
-The system clock must run all the time, but the interface clocks its own logic only while the bus is
-busy. A flip-flop clocked by SDA falling captures a START, two flip-flops on the system clock
-synchronize it, and it opens a clock gate (sky130_fd_sc_hd__dlclkp_1) within three clocks, early
-enough for the first address bit at 400 kHz. The synchronizers, filters and registers run from the
-gated clock from the START until the STOP, and while TPRE counts its 100 us. With the bus idle, only
-the two wake-up flip-flops and the clock gate see the clock, and the routed interface draws 0.78 uW
-(0.43 uA) from the 1.8 V logic supply at tt, including the load on its clock input, against 1 uA.
-A spike on SDA while SCL is high wakes the interface for a few clocks, after which it stops again.
+The system clock must run all the time, but the interface clocks its own logic only while the bus
+carries a transfer to it. A flip-flop clocked by SDA falling captures a START, two flip-flops on the
+system clock synchronize it, and it opens a clock gate (sky130_fd_sc_hd__dlclkp_1) within three
+clocks, early enough for the first address bit at 400 kHz. On the first gated clock every
+synchronizer and filter stage is loaded from the pins. A second flip-flop, clocked by SDA rising,
+records a STOP, so a wake-up that comes with a STOP or with a spike on SDA is dropped on the next
+clock. The logic runs from the gated clock until the STOP, and while TPRE counts its 100 us. From the
+first address bit that differs from 49 hex the target ignores the bus, and once TPRE is idle its clock
+stops again until the next START or repeated START.
+
+With the bus idle, only the two wake-up flip-flops and the clock gate see the system clock. The routed interface (87 registers) draws 0.74 uW (0.41 uA) from the 1.8 V logic supply at
+tt with the bus idle, including the load on its clock input, against 1 uA, and 7.0 uW (3.9 uA)
+through back-to-back writes to address 48 hex at 400 kHz, against 5 uA. A spike on SCL that overlaps
+another device's SDA fall while the clock is stopped can wake the target into a false START. The
+target then follows the bus as from a START, which the logic testbench does not cover.
 
 Reading a node on ATEST
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -236,8 +248,8 @@ with every analog block simulated from its schematic and the R-2R ladder with it
 from its extracted layout, except the rows marked as model, logic or flow. The corners are tt
 (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors high) and fast (ff, 4.5 V, 85 C,
 low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" means the whole
-``signoff run`` that CI made on a clean clone of commit 7d56031, and "curves" means the tt runs of
-``make curves`` (no mismatch).
+``signoff run`` that CI made on a clean clone of commit f409fcf, and "curves" means the tt runs of
+``make curves`` (no mismatch) on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -255,94 +267,124 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
      - by design
    * - Output, code 00 and code FF
      - -0.50 V, +2.00 V
-     - -0.5057 V, +1.9937 V
+     - -0.5057 V, +1.9934 V
      -
      - transfer, curves, schematic and extracted ladder
    * - Settled output error at codes 00 33 80 CC FF
      - 125 mV
-     - 6.19 mV
-     - 13.96 mV (fast)
+     - 6.33 mV
+     - 13.09 mV (fast)
      - function, sign-off
    * - INL, endpoint fit, 256 codes, with mismatch
      - 1 LSB
-     - 0.029 LSB (no mismatch)
-     - 0.30 LSB (slow)
+     - 0.038 LSB (no mismatch)
+     - 0.28 LSB (slow)
      - transfer, sign-off
    * - DNL, with mismatch (stretch)
      - 0.3 LSB
-     - 0.038 LSB (no mismatch)
-     - 0.20 LSB (slow)
+     - 0.039 LSB (no mismatch)
+     - 0.19 LSB (fast)
      - transfer, sign-off
    * - Gain error, endpoint, bandgap included
      - +/-4%
-     - -0.025% (no mismatch)
-     - -1.49% (fast)
+     - -0.034% (no mismatch)
+     - -1.32% (fast)
      - transfer, sign-off
    * - Supply current, 3.6 V, 27 C, code 80
      - 25 uA
-     - 12.18 uA
+     - 12.10 uA
      -
      - supply, sign-off
    * - Power-down current, 4.5 V, 85 C, fast
      - 200 nA
      -
-     - 14.9 nA (fast)
+     - 15.0 nA (fast)
      - powerdown, sign-off
    * - Wake-up, PD edge to 0.5 LSB of code FF, 1 nF and 10 nF
      - 10 ms
-     - 3.8 ms (1 nF), 3.95 ms (10 nF) at 3.6 V (model testbench)
-     - 5.37 ms (slow, 10 nF, 4.5 V)
+     - 2.85 ms (1 nF), 3.52 ms (10 nF) at 3.6 V (curves)
+     - 4.39 ms (slow, 10 nF, 4.5 V)
      - wakeup, sign-off
    * - Reverse drive from the PD edge, code FF (project row)
      - -0.60 V
      -
-     - -2.4 uV (tt, 1 nF, 4.5 V)
+     - -2.6 uV (slow, 1 nF, 4.5 V)
      - wakeup, sign-off
-   * - Beyond the span from 0 V to the settled output from the PD edge, codes 40, 80 and FF, 10 nF (project rows)
+   * - Beyond the span from 0 V to the settled output from the PD edge: code FF at both loads, codes 40 and 80 into 10 nF, codes 20 and 40 into 1 nF (project rows)
      - 0.10 V
      -
-     - 0.065 V (fast, code 40)
+     - 0.049 V (fast, code FF, 10 nF, 3.0 V); 0.044 V (fast, code 80, 10 nF); 0.04 mV (slow, 1 nF)
      - wakeup, sign-off
    * - Supply events with PD low: beyond the span, lowest OUTP - OUTN, lowest output, above VDDA, recovery (project rows)
      - 0.10 V, -0.60 V, -0.2 V, 0.2 V, 10 ms
      -
-     - 0.068 V, -0.574 V, -0.101 V, 0.027 V, 4.22 ms
+     - 0.053 V, -0.559 V, -0.056 V, 0.033 V, 3.74 ms
      - supply_events, sign-off
+   * - Supply rejection at OUTP - OUTN, 10 Hz to 100 kHz, codes 00 and FF, 10 nF (project row)
+     - 30 dB
+     - 35.2 dB (1 kHz, code 00)
+     - 34.7 dB (slow, 794 Hz, code FF)
+     - psrr, sign-off
+   * - OUTP - OUTN with 100 mVpp on VDDA at the worst frequency (project row)
+     - 3.2 mVpp
+     - 1.73 mVpp
+     - 1.82 mVpp (slow)
+     - psrr, sign-off
+   * - VBG's own supply rejection, 10 Hz to 100 kHz
+     -
+     - 39.1 dB (100 kHz)
+     - 38.7 dB (slow, 100 kHz)
+     - psrr, sign-off
+   * - Output noise, OUTP - OUTN, 0.1 Hz to 100 kHz, code FF, 10 nF
+     -
+     - 0.52 mV rms
+     - 0.52 mV rms (slow)
+     - psrr, sign-off
+   * - VDDA step of 0.5 V in 10 us inside 3.0 V to 4.5 V, code 80, 10 nF: error against the settled output, holds (project rows)
+     - 19.6 mV, 0
+     - 6.4 mV, 0
+     - 9.1 mV (slow), 0
+     - supply_steps, sign-off
    * - ATEST against the node, 200 us after selection, 100 pF
      - 1 mV
-     - 0.13 mV (VDAC)
-     - 0.13 mV (tt)
+     - 0.23 mV (VDAC)
+     - 0.34 mV (slow)
      - atest, sign-off
    * - Bandgap start-up, enable, slow ramp and supply dip
      - 2 ms
-     -
-     - 0.253 ms (slow)
+     - 0.29 ms
+     - 0.72 ms (slow, enable)
      - startup, sign-off
    * - Phase margin, bandgap, refbuf, vgamp, drivers
      - 45 deg
-     -
-     - 111.0, 76.9, 69.7, 80.2 deg
+     - 82.5, 76.3, 85.2, 82.0 deg
+     - 74.2, 74.0, 81.2, 79.5 deg (fast)
      - loop testbenches, sign-off
    * - Bandgap drift, -40 C to 85 C (stretch)
      - 40 ppm/C
-     -
+     - 18.2 ppm/C
      - 18.6 ppm/C (slow)
      - bandgap_tc, sign-off, schematic
    * - Model against transistors, 16 codes
      - 5 mV
-     - 0.67 mV
-     - 0.89 mV (slow)
+     - 0.52 mV
+     - 0.56 mV (fast)
      - model, sign-off, model and schematic
    * - Model INL and gain error, 256 codes
      - 1 LSB, +/-4%
-     - 0.014 LSB, -0.035%
-     - 0.019 LSB (slow), -0.35% (fast)
+     - 0.014 LSB, -0.051%
+     - 0.018 LSB (slow), -0.31% (fast)
      - model, sign-off, model
-   * - Model's wake-up against the transistors', 1 nF and 10 nF (project rows)
+   * - Model's wake-up against the transistors', code FF at 1 nF and 10 nF, and codes 00, 40 and FF at both loads (project rows)
      - 10%
-     - 0.13% (1 nF), 0.60% (10 nF)
-     - 0.60% (tt, 10 nF)
-     - model, sign-off, model and schematic
+     - 1.75% (1 nF), 0.71% (10 nF), 6.26% (code 40, 10 nF)
+     - 6.26% (tt, code 40, 10 nF)
+     - model_dynamics, sign-off, model and schematic
+   * - Model's overshoot and dip recovery against the transistors' (project rows)
+     - 20 mV, 10%
+     - 1.10 mV, 1.41%
+     - 1.38 mV (fast), 1.41% (tt)
+     - model_dynamics, sign-off, model and schematic
    * - Register interface testbench
      - 0 failures
      - 0
@@ -351,7 +393,7 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
    * - SDA valid after SCL falls, 100 kHz, 1 us rise, clock 3.6 MHz to 4.4 MHz
      - 3.45 us
      -
-     - 2.53 us
+     - 2.25 us
      - logic_bench, sign-off, logic
    * - Outputs unknown after reset
      - 0
@@ -360,12 +402,12 @@ low). Rows with mismatch use 10 fixed-seed samples at each corner. "Sign-off" me
      - logic_reset, sign-off, logic
    * - Stock flow: violations, setup and hold slack with 5% derate
      - 0, 0 ns, 0 ns
-     - 0, 196.5 ns, 0.163 ns
+     - 0, 72.1 ns, 0.166 ns
      -
      - flow, sign-off, sky130_fd_sc_hd
-   * - Register interface idle current, logic supply, tt 1.8 V, routed with parasitics (project row)
-     - 1.0 uA
-     - 0.435 uA
+   * - Register interface current, logic supply, tt 1.8 V, routed with parasitics: bus idle, and another device's writes at 400 kHz (project rows)
+     - 1.0 uA, 5.0 uA
+     - 0.411 uA, 3.90 uA
      -
      - flow, sign-off, sky130_fd_sc_hd
 
@@ -424,13 +466,15 @@ weak pull-down takes both outputs to VSSA, so no output goes below VSSA.
 When you clear PD, the bandgap starts within 0.25 ms. The bridge stays held, with the drivers off
 and the outputs shorted and tied to VCM, until VDDA is above its operating minimum, the references
 are up and the virtual-ground amplifier regulates, so that VDAC stands at the programmed code. The
-drivers are then enabled while the short stays closed for about 1 ms more, and the shorted pair
-rises to the level of the stronger driver. When the short opens, only the other output moves, and the differential output goes from 0 V to its settled value,
-passing it by at most 0.065 V (code 40 into 10 nF, fast corner) and by less than 2 mV at code FF.
-Into 1 nF at code 40 it passes it by up to 0.09 V at tt and 0.103 V at the fast corner, more than
-the 0.10 V that the rest of the range keeps. The output settles to 0.5 LSB within 5.4 ms of clearing PD at
-every corner and supply end, against 10 ms. Write the code before you clear PD, so that the output
-moves only once.
+drivers are then enabled while the short stays closed for about 1 ms more, at a sixth of their
+class-AB sink limit, so that the current they pass through the short stays small, and the shorted
+pair rises to the level of the stronger driver. The full limit returns a few microseconds before the
+short opens. When it opens, only the other output moves, and the differential output goes from 0 V
+to its settled value, passing it by less than the 0.10 V of the span rule at the codes that the
+wakeup testbench runs at every corner: 20 and 40 into 1 nF, 40 and 80 into 10 nF, and FF into both
+at 3.0 V and 4.5 V (the worst figures are in the table above). The output settles to 0.5 LSB within
+10 ms of clearing PD at every corner and supply end. Write the code before you clear PD, so that the
+output moves only once.
 
 Supply sequencing
 ~~~~~~~~~~~~~~~~~
@@ -447,7 +491,7 @@ virtual-ground amplifier regulates again. While the bridge is held, the outputs 
 about 60 ohm and each is floored at VSSA by a follower from VDDA, so both stay within 0.2 V of the
 rails through a supply step, and the piezo keeps at most the charge that the short has not yet
 removed. The table gives the worst figures of the supply_events testbench over the tt, slow and
-fast corners, from the whole sign-off run that CI made on a clean clone of commit 7d56031. The
+fast corners, from the whole sign-off run that CI made on a clean clone of commit f409fcf. The
 differential output is judged against the span from 0 V to its settled value, and the recovery runs
 from VDDA back within 1% of its level to the output within 0.5 LSB of its settled value.
 
@@ -468,50 +512,73 @@ from VDDA back within 1% of its level to the output within 0.5 LSB of its settle
      - 00, 10 nF
      - 10 us
      - brown-out to 1.8 V for 5 ms
-     - 0.068 V (fast)
-     - -0.574 V (fast)
-     - -0.056 V (fast)
+     - 0.053 V (fast)
+     - -0.559 V (fast)
+     - -0.056 V (slow)
      - 0 V
-     - 3.3 ms (slow)
+     - 2.5 ms (slow)
    * - 2
      - 80, 1 nF
      - 1 ms
      - brown-out to 1.8 V for 5 ms
-     - 0.4 mV (tt)
-     - -0.4 mV (tt)
-     - -0.076 V (fast)
+     - 0.3 mV (slow)
+     - -0.3 mV (slow)
+     - -0.040 V (fast)
      - 0 V
-     - 3.5 ms (slow)
+     - 2.7 ms (slow)
    * - 3
      - FF, 10 nF
      - 10 us
      - dip to 1.5 V for 50 us, 10 us edges
-     - 0 V
-     - 0 V
-     - -0.083 V (fast)
-     - 0.027 V (slow)
-     - 4.2 ms (slow)
+     - 0.044 V (fast)
+     - -0.1 mV (slow)
+     - -0.048 V (fast)
+     - 0.033 V (slow)
+     - 3.7 ms (slow)
    * - 4
      - FF, 1 nF
      - 1 ms
      - dip to 1.5 V for 50 us, 10 us edges
-     - 0 V
-     - 0 V
-     - -0.101 V (fast)
-     - 0 V
-     - 4.0 ms (slow)
+     - 0.6 mV (tt)
+     - -0.6 mV (tt)
+     - -0.055 V (fast)
+     - 0.015 V (slow)
+     - 3.2 ms (slow)
 
 The limits are 0.10 V beyond the span, -0.60 V, -0.2 V, 0.2 V above VDDA and 10 ms.
 ``make supply_matrix`` runs both events at codes 00, 40, 80 and FF, both piezos and both ramps at the
-three corners (96 cases, outside CI). It was run in full on the hold without its start-up filter,
-where two cases fell outside these limits: code 40 into 1 nF at the fast corner passed its settled
-value by 0.102 V to 0.103 V after each event, and code FF into 10 nF at the slow corner was held a
-second time by a start-up pulse after a 10 us ramp and a brown-out and did not recover within the
-run. It was not run in full again on this circuit. Four of its cases were run again on it: code FF
-into 10 nF at slow after a 10 us ramp and a brown-out now recovers in 4.2 ms, code 80 into 10 nF at
-slow after a 1 ms ramp in 3.6 ms, code 00 into 1 nF at tt after a 1 ms ramp reaches -0.511 V, and
-code 40 into 1 nF at fast after a 10 us ramp still passes its settled value by 0.102 V. The same
-case at wake-up reads 0.103 V. Into 10 nF code 40 stays within 0.065 V.
+three corners (96 cases, outside CI). On this circuit all 96 met every limit: at most 0.053 V beyond
+the span (code 00 into 10 nF, fast), the differential output no lower than -0.558 V, the outputs
+between -0.079 V and 0.035 V above VDDA, and recovery within 3.4 ms (code FF into 10 nF, slow). Code
+40 into 1 nF, which passed its settled value by 0.102 V to 0.103 V on an earlier circuit, now stays
+within 0.73 mV of its span after every event at every corner.
+
+Supply ripple and steps
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bandgap's PMOS gates, the reference buffer's output follower and the virtual-ground amplifier's
+output device are referred to VDDA or fed from it through high impedance, and the two drivers' loops
+cross at the same frequency, so that ripple on VDDA moves both outputs alike. The psrr testbench
+sweeps a sine on VDDA from 10 Hz to 1 MHz at codes 00 and FF into 10 nF and confirms the worst point
+with 100 mVpp in a transient. From 10 Hz to 100 kHz the differential output rejects it by
+34.7 dB at worst (slow, 794 Hz, code FF; 35.2 dB at tt), so 100 mVpp moves OUTP - OUTN by at most
+1.82 mVpp (1.73 mVpp at tt); the worst point lies near 1 kHz, where the drivers' loops have lost
+most of their gain. VBG rejects 55 dB at 1 kHz at tt and at least 38.7 dB up to 100 kHz at every
+corner, where the drivers no longer pass it. The bridge is not held by the
+ripple.
+
+A step of VDDA by 0.5 V in 10 us inside 3.0 V to 4.5 V moves the differential output by at most
+9.1 mV (slow; 6.4 mV at tt and 4.7 mV at fast) from its settled value at code 80 into 10 nF (supply_steps testbench), and no step inside
+the operating range holds the bridge: only a fall below the supply check's 2.7 V does.
+
+The noise of OUTP - OUTN from 0.1 Hz to 100 kHz at code FF into 10 nF reads 0.52 mV rms at tt, slow and fast
+(psrr testbench, .noise). The kit gives fully-on nfet_g5v0d10v5 switches a negative thermal noise,
+so this total can read a little low.
+
+.. figure:: curves/psrr.png
+
+   Rejection of VDDA ripple at OUTP - OUTN (codes 00 and FF) and at VBG against frequency, tt,
+   10 nF (psrr testbench).
 
 Production test with ATEST
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -529,44 +596,52 @@ Model for chip simulation
 
 ``model/jonpzdrv_channel.sv`` is a real-number SystemVerilog model of the channel with the same pins
 (analog ones as ``real``). It computes the transfer from the eight leg currents of the ladder, VCM -
-VREFL and each driver's closed-loop gain and offset. After the enable edge it holds the bridge
-shorted until the clamp's release, and the bridge then slews and settles with one time constant
-into the piezo. It also models power-down and the ATEST precharge. Its built-in parameters are the tt
-figures. The ``model`` testbench measures them on the blocks at any corner and writes a file that you
-pass with ``+model_params=FILE``.
+VREFL and each driver's closed-loop gain and offset. It also models power-down, the hold through
+supply events and the ATEST precharge. Its built-in parameters are the tt figures. The ``model``
+testbench measures the transfer's parameters on the blocks at any corner, and the ``model_dynamics``
+testbench the timing and settling, each writing a file that you pass with ``+model_params=FILE``.
+
+After the enable edge the model holds the bridge shorted until the drivers' release, which it reads
+at codes 00, 40 and FF and interpolates between them, because vgamp first slews VDAC to the code's
+level. The clamp opens a measured delay later. At the opening the bridge moves toward its target at
+the rate of the current that the drivers passed through the short, and its rate then lags the loop's
+demand (the error over a time constant, limited to the slew). The dump rate, the lag and the time
+constant are fitted at codes 00, 40 and FF into 1 nF and 10 nF to the drivers' block runs, in
+waveform, in overshoot and in settling to 0.5 LSB, and interpolated between the codes and in the
+capacitance. Through a supply event the model holds the bridge while VDDA is below 2.7 V on a fall
+or 2.8 V on a rise, shorts the piezo through a resistance fitted to the clamp's discharge in the
+dip run (47 ohm at fast to 324 ohm at tt, with the piezo's series resistance), and releases it after
+VDDA returns as the hold does, 68 us later at tt, with the clamp opening its delay after that.
 
 Set the piezo's capacitance in nF with the module parameter ``PIEZO_NF`` (10 by default), a line
 ``piezo_nf = 1.0`` in the parameter file or ``+piezo_nf=1.0``. The plusarg overrides the file, and the
-file overrides the module parameter. The slew and the time constant are measured at 1 nF and 10 nF.
-The model takes the inverse of the slew and the time constant as straight lines in the capacitance
-through those two loads, so the slew falls as the drivers' current charges a larger piezo. It stops
-with an error at a load where either line is not positive.
+file overrides the module parameter. The model was checked against the transistors at 1 nF and
+10 nF. Outside that range it runs with a warning that it extrapolates; at 11 nF it read within 1.4%
+of the transistors' wake-up, and at 22 nF 11% to 19% fast.
 
-Each time constant is the one with which the model's bridge, after its slew, comes within 0.5 LSB of
-code FF as late after the clamp's release as the drivers do in their own block run. That run replays
-VCM, VREFL, VDAC and IOUT from the references run and contains the real hold, clamp and output floor,
-so it releases the drivers and then the clamp as the channel does. The model's wake-up delay runs
-from the enable edge to the clamp's release in the references run. The model's wake-up therefore
-includes the drivers' slow tail after a large step and the references' arrival after the release. A one-code step in the model settles
-with the same time constant, which is longer than the drivers' small-signal one (0.28 ms against
-0.25 ms at tt into 10 nF).
+The ``model_dynamics`` testbench compares the model's wake-up (enable edge to within 0.5 LSB of the
+settled output) and overshoot with the channel's on transistors at codes 00, 40 and FF into 1 nF and
+10 nF, and its recovery from a 50 us dip of VDDA to 1.5 V at code FF into 10 nF (VDDA back at 99% to
+within 0.5 LSB), at each corner's own supply. The figures below come from the whole sign-off run
+that CI made on a clean clone of commit f409fcf:
 
-The testbench compares the model's wake-up time (enable edge to within 0.5 LSB of code FF) with the
-channel's on transistors at each corner's own supply. The figures below come from the whole sign-off
-run that CI made on a clean clone of commit 7d56031:
+====== ===== ================================= ============= ============= =========================== =================
+Corner Piezo Code 00, model / transistors (ms) Code 40 (ms)  Code FF (ms)  Overshoot, worst difference Dip recovery (ms)
+====== ===== ================================= ============= ============= =========================== =================
+tt     1 nF  2.415 / 2.541                     2.109 / 2.139 2.801 / 2.851 0.0 mV
+tt     10 nF 2.534 / 2.612                     2.305 / 2.459 3.395 / 3.419 1.10 mV (FF)                2.954 / 2.913
+slow   1 nF  2.986 / 3.075                     2.586 / 2.740 3.490 / 3.541 0.01 mV
+slow   10 nF 2.933 / 3.069                     2.702 / 2.846 3.834 / 3.842 1.17 mV (00)                3.258 / 3.234
+fast   1 nF  1.867 / 1.883                     1.650 / 1.666 2.175 / 2.201 0.0 mV
+fast   10 nF 2.070 / 2.078                     1.874 / 1.876 2.855 / 2.850 1.38 mV (00)                2.680 / 2.700
+====== ===== ================================= ============= ============= =========================== =================
 
-====== ===== =========== ================= ==========
-Corner Piezo Model (ms)  Transistors (ms)  Difference
-====== ===== =========== ================= ==========
-tt     1 nF  3.807       3.802             +0.1%
-tt     10 nF 3.930       3.954             -0.6%
-slow   1 nF  4.608       4.581             +0.6%
-slow   10 nF 4.625       4.639             -0.3%
-fast   1 nF  3.020       3.018             +0.05%
-fast   10 nF 3.224       3.227             -0.1%
-====== ===== =========== ================= ==========
+The model's wake-up is early by up to 6.3% (code 40 into 10 nF at tt) because the channel releases
+its drivers a little later than the references run from which the model takes its release.
 
-Both wake-ups end with an overshoot or undershoot of a few millivolts that decays over about 0.5 ms,
-and whether its peak passes 0.5 LSB moves the end of the wake-up by a few tenths of a millisecond.
-The model has no such tail. Its time constants reproduce the tail's effect at 1 nF and 10 nF only,
-so between those loads the transistors' wake-up can differ from the model's by that much.
+The model does not carry an earlier release after a short power-down: on the circuit before the
+supply rejection, a channel that woke after 2 ms of power-down released its drivers about 0.12 ms
+earlier than from a cold start (0.380 ms against 0.499 ms at code 40, tt), because vgamp's tail node floats at about 0.82 V through
+power-down. The parameters that no testbench measures (the references' rise, the power-down
+pull-down, the ATEST path, the supply check's exact levels, the references' collapse level in a
+deep dip and the logic supply) are listed with their reasons in the model's source.

@@ -209,7 +209,11 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        With the supply and regulation checks of the hold (R21 to R24), the supply events, the
        wake-up at codes 40 and 80 and the model's 1 nF wake-up, ``.ci/run`` on a clean clone of
        commit 7d56031 took 44.3 minutes and 319 core-minutes, 159 of them in the transfer. A
-       transfer sample run beside the circuit of commit bb57de1 took 14% longer. CI time is open in
+       transfer sample run beside the circuit of commit bb57de1 took 14% longer. With the supply
+       rejection (R31 to R36), ``.ci/run`` on a clean clone of commit f409fcf, with nothing else
+       running, took 60 minutes and 433 core-minutes, 196 of them in the transfer (6.5 minutes a
+       run, against 3.2 in the timing of commit 7b39f69; run side by side here, the circuits of
+       7b39f69, 0b15150 and f409fcf took 6.9 to 7.4 minutes a transfer sample). CI time is open in
        ``signoff/pending``.
    * - R19
      - A read at 400 kHz with a 1 us SCL rise cannot meet its data-valid time.
@@ -372,10 +376,12 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        and FF from points solved by a 6 ms transient, a transient with 100 mVpp at the worst
        frequency and code from a power-down release, whose settled point the sweeps' points must
        match, and the output noise. Rows ``psrr`` (at least 30 dB), ``psrr_ripple`` (at most
-       3.2 mVpp) and ``psrr_hold`` (the bridge stays released). With ``signoff sim`` the output
-       rejects 35.2 dB at tt (1 kHz, code 00; 1.73 mVpp for 100 mVpp) and 34.2 dB at slow, and VBG
-       55 dB at 1 kHz. The noise of OUTP - OUTN from 0.1 Hz to 100 kHz at code FF reads 0.52 mV rms
-       at tt. The channel draws 12.1 uA at tt (row ``supply_current``).
+       3.2 mVpp) and ``psrr_hold`` (the bridge stays released). In the clean-clone sign-off run of
+       commit f409fcf the output rejects 35.2 dB at tt (1 kHz, code 00; 1.73 mVpp for 100 mVpp),
+       34.7 dB at slow (794 Hz, code FF; 1.82 mVpp) and 35.3 dB at fast, without a hold, and VBG
+       55 dB at 1 kHz and at least 38.7 dB up to 100 kHz. The noise of OUTP - OUTN from 0.1 Hz to
+       100 kHz at code FF reads 0.52 mV rms at each corner. The channel draws 12.1 uA at tt (row
+       ``supply_current``).
    * - R32
      - Steps of VDDA by 0.3 V to 0.5 V in 10 us moved the output by 33 mV to 120 mV for about a
        millisecond, and a step from 3.0 V to 4.5 V in 100 us set the hold's flags through their
@@ -387,8 +393,8 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - ``supply_steps`` (case 5 of the supply-event deck) at every corner: code 80 into 10 nF, VDDA
        up 0.5 V and back in 10 us from 3.0 V and 3.6 V, down first from 4.5 V, then across the whole
        range in 100 us. Rows ``supply_steps_error`` (at most 19.6 mV from the settled value through
-       the 0.5 V steps) and ``supply_steps_holds`` (no hold). The earlier build with the same
-       flags read 6.4 mV at tt, 9.5 mV at slow and 5.1 mV at fast, without a hold.
+       the 0.5 V steps) and ``supply_steps_holds`` (no hold). In the clean-clone sign-off run the
+       steps move the output by 6.4 mV at tt, 9.1 mV at slow and 4.7 mV at fast, without a hold.
    * - R33
      - Code 40 into 1 nF passed its settled value by 0.142 V at ss, 85 C after wake-up (0.103 V at
        fast), and code 20 into 1 nF read 0.087 V at fast: drv P sourced drv N's class-AB limit
@@ -398,11 +404,13 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        class-AB reference sink keeps half a unit of its three, so the sink limit and the current in
        the short are a sixth; the full limit returns a few microseconds before the short opens.
      - ``wakeup`` at codes 20 and 40 into 1 nF beside the present cases at every corner, rows
-       ``wakeup_overshoot_codes_1n`` and ``wakeup_reverse_codes_1n`` (the span rule, 0.10 V). Both
-       codes read under 1 mV at tt, slow and fast (``signoff sim``). ``make crossed
-       CROSSINGS=ss_hot_low`` (ss, 3.0 V, 85 C) met every wakeup row, codes 20 and 40 into 1 nF
-       within 1.4 mV. ``make supply_matrix`` ran its 96 cases, code 40 into 1 nF within 0.7 mV of
-       its span everywhere; its summary is in the README.
+       ``wakeup_overshoot_codes_1n`` and ``wakeup_reverse_codes_1n`` (the span rule, 0.10 V). In the
+       clean-clone sign-off run both codes stay within 0.04 mV of their span at every corner.
+       ``make crossed CROSSINGS=ss_hot_low BENCHES=wakeup`` (ss, 3.0 V, 85 C) on this circuit met
+       every wakeup row: codes 20 and 40 into 1 nF within 0.013 mV of their span, code FF into
+       10 nF 0.040 V past its settled value, and the wake-up within 3.84 ms.
+       ``make supply_matrix`` ran its 96 cases on this circuit with every limit met, code 40 into
+       1 nF within 0.73 mV of its span after every event; the datasheet gives its summary.
    * - R34
      - A 50 ns spike on SCL late in its low phase, or on SDA early in SCL's high phase, moved that
        line's voted edge by one clock, and the master's SDA change 100 ns before SCL rose read as a
@@ -415,8 +423,8 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - ``logic_bench``: single 50 ns spikes at ten offsets across every bit of a data byte (SCL in
        its low phase, SDA in SCL's high phase) at Fast-mode 100 ns setup and a 2.5 us SCL period,
        and spikes next to repeated STARTs and STOPs at 0.6 us setup, at 3.6, 4.0 and 4.4 MHz with four
-       clock phases each. 0 failures in 1,364,600 checks; the previous logic failed 423. Fault
-       ``key_stays_armed`` still fails 14 checks. A spike on SCL that overlaps another device's SDA
+       clock phases each. 0 failures in about 1.36 million checks; the previous logic failed 423.
+       Fault ``key_stays_armed`` still fails 14 checks. A spike on SCL that overlaps another device's SDA
        fall can still set the START flag alone (5 and 8 of 330 probe frames woke the target, which
        never drove the bus); that case is not in the testbench.
    * - R35
@@ -445,9 +453,12 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - ``model_dynamics`` at every corner compares the model with the transistors at codes 00, 40
        and FF into 1 nF and 10 nF and through a 50 us dip to 1.5 V at code FF into 10 nF, apart from
        the ``model`` testbench so that fault ``model_gain_five_units`` does not rerun it. Rows
-       ``model_wakeup_codes`` (10%), ``model_overshoot`` (20 mV) and ``model_recovery`` (10%).
-       With ``signoff sim``: wake-up within 1.13%, 0.82% and 0.99%, overshoot within 1.45 mV,
-       5.33 mV and 1.23 mV, recovery within 0.71%, 1.02% and 0.18% at tt, slow and fast.
+       ``model_wakeup_codes`` (10%), ``model_overshoot`` (20 mV) and ``model_recovery`` (10%). In
+       the clean-clone sign-off run: wake-up within 6.26%, 5.64% and 1.17%, overshoot within
+       1.10 mV, 1.17 mV and 1.38 mV, recovery within 1.41%, 0.72% and 0.75% at tt, slow and fast.
+       The model is early at code 40 and code 00, because the channel releases its drivers a little
+       later than the references run from which the model takes its release. With the bandgap's
+       VBG overshoot at start-up (recorded in ``doc/failures.rst``) the slow corner read 14.7%.
 
 Gain error budget
 -----------------

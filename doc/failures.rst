@@ -342,7 +342,9 @@ CI time with supply rejection and more wake-up cases
    with every node shunted by 1e15 ohm still fell back to a transient operating point at each code,
    as before. Both were dropped. The psrr testbench was folded from one run per code and corner
    (six runs, each with its own 8 ms settling transient) into one run per corner, whose transient
-   from the enable edge both checks the sweeps' points and carries the ripple. CI time stays open in
+   from the enable edge both checks the sweeps' points and carries the ripple (17.8 core-minutes for
+   the three). The clean-clone run of commit f409fcf, with nothing else running, took 60 minutes and
+   433 core-minutes, 196 of them in the transfer runs (6.5 minutes each). CI time stays open in
    signoff/pending.
 
 Ladder layout

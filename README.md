@@ -18,7 +18,9 @@ and the bridge shorted and tied to VCM until VDDA is above its operating minimum
 and vgamp regulates, so the piezo never sees a drive outside its programmed range at wake-up or through
 a supply ramp, dip or brown-out with the channel enabled. The hold follows a supply fall within about
 0.5 us, and while it holds, a 60 ohm short and a floor on each output keep both outputs within 0.2 V
-of the rails.
+of the rails. The bandgap's PMOS gates are referred to VDDA, VCM comes from a source follower on
+VDDA and the two drivers' loops cross together, so ripple on VDDA from 10 Hz to 100 kHz reaches the
+piezo at least 30 dB down, and a 0.5 V step of VDDA inside its range moves it by less than 2 LSB.
 
 ```
  VDDA 3.0-4.5 V, VSSA
@@ -51,7 +53,9 @@ stock OpenROAD flow on sky130_fd_sc_hd. It meets the Standard-mode and Fast-mode
 I2C-bus specification at its pins, suppresses 50 ns spikes on SCL and SDA, and stretches the clock
 through an open-drain SCL enable (`scl_oe`) where SDA cannot be valid in time. With the bus idle its
 clock is gated off, and a START captured on SDA's falling edge opens the gate, so it draws about
-0.4 uA from the logic supply. `model/jonpzdrv_channel.sv` is the channel's real-number model, with
+0.4 uA from the logic supply; the clock stops again after another device's address, so such traffic
+costs about 4 uA at 400 kHz. It samples both lines on both clock edges, so a 50 ns spike next to a
+Fast-mode data bit with 100 ns of setup cannot read as a START or STOP. `model/jonpzdrv_channel.sv` is the channel's real-number model, with
 the piezo's capacitance as a parameter.
 
 The R-2R ladder with its switches, dummies and Rf is drawn by `layout/ladder.tcl` from the kit's Magic
@@ -65,7 +69,7 @@ IOUT. Every channel testbench simulates the ladder from its extracted layout.
 ## Results
 
 Every figure below comes from the whole `signoff run` of `signoff/jonpzdrv.toml` and `signoff/ladder.toml`
-that `.ci/run` made on a clean clone of commit 7d56031, and names the testbench that made it. Every
+that `.ci/run` made on a clean clone of commit f409fcf, and names the testbench that made it. Every
 analog block is simulated as transistors from its schematic (code and control through the level
 shifters, junction areas on every MOS and estimated wire loads in `cells/channel.spice`), except the
 R-2R ladder with its switches and Rf, which every testbench simulates from its extracted layout.
@@ -73,92 +77,122 @@ Rows marked (model) come from the real-number model with its parameters measured
 the same corner, rows of the register interface from Icarus and the stock flow. Corners: tt (3.6 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors
 high) and fast (ff, 4.5 V, 85 C, low). Rows with mismatch use 10 fixed-seed samples at each corner.
 Rows model_wakeup_1n, model_wakeup_10n, logic_idle_current and those from `powerdown_entry` down
-are the project's own checks of the design review's cases.
+are the project's own checks of the design review's cases. The time each testbench took is listed
+under the table.
 
 | Row | Testbench | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function_tt: settled output error, codes 00 33 80 CC FF | function | at most 125 mV | 6.19 mV | tt | met |
-| function: the same at every corner | function | at most 125 mV | 13.96 mV | fast | met |
-| inl: endpoint-fit INL, 256 codes, mismatch, ladder extracted | transfer | at most 1 LSB | 0.30 LSB | slow, sample 5 | met |
-| gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | -1.49% | fast, sample 8 (all 30 runs -1.49% to +0.60%) | met |
-| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 12.18 uA | tt | met |
-| powerdown_current: VDDA powered down | powerdown | at most 200 nA | 14.9 nA | fast | met |
-| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 5.37 ms | slow, 10 nF, 4.5 V | met |
-| atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.13 mV | tt | met |
-| model_agreement: model against transistors, settled output at 16 codes (model and schematic) | model | at most 5 mV | 0.89 mV | slow (0.67 to 0.89 over the corners) | met |
-| stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 111.0 deg | tt | met |
-| stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 76.9 deg | fast | met |
-| stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 69.7 deg | fast | met |
-| stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 80.2 deg | fast, 10 nF | met |
-| startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.253 ms | slow | met |
-| logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners (3.6, 4.0 and 4.4 MHz inside) | met |
+| function_tt: settled output error, codes 00 33 80 CC FF | function | at most 125 mV | 6.33 mV | tt | met |
+| function: the same at every corner | function | at most 125 mV | 13.09 mV | fast | met |
+| inl: endpoint-fit INL, 256 codes, mismatch, ladder extracted | transfer | at most 1 LSB | 0.28 LSB | slow, sample 5 | met |
+| gain_error: endpoint gain error, bandgap included, mismatch | transfer | -4% to +4% | -1.32% | fast, sample 8 | met |
+| supply_current: VDDA at 3.6 V, 27 C, mid-code | supply | at most 25 uA | 12.10 uA | tt | met |
+| powerdown_current: VDDA powered down | powerdown | at most 200 nA | 15.0 nA | fast | met |
+| wakeup: enable to 0.5 LSB of code FF, 1 nF and 10 nF, 3.0 V and 4.5 V | wakeup | at most 10 ms | 4.39 ms | slow, 10 nF, 4.5 V | met |
+| atest: ATEST against the node, 200 us after selection, 100 pF | atest | at most 1 mV | 0.34 mV | slow | met |
+| model_agreement: model against transistors, settled output at 16 codes (model and schematic) | model | at most 5 mV | 0.56 mV | fast (0.52 to 0.56 over the corners) | met |
+| stability_bandgap: phase margin, unloaded and with ATEST | loop_bandgap | at least 45 deg | 74.2 deg | fast | met |
+| stability_refbuf: phase margin, unloaded and with ATEST | loop_refbuf | at least 45 deg | 74.0 deg | fast | met |
+| stability_tia: phase margin, unloaded and with ATEST | loop_tia | at least 45 deg | 81.2 deg | fast | met |
+| stability_driver: phase margin, drv P, drv N and common mode, 1 nF and 10 nF | loop_driver | at least 45 deg | 79.5 deg | fast, 10 nF | met |
+| startup: VBG within 1% after enable, ramp and dip | startup | at most 2 ms | 0.716 ms | slow, enable | met |
+| logic_bench: register interface testbench around the model, failures | logic_bench | 0 | 0 | no corners (3.6, 4.0 and 4.4 MHz inside, about 1.36 million checks) | met |
 | logic_reset: outputs unknown after reset in Icarus | logic_reset | 0 | 0 | no corners | met |
 | flow_violations: stock flow on sky130_fd_sc_hd, routing, antenna and unclocked registers | flow | 0 | 0 | no corners | met |
-| flow_setup_slack: worst of slow and fast Liberty, 5% derate | flow | at least 0 ns | 196.5 ns | slow | met |
-| flow_hold_slack: the same, hold | flow | at least 0 ns | 0.163 ns | fast | met |
+| flow_setup_slack: worst of slow and fast Liberty, 5% derate | flow | at least 0 ns | 72.1 ns | slow and fast Liberty | met |
+| flow_hold_slack: the same, hold | flow | at least 0 ns | 0.166 ns | slow and fast Liberty | met |
 | bandgap_drift (stretch): box method, -40 C to 85 C | bandgap_tc | at most 40 ppm/C | 18.6 ppm/C | slow | met |
-| dnl (stretch): DNL with mismatch, ladder extracted | transfer | at most 0.3 LSB | 0.20 LSB | slow, sample 6 | met |
+| dnl (stretch): DNL with mismatch, ladder extracted | transfer | at most 0.3 LSB | 0.19 LSB | fast, sample 3 | met |
 | ladder_inl: ladder alone, extracted, INL of the IOUT current, 10 samples at each corner | ladder (ladder.toml) | at most 1 LSB | 0.059 LSB | slow, sample 7 (tt 0.057, fast 0.058) | met |
-| model_inl: the model over 256 codes, endpoint-fit INL (model) | model | at most 1 LSB | 0.019 LSB | slow | met |
-| model_gain_error: the model over 256 codes, endpoint gain error (model) | model | -4% to +4% | -0.35% | fast | met |
+| model_inl: the model over 256 codes, endpoint-fit INL (model) | model | at most 1 LSB | 0.018 LSB | slow | met |
+| model_gain_error: the model over 256 codes, endpoint gain error (model) | model | -4% to +4% | -0.31% | fast | met |
 | model_dnl (stretch): the model over 256 codes, DNL (model) | model | at most 0.3 LSB | 0.035 LSB | slow | met |
-| model_wakeup_1n, model_wakeup_10n: model's wake-up against the transistors', 1 nF and 10 nF (model and schematic) | model | at most 10% | 0.60% | tt, 10 nF (0.05% to 0.60% over the corners and loads) | met |
-| logic_idle_current: routed register interface with the bus idle, logic supply, with parasitics | flow | at most 1.0 uA | 0.435 uA | tt Liberty, 1.8 V | met |
+| model_wakeup_1n, model_wakeup_10n: model's wake-up at code FF against the transistors', 1 nF and 10 nF (model and schematic) | model_dynamics | at most 10% | 1.75% | tt, 1 nF | met |
+| model_wakeup_codes: the same at codes 00, 40 and FF, 1 nF and 10 nF (model and schematic) | model_dynamics | at most 10% | 6.26% | tt, code 40, 10 nF (5.64% slow, 1.17% fast) | met |
+| model_overshoot: model's overshoot past the settled output against the transistors' (model and schematic) | model_dynamics | at most 20 mV | 1.38 mV | fast, code 00, 10 nF | met |
+| model_recovery: model's recovery from a 50 us dip to 1.5 V against the transistors' (model and schematic) | model_dynamics | at most 10% | 1.41% | tt | met |
+| logic_idle_current: routed register interface with the bus idle, logic supply, with parasitics | flow | at most 1.0 uA | 0.411 uA | tt Liberty, 1.8 V | met |
+| logic_busy_current: the same through another device's writes at 400 kHz | flow | at most 5.0 uA | 3.90 uA | tt Liberty, 1.8 V | met |
 | powerdown_entry: lowest output entering power-down from FF | powerdown | at least -0.2 V | +0.7 mV | slow | met |
 | powerdown_startup: start-up branch current in power-down | powerdown | at most 10 nA | 0.010 nA | fast | met |
-| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 84.7 nA | slow, 10 us ramp | met |
-| sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.05 mV | fast, 10 us ramp | met |
-| sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 2.0 mV | fast, 1 ms ramp | met |
-| atest_core: unit-PNP emitter during selections, over its value before | atest | at least 0.95 | 0.9996 | fast | met |
-| codestep_low: lowest output through FF to 00 and back, 1 nF and 10 nF | codestep | at least -0.2 V | 0.473 V | fast, 10 nF | met |
-| codestep_high: highest output above VDDA through the same steps | codestep | at most 0.2 V | -0.478 V | slow, 10 nF | met |
-| codestep_reverse: lowest differential output through the same steps | codestep | at least -0.6 V | -0.569 V | fast, 10 nF (code 00 settles at -0.51 V) | met |
-| codestep_overshoot: differential output past its settled value | codestep | at most 0.1 V | 0.063 V | fast, 10 nF | met |
-| wakeup_reverse: lowest differential output from the enable edge, code FF | wakeup | at least -0.6 V | -2.4 uV | tt, 1 nF, 4.5 V | met |
-| wakeup_overshoot: differential output above its settled value, code FF | wakeup | at most 0.1 V | 1.7 mV | fast, 10 nF, 3.0 V | met |
-| wakeup_span: differential output beyond the span from 0 V to its settled value, code FF | wakeup | at most 0.1 V | 1.7 mV | fast, 10 nF, 3.0 V | met |
-| wakeup_overshoot_codes, wakeup_reverse_codes: the span rule at codes 40 and 80, 10 nF | wakeup | at most 0.1 V | 0.065 V | fast, code 40 | met |
-| startup_reverse, startup_reverse_1n: lowest differential output through a supply dip, 10 nF and 1 nF | startup | at least -0.6 V | -1.3 uV | tt, 1 nF | met |
-| supply_events_span: the span rule through a VDDA ramp with PD low and a brown-out or dip, 4 cases | supply_events | at most 0.1 V | 0.068 V | fast, case 1 (code 00, 10 nF) | met |
-| supply_events_reverse: lowest differential output through the same events | supply_events | at least -0.6 V | -0.574 V | fast, case 1 (code 00 settles at -0.51 V) | met |
-| supply_events_low: lowest level of either output | supply_events | at least -0.2 V | -0.101 V | fast, case 4 (dip, 1 nF) | met |
-| supply_events_high: highest level of either output above VDDA | supply_events | at most 0.2 V | 0.027 V | slow, case 3 (dip, 10 nF) | met |
-| supply_events_recovery: VDDA back in range to 0.5 LSB | supply_events | at most 10 ms | 4.22 ms | slow, case 3 | met |
+| sequencing_current: VDDA with VDD_LOGIC absent or late | sequencing | at most 200 nA | 56.2 nA | slow, 10 us ramp | met |
+| sequencing_outputs: voltage across the piezo, VDD_LOGIC absent or late | sequencing | at most 0.1 V | 0.07 mV | fast, 10 us ramp | met |
+| sequencing_atest: ATEST, VDD_LOGIC absent or late | sequencing | at most 10 mV | 1.9 mV | fast, 10 us ramp | met |
+| atest_core: unit-PNP emitter during selections, over its value before | atest | at least 0.95 | 0.9994 | fast | met |
+| codestep_low: lowest output through FF to 00 and back, 1 nF and 10 nF | codestep | at least -0.2 V | 0.491 V | slow, 10 nF | met |
+| codestep_high: highest output above VDDA through the same steps | codestep | at most 0.2 V | -0.281 V | slow, 10 nF | met |
+| codestep_reverse: lowest differential output through the same steps | codestep | at least -0.6 V | -0.555 V | fast, 10 nF (code 00 settles at -0.51 V) | met |
+| codestep_overshoot: differential output past its settled value | codestep | at most 0.1 V | 0.049 V | fast, 10 nF | met |
+| wakeup_reverse: lowest differential output from the enable edge, code FF | wakeup | at least -0.6 V | -2.6 uV | slow, 1 nF, 4.5 V | met |
+| wakeup_overshoot: differential output above its settled value, code FF | wakeup | at most 0.1 V | 0.049 V | fast, 10 nF, 3.0 V | met |
+| wakeup_span: differential output beyond the span from 0 V to its settled value, code FF | wakeup | at most 0.1 V | 0.049 V | fast, 10 nF, 3.0 V | met |
+| wakeup_overshoot_codes, wakeup_reverse_codes: the span rule at codes 40 and 80, 10 nF | wakeup | at most 0.1 V | 0.044 V | fast, code 80 | met |
+| wakeup_overshoot_codes_1n, wakeup_reverse_codes_1n: the span rule at codes 20 and 40, 1 nF | wakeup | at most 0.1 V | 0.04 mV | slow, code 40 | met |
+| startup_reverse, startup_reverse_1n: lowest differential output through a supply dip, 10 nF and 1 nF | startup | at least -0.6 V | -55 uV | tt, 1 nF | met |
+| supply_events_span: the span rule through a VDDA ramp with PD low and a brown-out or dip, 4 cases | supply_events | at most 0.1 V | 0.053 V | fast, case 1 (code 00, 10 nF) | met |
+| supply_events_reverse: lowest differential output through the same events | supply_events | at least -0.6 V | -0.559 V | fast, case 1 (code 00 settles at -0.51 V) | met |
+| supply_events_low: lowest level of either output | supply_events | at least -0.2 V | -0.056 V | slow, case 1 | met |
+| supply_events_high: highest level of either output above VDDA | supply_events | at most 0.2 V | 0.033 V | slow, case 3 (dip, 10 nF) | met |
+| supply_events_recovery: VDDA back in range to 0.5 LSB | supply_events | at most 10 ms | 3.74 ms | slow, case 3 | met |
+| supply_steps_error: output against its settled value through 0.5 V steps of VDDA in 10 us, code 80, 10 nF | supply_steps | at most 19.6 mV | 9.1 mV | slow (tt 6.4, fast 4.7) | met |
+| supply_steps_holds: times the bridge is held through those steps and a step across the whole range | supply_steps | 0 | 0 | every corner | met |
+| psrr: rejection of VDDA ripple at OUTP - OUTN, 10 Hz to 100 kHz, codes 00 and FF, AC and a transient at the worst point | psrr | at least 30 dB | 34.7 dB | slow, 794 Hz, code FF (tt 35.2, fast 35.3) | met |
+| psrr_ripple: OUTP - OUTN with 100 mVpp on VDDA at the worst frequency and code | psrr | at most 3.2 mVpp | 1.82 mVpp | slow (tt 1.73) | met |
+| psrr_hold: the bridge stays released through the ripple | psrr | 0 | 0 | every corner | met |
 | swing_margin: drivers at codes 00 and FF with VBG 4% low and high, nearest rail | swing | at least 0.3 V | 0.396 V | slow | met |
-| swing_level: the same cases, output error against the ideal level | swing | at most 20 mV | 8.5 mV | slow | met |
-| headroom_refbuf: tail VDS - VDSAT | loop_refbuf | at least 0.1 V | 0.51 V | slow | met |
+| swing_level: the same cases, output error against the ideal level | swing | at most 20 mV | 8.8 mV | slow | met |
+| headroom_refbuf: tail and the follower's gate mirror, VDS - VDSAT | loop_refbuf | at least 0.1 V | 0.29 V | slow | met |
 | headroom_tia: tail VDS - VDSAT | loop_tia | at least 0.1 V | 0.64 V | slow | met |
 | headroom_driver: tails and load mirrors, VDS - VDSAT | loop_driver | at least 0.1 V | 0.33 V | slow | met |
 
 `signoff run signoff/ladder.toml` ends `SIGNOFF PASS`: no DRC violation in KLayout's deck or Magic's
 full rules, an LVS match of 122 devices and 21 ports, and row ladder_inl. `signoff run
 signoff/jonpzdrv.toml` ends `SIGNOFF PASS` with every row met. `signoff/pending` holds CI's time
-(below) and one case of `make supply_matrix`, outside CI: code 40 into 1 nF at the fast corner passes its settled value by
-0.102 V to 0.103 V after a supply event and at wake-up, against the 0.10 V of the span rule (three
-attempts in `doc/failures.rst`). All four planted faults were caught:
+(below) and three parts of the plan that are not built yet: the charge-pump gate booster, the drawn
+bandgap core and gain network, and the low-power hold mode. All four planted faults were caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `ladder_wrong_tap` | a leg unit of bit 3 wired to the neighbouring tap in `layout/ladder.tcl` | LVS of the ladder |
-| `startup_enable_phase` | the bandgap start-up's enable taken from PD instead of PD_B | row powerdown_startup, 2276 nA against 10 nA at fast |
-| `model_gain_five_units` | drv P's Rf_p of five units instead of six in `cells/gain_network.spice` | row model_gain_error, -5.34% at fast (-5.03% to -5.34% over the corners) |
+| `startup_enable_phase` | the bandgap start-up's enable taken from PD instead of PD_B | row powerdown_startup, 2276 nA against 10 nA at fast (1074 nA to 2276 nA over the corners) |
+| `model_gain_five_units` | drv P's Rf_p of five units instead of six in `cells/gain_network.spice` | row model_gain_error, -5.29% at fast (-5.05% to -5.29% over the corners) |
 | `key_stays_armed` | the TEST write that KEY allowed leaves KEY armed in `rtl/jonpzdrv_regs.sv` | row logic_bench, 14 failures |
 
-The whole `.ci/run` took 44.3 minutes on 8 cores and 319 core-minutes (user and system time),
-against CI's aim of 30 minutes and 200 core-minutes, so CI time is open in `signoff/pending`. The
-30 transfer runs took 159 of them, 5.3 minutes each, against 99 and 3.3 minutes in the clean-clone
-run of commit c07be60, and every other channel testbench took longer in about the same ratio.
-Run side by side with the circuit of commit bb57de1 on the same machine after that run, a transfer
-sample at tt took 4.8 core-minutes against 4.2, so the hold's new checks cost about 14% in every
-channel transient, and the machine's own speed most of the rest (4.2 minutes here against 3.3 in the
-c07be60 run for the same circuit). The testbenches added with the supply events, the wake-up at codes 40 and 80 and the
-model's wake-up at 1 nF took 15.4, 4.2 and about 3 core-minutes. `make test` prints each
-testbench's runs and minutes after the sign-off runs. The machine's own speed moves these minutes:
-a short copy of a transfer run once took 2.4 times longer an hour after a first timing with the
-machine idle both times. On a 2-core machine of the speed seen here CI would take about 160 minutes
-(319 core-minutes over 2 cores), past CI's limit of 120 minutes. Each block's shortest testbench
-was also run at eight crossed corners outside CI on the circuit before the hold's supply and
-regulation checks, with every row met (table in `doc/design_review.rst`).
+The whole `.ci/run` took 60 minutes on 8 cores and 433 core-minutes (user and system time), with
+nothing else running (the run prints 8 cores and the load average before it starts), against CI's
+aim of 30 minutes and 200 core-minutes, so CI time is open in `signoff/pending`. `make test` prints
+each testbench's runs and minutes after the sign-off runs; in this run:
+
+| Testbench | Runs | Minutes | Testbench | Runs | Minutes |
+|---|---|---|---|---|---|
+| transfer | 30 | 196.3 | wakeup | 24 | 21.2 |
+| loop_driver | 6 | 36.5 | startup | 6 | 18.5 |
+| psrr | 3 | 17.8 | loop_bandgap | 3 | 16.9 |
+| model_dynamics | 3 | 16.2 | loop_refbuf | 3 | 15.5 |
+| loop_tia | 3 | 15.1 | supply_events | 12 | 14.5 |
+| powerdown | 3 | 9.8 | flow | 1 | 6.7 |
+| codestep | 6 | 6.5 | model | 3 | 6.0 |
+| function | 3 | 4.0 | supply_steps | 3 | 3.3 |
+| atest | 3 | 3.1 | logic_bench | 1 | 2.2 |
+| sequencing | 6 | 1.9 | supply | 1 | 0.8 |
+| ladder (ladder.toml) | 30 | 0.7 | bandgap_tc | 3 | 0.5 |
+| swing | 1 | 0.1 | logic_reset | 1 | 0.0 |
+| fault model_gain_five_units | 3 | 4.9 | fault key_stays_armed | 1 | 2.7 |
+| fault startup_enable_phase | 3 | 1.3 | all | 165 | 423.0 |
+
+The 30 transfer runs, whose count the locked rows set (10 mismatch samples at three corners), took
+196 of them, 6.5 minutes each, against 3.2 minutes in the clean-clone timing of commit 7b39f69
+(96.5 core-minutes for the 30 runs). Run three at a time beside each other on this machine, a transfer sample at tt took
+6.9, 7.0 and 7.4 minutes on the circuits of commits 7b39f69 and 0b15150 and on this circuit, so the
+circuit adds about 7% and the machine's speed the rest. The testbenches added for the supply
+rejection, the supply steps, the wake-ups at codes 20 and 40 into 1 nF and the model's dynamics took
+17.8, 3.3, about 5 and 16.2 core-minutes. The machine's own speed moves these minutes: a short copy
+of a transfer run once took 2.4 times longer an hour after a first timing with the machine idle both
+times. On a 2-core machine of the speed seen here CI would take about 220 minutes (433 core-minutes
+over 2 cores), past CI's limit of 120 minutes. Each block's shortest testbench was also run at eight
+crossed corners outside CI on the circuit before the hold's supply and regulation checks, with every
+row met (table in `doc/design_review.rst`); on this circuit the wakeup testbench was run at ss,
+3.0 V, 85 C (see the known limits below).
 
 ## Set-up and use
 
@@ -175,10 +209,10 @@ failed is on the pending list, `signoff/pending`.
 | `make test` | Runs the project's own tests, draws the ladder, runs `signoff run` whole on `signoff/ladder.toml` and `signoff/jonpzdrv.toml`, prints each testbench's runs and core minutes, then prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make layout` | Draws the ladder into `build/layout/ladder.gds` |
 | `make layout_png` | Draws `doc/ladder_layout.png` from that GDS |
-| `make model`, `make logic`, `make flow` | Run the model testbench at tt, the register interface's testbench and reset test, and the stock flow, each through `signoff sim` |
-| `make curves` | Runs the testbenches behind the datasheet's curves at tt and draws `doc/curves/*.png` (installs matplotlib into `build/venv`; outside CI) |
-| `make supply_matrix` | Runs every supply event (brown-out and dip) at codes 00, 40, 80 and FF, both piezos and both VDDA ramps, at tt, slow and fast (96 runs, about 120 core-minutes, outside CI), results in `build/supply_matrix/summary.txt` |
-| `make crossed` | Runs each block's shortest testbench at the eight crossed corners (about 270 core-minutes, outside CI), results in `build/crossed/summary.txt` |
+| `make model`, `make logic`, `make flow` | Run the model's transfer and dynamics testbenches at tt, the register interface's testbench and reset test, and the stock flow, each through `signoff sim` |
+| `make curves` | Runs the testbenches behind the datasheet's curves at tt (transfer, wake-up, supply current, ATEST and supply rejection) and draws `doc/curves/*.png` (installs matplotlib into `build/venv`; outside CI) |
+| `make supply_matrix` | Runs every supply event (brown-out and dip) at codes 00, 40, 80 and FF, both piezos and both VDDA ramps, at tt, slow and fast (96 runs, about 150 core-minutes, outside CI), judges the five supply_events rows and writes `build/supply_matrix/summary.txt`; the datasheet's Supply sequencing section gives the last run |
+| `make crossed` | Runs each block's shortest testbench at the crossed corners (about 270 core-minutes, outside CI), results in `build/crossed/summary.txt`; `CROSSINGS=ss_hot_low BENCHES=wakeup` narrows it to some crossings and testbenches |
 
 While you design, run one testbench at one corner with
 `signoff sim signoff/jonpzdrv.toml BENCH --corner tt`.
@@ -226,20 +260,36 @@ down with the test mux open.
   current into VREFL moves VCM through the reference divider when the loop is broken at IOUT. In closed
   loop vgamp holds IOUT at VCM with its own gain (over 80 dB), which sets the transfer.
 - The transfer testbench counts the code up in a transient, 1.2 ms a code, because a DC sweep of the
-  whole channel did not converge. Each code is read at 95% of its step. Its 30 runs take 3.3 to
-  4.2 minutes each.
+  whole channel did not converge. Each code is read at 95% of its step. Its 30 runs took 6.5 minutes
+  each in the last clean-clone run (3.2 minutes in the timing of commit 7b39f69).
 - The hold releases the drivers once IOUT is within about 10 mV of VCM, and opens the clamp about
   1 ms later, so a wake-up takes up to about 5.4 ms (slow corner, 10 nF, 4.5 V), against 2.7 ms
   before the supply and regulation checks, within the 10 ms limit.
-- The crossed-corner pass (`make crossed`) ran on the circuit before the hold's supply and regulation
-  checks, the clamp timer and bridge_floor, and has not been repeated since.
+- The crossed-corner pass (`make crossed`) over every block's shortest testbench ran on the circuit
+  before the hold's supply and regulation checks, the clamp timer and bridge_floor, and has not been
+  repeated in full since. On this circuit only the wakeup testbench was run at ss, 3.0 V, 85 C
+  (`make crossed CROSSINGS=ss_hot_low BENCHES=wakeup`), with every row met: codes 20 and 40 into 1 nF
+  within 0.013 mV of their span, code FF into 10 nF 0.040 V past its settled value, and the
+  wake-up within 3.84 ms.
 - The crossed-corner pass ran before the power-down testbench moved to Gear integration, and at some
   crossings its start-up branch readings of 0.5 nA to 5.2 nA come from the trapezoidal rule ringing
   through power-down rather than from a branch current. The row is met there all the same.
 - A spike on SCL or SDA less than one system clock before an edge of the same line can move that
-  edge one clock earlier. The logic testbench places its 50 ns spikes at 5% to 95% of a phase.
-- The model's parameters come from block runs without mismatch, its settling at 1 nF and 10 nF, and
-  seven of its time constants and supply levels are estimates that no testbench measures (listed with
-  their reasons in the model's source).
+  edge one clock earlier. The logic testbench places its 50 ns spikes at ten offsets across each
+  phase.
+- While the interface's clock is stopped during another device's transfer, a spike on SCL that
+  overlaps that device's SDA fall can set the START flag alone and wake the target as from a START
+  (5 and 8 of 330 probe frames at two settings); it never drove the bus there. The logic testbench
+  does not run this case.
+- The bandgap's start-up lets go while the core still runs below its current, so that VBG does not
+  overshoot after the enable edge; the loop then takes the core the rest of the way, and the
+  start-up after the enable edge takes up to 0.72 ms (slow corner) against 2 ms.
+- The model's wake-up reads up to about 6% early at some codes, because the channel releases its
+  drivers a little later than the references run from which the model takes its release.
+- The model's parameters come from block runs without mismatch, its settling at 1 nF and 10 nF and
+  at codes 00, 40 and FF, and eight of its time constants and levels are estimates that no testbench
+  measures (listed with their reasons in the model's source). Outside 1 nF to 10 nF it warns that it
+  extrapolates.
 - CI's time depends on the machine's speed, which was seen to vary by a factor of 2.4 on an idle
-  machine. The last clean-clone run took 319 core-minutes, over the aim of 200.
+  machine. The last clean-clone run took 60 minutes and 433 core-minutes, over the aim of 30 minutes
+  and 200 core-minutes.
