@@ -83,7 +83,7 @@ crossed:
 	JOBS=$(JOBS) CROSSINGS="$(CROSSINGS)" BENCHES="$(BENCHES)" SIGNOFF=$(SIGNOFF) sh benches/crossed.sh
 
 # Run every supply event at every code, load and ramp at tt, slow and fast, JOBS ngspice processes
-# at most (96 runs, about 120 core minutes, outside CI); results in build/supply_matrix/summary.txt.
+# at most (96 runs, about 150 core minutes, outside CI); results in build/supply_matrix/summary.txt.
 # The deck also serves the supply_steps rows, whose step case the matrix does not run, so signoff sim
 # reports those as not measured; the target judges the five supply_events rows, each of which must
 # be printed as met.

@@ -211,10 +211,6 @@ class AtestCurves(Folder):
             curves.atest_curves(self.folder)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class PsrrCurves(Folder):
     def write_sweeps(self, rows=None):
         for code, gain in ((0, 0.01), (255, 0.02)):
@@ -244,3 +240,7 @@ class PsrrCurves(Folder):
         self.write_sweeps(rows=[[10.0, 0.01, 0.0, 0.0], [100.0, 0.01, 0.0, 0.0]])
         with self.assertRaises(figures.FigureError):
             curves.psrr_curves(self.folder)
+
+
+if __name__ == "__main__":
+    unittest.main()
