@@ -182,8 +182,8 @@ specification (Standard-mode and Fast-mode) at its pins:
      - 1 us
      - 300 ns
    * - Spikes suppressed on SCL and SDA
-     - 50 ns
-     - 50 ns
+     - 50 ns, except a spike on SDA on an idle bus just before a START (see Idle current)
+     - 50 ns, except a spike on SDA on an idle bus just before a START (see Idle current)
    * - START setup and hold, STOP setup, at least
      - 4.7 us, 4.0 us, 4.0 us
      - 0.6 us
@@ -219,7 +219,8 @@ system clock synchronize it, and it opens a clock gate (sky130_fd_sc_hd__dlclkp_
 clocks, early enough for the first address bit at 400 kHz. On the first gated clock every
 synchronizer and filter stage is loaded from the pins. A second flip-flop, clocked by SDA rising,
 records a STOP, so a wake-up that comes with a STOP or with a spike on SDA is dropped on the next
-clock. The logic runs from the gated clock until the STOP, and while TPRE counts its 100 us. From the
+clock. A START that follows such a spike closely is missed too, so the target does not
+acknowledge that transfer, and your master must repeat it. The logic runs from the gated clock until the STOP, and while TPRE counts its 100 us. From the
 first address bit that differs from 49 hex the target ignores the bus, and once TPRE is idle its clock
 stops again until the next START or repeated START.
 
@@ -489,7 +490,9 @@ falling one, judged against VBG, and the hold follows a supply fall within about
 supply returns, the bridge is released as at wake-up, once the references are back and the
 virtual-ground amplifier regulates again. While the bridge is held, the outputs are shorted through
 about 60 ohm and each is floored at VSSA by a follower from VDDA, so both stay within 0.2 V of the
-rails through a supply step, and the piezo keeps at most the charge that the short has not yet
+rails through the events in the table below. A faster or deeper fall, such as VDDA to 0 V in 10 us
+or to 1.0 V in 1 us, can take an output more than 0.2 V past a rail through its junctions until the
+piezo's charge has drained. The piezo keeps at most the charge that the short has not yet
 removed. The table gives the worst figures of the supply_events testbench over the tt, slow and
 fast corners, from the whole sign-off run that CI made on a clean clone of commit f409fcf. The
 differential output is judged against the span from 0 V to its settled value, and the recovery runs

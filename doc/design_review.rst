@@ -7,7 +7,8 @@ own testbenches did not cover (R13 to R20). The complete build was then run on c
 testbenches (supply events, the bus timing of the I2C-bus specification, the logic's idle power and
 the model's wake-up), which gave R21 to R30, and the build with those protections was run on a
 rippling and stepping supply, at more codes and corners, on a spike sweep at Fast-mode setup and
-against the model at other codes and through a dip, which gave R31 to R36. Each finding below gives
+against the model at other codes and through a dip, which gave R31 to R36. Spikes on an idle bus and
+faster supply falls than the testbenches run gave R37. Each finding below gives
 the failing case, its severity, the fix and the testbench or run that covers it, with its state in
 this build. Figures are from the
 schematic (every analog block as transistors, code and control through the level shifters), with the
@@ -459,6 +460,12 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
        The model is early at code 40 and code 00, because the channel releases its drivers a little
        later than the references run from which the model takes its release. With the bandgap's
        VBG overshoot at start-up (recorded in ``doc/failures.rst``) the slow corner read 14.7%.
+   * - R37
+     - An SDA spike on an idle bus hides a START just after it. VDDA falling to 0 V in 10 us takes an
+       output 0.3 V past a rail.
+     - minor
+     - None. The README and datasheet state both limits.
+     - No testbench runs either case.
 
 Gain error budget
 -----------------

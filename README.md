@@ -18,7 +18,9 @@ and the bridge shorted and tied to VCM until VDDA is above its operating minimum
 and vgamp regulates, so the piezo never sees a drive outside its programmed range at wake-up or through
 a supply ramp, dip or brown-out with the channel enabled. The hold follows a supply fall within about
 0.5 us, and while it holds, a 60 ohm short and a floor on each output keep both outputs within 0.2 V
-of the rails. The bandgap's PMOS gates are referred to VDDA, VCM comes from a source follower on
+of the rails through the supply events that the supply_events testbench runs; a faster or deeper fall
+of VDDA, such as a drop to 0 V in 10 us, can take an output more than 0.2 V past a rail through its
+junctions. The bandgap's PMOS gates are referred to VDDA, VCM comes from a source follower on
 VDDA and the two drivers' loops cross together, so ripple on VDDA from 10 Hz to 100 kHz reaches the
 piezo at least 30 dB down, and a 0.5 V step of VDDA inside its range moves it by less than 2 LSB.
 
@@ -277,6 +279,8 @@ down with the test mux open.
 - A spike on SCL or SDA less than one system clock before an edge of the same line can move that
   edge one clock earlier. The logic testbench places its 50 ns spikes at ten offsets across each
   phase.
+- A spike on SDA while the bus is idle can make the target miss a START that follows it closely; the
+  target then does not acknowledge that transfer.
 - While the interface's clock is stopped during another device's transfer, a spike on SCL that
   overlaps that device's SDA fall can set the START flag alone and wake the target as from a START
   (5 and 8 of 330 probe frames at two settings); it never drove the bus there. The logic testbench
