@@ -241,19 +241,32 @@ xm11_5 ib_test gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.
 xm11_6 ib_hold gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; PMOS unit, about 110 nA
 
 * Sense the core current for start-up
-* The latch flips once xm12 outruns the hold, and then draws no static current. With four units it
-* flipped near four times the run current, and the common gate, slowed by xc2, went on past its level:
-* VBG rose to 3.3 V for some 20 us after the enable edge. With 32 units it flips while the core
-* still runs below its current and the loop takes it the rest of the way. Power-down
-* arms it (sense low) and cuts the injector, so it fires on the falling edge of pd. With xc2 the
-* gate rises with a ramping VDDA and xm12 stays off, so xc3 holds sense low against its junction
-* to the well; the latch then arms itself when the channel is enabled while VDDA comes up.
+* The latch flips once xm12 outruns the hold and xm24 lets go, and then draws no static current. With
+* 32 units xm12 outruns the hold below the run current, before the pull on the common gate, slowed by
+* xc2, goes on past its level. Power-down arms it (sense low) and cuts the injector, so it fires on
+* the falling edge of pd. With xc2 the gate rises with a ramping VDDA and xm12 stays off, so xc3
+* holds sense low against its junction to the well; the latch then arms itself when the channel is
+* enabled while VDDA comes up.
 xm12 sense gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; 32 units, flips below the run current, before the pull on the gate overshoots
 xm13_1 sense kick m13_1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_2 m13_1 kick m13_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_3 m13_2 kick m13_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xm13_4 m13_3 kick vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, holds sense low with about 1.4 uA
 xc3 sense vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF, about ten times what couples sense to VDDA through xm12
+
+* Hold the latch and the pull until core_top nears its level
+* Below about 0.7 V on core_top the PNPs carry almost nothing, the divider takes all of the current
+* and the loop has no gain, so xm12's current alone does not show that the core runs. core_low stays
+* high, xm24 holds sense low and xm25 keeps the pull on, until xm23 sees core_top above 0.57 V to
+* 0.93 V over the corners. The pull-up hangs from sense, so it stops with the latch.
+xm22_1 core_low sense m22_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, weak pull-up that xm23 outruns
+xm22_2 m22_1 sense m22_2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, weak pull-up that xm23 outruns
+xm22_3 m22_2 sense m22_3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, weak pull-up that xm23 outruns
+xm22_4 m22_3 sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, weak pull-up that xm23 outruns
+xm23 core_low core_top vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; wide, so it trips at or below a threshold voltage
+xm24 sense core_low vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; outruns xm12 at any injector overshoot
+
+* Drive kick from sense
 xm14 kick sense vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
 xm15 kick sense vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
 
@@ -262,12 +275,21 @@ xm15 kick sense vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0
 xm16_1 gate_drive kick m16_1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull
 xm16_2 m16_1 kick m16_2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull
 xm16_3 m16_2 kick m16_3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull
-xm16_4 m16_3 kick inject vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull
+xm16_4 m16_3 kick m16_4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; L 80 um, current-limited pull
+xm25 m16_4 core_low inject vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; fades the pull as core_top nears its level
 xm17 inject pd_b vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; series enable
 
 * Hold the core off in power-down
 xm18 gate pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives gate capacitance only
 xm19 sense pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, arms the start-up
 xm20 vbg pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, discharges vbg
+
+* Empty the amplifier's mirrors in power-down
+* A power-down of microseconds otherwise leaves xm8 conducting, and on the next enable edge it lifts
+* the common gate while the cascode node is kicked past its gate, back into the zero-current state.
+* Cleared, the mirrors wake as slowly as from a long power-down, after the core has started.
+xm26 mirror_p pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, turns xm8 off
+xm27 mirror_a pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives gate capacitance only
+xm28 mirror_b pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives gate capacitance only
 
 .ends bandgap

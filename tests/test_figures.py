@@ -909,6 +909,71 @@ class SupplySteps(Folder):
             figures.bench_supply_events(self.folder)
 
 
+class Restart(Folder):
+    STEP = 1e-6
+
+    def sequence(self, wakes, widths=(5e-6, 50e-6), gap=4e-3):
+        """PD high to 0.3 ms, then short power-downs gap apart; the output sits at 0 V from each
+        falling edge of PD for that wake-up's time and at 2.0 V otherwise once first settled."""
+        falls, rises = [0.3e-3], []
+        for index, width in enumerate(widths):
+            rise = (index + 1) * gap
+            rises.append(rise)
+            falls.append(rise + width)
+        times = [k * self.STEP for k in range(int((len(widths) + 1) * gap / self.STEP) + 1)]
+        rows = []
+        for time in times:
+            high = time < falls[0] or any(rise <= time < fall for rise, fall in zip(rises, falls[1:]))
+            dark = time < falls[0] + 1e-3 or any(fall <= time < fall + wake for fall, wake in zip(falls[1:], wakes))
+            off = high or dark
+            rows.append([time, 3.6, 1.8 if high else 0.0, 0.0 if high else 1.2, 0.0 if off else 2.0])
+        return rows
+
+    def run_case(self, rows, pulses):
+        write(self.folder, "restart.dat", table(["time", "vdda", "pd", "vbg", "diff"], rows))
+        write(self.folder, "run.log", f"pulses = {pulses}\n")
+        return figures.bench_restart(self.folder)
+
+    def test_edges_in_each_direction(self):
+        times, values = [0, 1, 2, 3, 4], [0, 2, 2, 0, 0]
+        self.assertEqual(figures.edges(times, values, 1, True), [0.5])
+        self.assertEqual(figures.edges(times, values, 1, False), [2.5])
+
+    def test_known_wakeups_and_the_worse_in_either_order(self):
+        for wakes in ((2.0e-3, 0.5e-3), (0.5e-3, 2.0e-3)):
+            result = self.run_case(self.sequence(wakes), 2)
+            self.assertAlmostEqual(result["wakeup_5us_ms"], wakes[0] * 1e3, delta=0.005)
+            self.assertAlmostEqual(result["wakeup_50us_ms"], wakes[1] * 1e3, delta=0.005)
+            self.assertAlmostEqual(result["wakeup_ms"], 2.0, delta=0.005)
+
+    def test_vbg_start_after_each_enable_edge(self):
+        rows = self.sequence((1e-3, 1e-3))
+        for row in rows:
+            if 4.005e-3 <= row[0] < 4.305e-3:
+                row[3] = 0.5
+        result = self.run_case(rows, 2)
+        self.assertAlmostEqual(result["vbg_ms"], 0.3, delta=0.005)
+
+    def test_output_still_moving_at_the_next_power_down_fails(self):
+        with self.assertRaises(figures.FigureError):
+            self.run_case(self.sequence((3.9e-3, 1e-3)), 2)
+
+    def test_count_of_power_downs_checked(self):
+        with self.assertRaises(figures.FigureError):
+            self.run_case(self.sequence((1e-3, 1e-3)), 5)
+
+    def test_ramp_start_from_ninety_percent(self):
+        times = [k * 1e-5 for k in range(1001)]
+        rows = [[t, 3.0 * min(t / 4e-3, 1.0), 0.0, 1.2 if t >= 5e-3 else 0.6, 0.0] for t in times]
+        result = self.run_case(rows, 0)
+        self.assertAlmostEqual(result["vbg_ms"], 1.4, delta=0.02)
+
+    def test_missing_waveform_fails(self):
+        write(self.folder, "run.log", "pulses = 5\n")
+        with self.assertRaises(figures.FigureError):
+            figures.bench_restart(self.folder)
+
+
 class WakeupSpan(Folder):
     def test_span_of_a_mid_code(self):
         # code 80 settles at 0.75 V after a reverse dip to -0.04 V and a peak at 0.86 V

@@ -352,6 +352,74 @@ def bench_startup(folder):
     return figures
 
 
+def edges(times, values, level, rising):
+    """Times at which the waveform crosses level in one direction, interpolated between points."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before >= level > after):
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+RESTART_WINDOW = 0.5e-3
+
+
+def restart_wakeups(times, pd, diff):
+    """Wake-up of each short power-down after the first enable: from PD's falling edge to the last exit
+    of 0.5 LSB about the output settled before the next power-down, keyed by the power-down's width
+    in whole microseconds."""
+    level = 0.5 * max(pd)
+    if level <= 0:
+        raise FigureError("PD never rises")
+    falls, rises = edges(times, pd, level, False), edges(times, pd, level, True)
+    if len(falls) < 2 or len(rises) != len(falls) - 1:
+        raise FigureError(f"PD falls {len(falls)} times and rises {len(rises)} times after the first enable")
+    wakeups = {}
+    for index, (rise, fall) in enumerate(zip(rises, falls[1:])):
+        if not falls[index] < rise < fall:
+            raise FigureError(f"PD's edges at {rise:g} s and {fall:g} s are out of order")
+        end = rises[index + 1] if index + 1 < len(rises) else times[-1]
+        before = settled_value(times, diff, rise, RESTART_WINDOW)
+        final = settled_value(times, diff, end, RESTART_WINDOW)
+        if abs(final - before) > LSB_V / 2:
+            raise FigureError(f"the output sits at {final:.4f} V at {end:g} s, not back at its {before:.4f} V "
+                              f"from before the power-down at {rise:g} s")
+        inside = [(time, value) for time, value in zip(times, diff) if time < end]
+        settle = settle_time([time for time, _ in inside], [value for _, value in inside], fall, final, LSB_V / 2)
+        wakeups[round((fall - rise) * 1e6)] = settle
+    return wakeups
+
+
+def bench_restart(folder):
+    """Case 1: the wake-up after each short power-down and VBG's start after each enable edge.
+    Case 2: VBG's start from VDDA at 90% of its level on a ramp with PD low."""
+    pulses = read_values(os.path.join(folder, "run.log"), ["pulses"])["pulses"]
+    times, vdda, pd, vbg, diff = read_table(os.path.join(folder, "restart.dat"), 5)
+    final = settled_value(times, vbg, times[-1], RESTART_WINDOW)
+    if pulses == 0:
+        ramp = edges(times, vdda, 0.9 * vdda[-1], True)
+        if len(ramp) != 1:
+            raise FigureError(f"VDDA crosses 90% of its level {len(ramp)} times, expected 1")
+        return {"vbg_ms": settle_time(times, vbg, ramp[0], final, 0.01 * final) * 1e3}
+    wakeups = restart_wakeups(times, pd, diff)
+    if len(wakeups) != pulses:
+        raise FigureError(f"{len(wakeups)} power-downs of different widths, expected {pulses:g}")
+    figures = {f"wakeup_{width}us_ms": settle * 1e3 for width, settle in sorted(wakeups.items())}
+    figures["wakeup_ms"] = max(wakeups.values()) * 1e3
+    level = 0.5 * max(pd)
+    falls, rises = edges(times, pd, level, False), edges(times, pd, level, True)
+    starts = []
+    for index, fall in enumerate(falls):
+        end = rises[index] if index < len(rises) else times[-1] + 1
+        inside = [(time, value) for time, value in zip(times, vbg) if time < end]
+        starts.append(settle_time([time for time, _ in inside], [value for _, value in inside], fall, final,
+                                  0.01 * final))
+    figures["vbg_ms"] = max(starts) * 1e3
+    return figures
+
+
 def bench_supply(folder):
     return {"idd_ua": -read_values(os.path.join(folder, "run.log"), ["i_vdda"])["i_vdda"] * 1e6}
 
@@ -673,6 +741,7 @@ BENCHES = {
     "loop": bench_loop,
     "wakeup": bench_wakeup,
     "startup": bench_startup,
+    "restart": bench_restart,
     "supply": bench_supply,
     "powerdown": bench_powerdown,
     "atest": bench_atest,
