@@ -19,6 +19,9 @@ catest atest 0 100p
 vinj probe_b probe_a dc 0 ac 1
 iinj 0 probe_a dc 0 ac 0
 
+* current into VDAC, for its impedance with the loop closed
+izout 0 xdut.vdac dc 0 ac 0
+
 * enabled at 0.1 ms at mid-code; select = 1 closes the VDAC gate onto the tester load
 xcode c7 c6 c5 c4 c3 c2 c1 c0 code_source vl={vdd_logic} k0=0x80
 xpd pd logic_source vl={vdd_logic} v0={release} v1=0 t1=0.1m
@@ -37,6 +40,16 @@ let sat_tail = abs(@m.xdut.xtia.xmt1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@
 echo "sat_tail_v = $&sat_tail"
 let sat_min = sat_tail
 echo "sat_min_v = $&sat_min"
+
+* VDAC's impedance with the loop closed and the test mux open, where vgamp's output stage sees only
+* VDAC's own load
+save xdut.vdac
+alter @vinj[acmag]=0
+alter @izout[acmag]=1
+ac dec 200 10k 100meg
+let z_vdac = mag(v(xdut.vdac))
+wrdata output_unloaded.dat z_vdac
+alter @izout[acmag]=0
 .endc
 
 .include loop_cases.spice

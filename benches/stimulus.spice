@@ -32,11 +32,12 @@ rs a mid 10
 cp mid b {c}
 .ends piezo
 
-* One control input from a 1.8 V source through 1 kohm with 10 ns edges. Levels v0 to v6 are 0 or 1
-* and change at times t1 to t6.
+* One control input from a 1.8 V source through 1 kohm with 10 ns edges, or through rs with edges of
+* edge. Levels v0 to v6 are 0 or 1 and change at times t1 to t6.
 .subckt logic_source out params: vl=1.8 v0=0 v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 t1=1 t2=2 t3=3 t4=4 t5=5 t6=6
-vlogic drive 0 pwl(0 {vl*v0} {t1} {vl*v0} {t1+10n} {vl*v1} {t2} {vl*v1} {t2+10n} {vl*v2}
-+ {t3} {vl*v2} {t3+10n} {vl*v3} {t4} {vl*v3} {t4+10n} {vl*v4} {t5} {vl*v4} {t5+10n} {vl*v5}
-+ {t6} {vl*v5} {t6+10n} {vl*v6})
-rsrc drive out 1k
++ edge=10n rs=1k
+vlogic drive 0 pwl(0 {vl*v0} {t1} {vl*v0} {t1+edge} {vl*v1} {t2} {vl*v1} {t2+edge} {vl*v2}
++ {t3} {vl*v2} {t3+edge} {vl*v3} {t4} {vl*v3} {t4+edge} {vl*v4} {t5} {vl*v4} {t5+edge} {vl*v5}
++ {t6} {vl*v5} {t6+edge} {vl*v6})
+rsrc drive out {rs}
 .ends logic_source

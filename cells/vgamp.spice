@@ -158,6 +158,12 @@ xmsink out ib vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.17
 * out, and out would follow the supply once the loop gain falls.
 xcc out fold2 sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; about 7.2 pF
 
+* Damp the output stage's own loop
+* Through xcc and xmc2, stage1 and out form two integrators in a loop of their own, which VDAC's own
+* picofarad alone leaves almost undamped near 4 MHz. A small Miller capacitor onto stage1 brings its
+* Q below 0.5 and costs less than 1 dB of supply rejection.
+xcm out stage1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, a hundredth of xcc
+
 * power-down clamps, small devices because only their leakage matters
 xpd1 ib pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd2 pbias pd_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -974,6 +974,43 @@ class Restart(Folder):
             figures.bench_restart(self.folder)
 
 
+class Resonance(unittest.TestCase):
+    @staticmethod
+    def bandpass(frequency, center, quality, gain=1.0):
+        """|Z| of a second-order band-pass, whose half-power bandwidth is center / quality."""
+        s = 1j * frequency / center
+        return gain * abs((s / quality) / (1 + s / quality + s * s))
+
+    def sweep(self, *peaks):
+        frequencies = [1e4 * 10 ** (k / 200) for k in range(801)]
+        return frequencies, [sum(self.bandpass(f, *peak) for peak in peaks) for f in frequencies]
+
+    def test_known_q_sharp_and_broad(self):
+        for quality in (5.0, 0.5):
+            frequencies, magnitudes = self.sweep((2e6, quality))
+            measured, peak = figures.resonance_q(frequencies, magnitudes)
+            self.assertAlmostEqual(measured, quality, delta=0.02 * quality)
+            self.assertAlmostEqual(peak, 2e6, delta=0.03 * 2e6)
+
+    def test_higher_peak_in_either_order(self):
+        for low, high in (((1e5, 20.0, 1.0), (5e6, 10.0, 3.0)), ((1e5, 20.0, 3.0), (5e6, 10.0, 1.0))):
+            frequencies, magnitudes = self.sweep(low, high)
+            measured, peak = figures.resonance_q(frequencies, magnitudes)
+            expected = high if high[2] > low[2] else low
+            self.assertAlmostEqual(peak, expected[0], delta=0.03 * expected[0])
+            self.assertAlmostEqual(measured, expected[1], delta=0.05 * expected[1])
+
+    def test_peak_at_the_sweep_edge_fails(self):
+        frequencies = [1e4 * 10 ** (k / 200) for k in range(801)]
+        with self.assertRaises(figures.FigureError):
+            figures.resonance_q(frequencies, [f / 1e4 for f in frequencies])
+
+    def test_falling_frequencies_fail(self):
+        frequencies, magnitudes = self.sweep((2e6, 5.0))
+        with self.assertRaises(figures.FigureError):
+            figures.resonance_q(frequencies[::-1], magnitudes[::-1])
+
+
 class WakeupSpan(Folder):
     def test_span_of_a_mid_code(self):
         # code 80 settles at 0.75 V after a reverse dip to -0.04 V and a peak at 0.86 V

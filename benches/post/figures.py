@@ -299,6 +299,31 @@ def bench_ladder(folder):
     return {"inl_lsb": inl, "dnl_lsb": dnl, "ifs_ua": full_scale * 1e6}
 
 
+def resonance_q(frequencies, magnitudes):
+    """Q of the highest peak of an impedance, its frequency over its half-power bandwidth. The peak must
+    lie inside the sweep and fall to half power on both sides."""
+    if len(frequencies) < 3 or len(frequencies) != len(magnitudes):
+        raise FigureError("too few points for a resonance")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise FigureError("frequencies must rise")
+    peak = max(range(len(magnitudes)), key=lambda index: magnitudes[index])
+    half = magnitudes[peak] / math.sqrt(2)
+
+    # Interpolate each half-power crossing in log frequency and log magnitude
+    def crossing(index, other):
+        low, high = math.log(magnitudes[index] / half), math.log(magnitudes[other] / half)
+        share = low / (low - high)
+        return math.exp(math.log(frequencies[index]) + share * math.log(frequencies[other] / frequencies[index]))
+
+    below = [index for index in range(peak) if magnitudes[index] < half]
+    above = [index for index in range(peak + 1, len(magnitudes)) if magnitudes[index] < half]
+    if not below or not above:
+        raise FigureError("the impedance peak does not fall to half power on both sides inside the sweep")
+    lower = crossing(below[-1] + 1, below[-1])
+    upper = crossing(above[0] - 1, above[0])
+    return frequencies[peak] / (upper - lower), frequencies[peak]
+
+
 def bench_loop(folder):
     suffix = ".v.dat"
     cases = sorted(name[5:-len(suffix)] for name in os.listdir(folder)
@@ -317,6 +342,10 @@ def bench_loop(folder):
         figures[f"pm_{case}_deg"] = margin
         figures[f"gain_{case}_db"] = gain
     figures["pm_deg"] = min(figures[f"pm_{case}_deg"] for case in cases)
+    output = os.path.join(folder, "output_unloaded.dat")
+    if os.path.exists(output):
+        frequencies, magnitudes = read_table(output, 2)
+        figures["output_q"], figures["output_peak_hz"] = resonance_q(frequencies, magnitudes)
     return figures
 
 
