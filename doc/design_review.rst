@@ -8,7 +8,8 @@ testbenches (supply events, the bus timing of the I2C-bus specification, the log
 the model's wake-up), which gave R21 to R30, and the build with those protections was run on a
 rippling and stepping supply, at more codes and corners, on a spike sweep at Fast-mode setup and
 against the model at other codes and through a dip, which gave R31 to R36. Spikes on an idle bus and
-faster supply falls than the testbenches run gave R37. Each finding below gives
+faster supply falls than the testbenches run gave R37, and short power-downs, slow ramps and the
+register interface's ATEST sequence at the cold end gave R38 and R39. Each finding below gives
 the failing case, its severity, the fix and the testbench or run that covers it, with its state in
 this build. Figures are from the
 schematic (every analog block as transistors, code and control through the level shifters), with the
@@ -466,6 +467,18 @@ the whole ``signoff run`` that CI makes, whose table is in the README.
      - minor
      - None. The README and datasheet state both limits.
      - No testbench runs either case.
+   * - R38
+     - After 5 us to 50 us of power-down or a 10 ms ramp at 3.0 V, -40 C, the bandgap crept for up
+       to 19 ms.
+     - serious
+     - Start-up held until core_top passes a threshold; mirrors cleared in power-down.
+     - ``restart``, rows ``restart_wakeup`` and ``restart_startup``.
+   * - R39
+     - vgamp's output stage rang near 4 MHz (Q 43 at ss, 4.5 V, -40 C), and ATEST read VDAC 1.3 mV
+       off.
+     - serious
+     - 50 fF Miller capacitor onto the output device's gate.
+     - Rows ``atest_sequence`` and ``stability_tia_output``.
 
 Gain error budget
 -----------------

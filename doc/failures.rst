@@ -88,6 +88,25 @@ VBG at 3.3 V after the enable edge
    0.72 ms at the slow corner instead of 0.30 ms (2 ms allowed), and the model reads within 6.3% at
    every corner.
 
+Slow restart after a short power-down or on a slow ramp
+   At 3.0 V and -40 C, after a power-down of 5 us to 50 us, the bandgap alone at the slow corner
+   brought VBG within 1% only 6.2 ms to 18.8 ms after the enable edge, and the channel's wake-up took
+   up to 18.3 ms against 10 ms. On a 10 ms VDDA ramp with PD low VBG needed 9.6 ms after VDDA
+   reached its level, against 2 ms. The latch let go once xm12's current outran the hold, which at
+   3.0 V is about a tenth of the run current, with core_top at 0.4 V to 0.5 V. There the PNPs carry
+   almost nothing, the divider takes all of the current and the loop has no gain. After a long
+   power-down the amplifier's mirrors wake only once the core has started; after a short one they
+   were still at their running levels, so xm8 lifted the common gate while xc1 held the cascode node
+   above its gate, and the core fell back into that state and crept out of it over milliseconds.
+   A threshold device on core_top that holds the latch until core_top passes 0.57 V to 0.93 V over
+   the corners (xm23, xm24) cut the worst restart in the bandgap alone to 3.0 ms, but the core still
+   fell back after the release. A series device that fades the pull as core_top nears that level
+   (xm25), added to it, read 16.3 ms, because the core fell back all the same. Clearing the mirrors
+   in power-down (xm26 to xm28) as well brings the restart to 0.33 ms to 0.36 ms after 5 us to
+   160 us, and VBG settles before VDDA reaches its level on 3 ms to 30 ms ramps at tt, slow and fast.
+   The restart testbench reads wake-ups of 2.5 ms to 3.5 ms at the slow corner and at tt at 3.0 V and
+   -40 C, where the previous bandgap never came back inside its 7 ms windows.
+
 Reference buffer
 ----------------
 
@@ -202,6 +221,23 @@ Supply current with the logic supply absent
    held it, and the output buffer on that node drew about 33 nA. The twelve shifters drew 490 nA
    against the 200 nA power-down limit. A weak cross-coupled NMOS pair now holds the low node at
    ground, and the sequencing testbench reads 36 nA at the typical corner.
+
+Output stage ringing after an ATEST selection
+   In the register interface's ATEST sequence (selections 0.5 ms apart at code FF, the 100 pF load
+   kept between them) ATEST read VDAC 1.3 mV off at ss, 4.5 V, -40 C. Each selection kicks VDAC by
+   about 25 mV for a microsecond as the follower's input gate shares its charge with it. Through xcc
+   into the folded node and xmc2, the output stage forms a loop of its own with two integrators
+   (stage1 and VDAC), and with VDAC unloaded its impedance peaked near 4 MHz with a Q of 6.2 at tt,
+   29 at slow, 3.6 at fast and 43 at ss, 4.5 V, -40 C. loop_tia's probe at IOUT does not see that
+   loop. The trapezoidal rule with a 5 us step carries the ringing on for hundreds of microseconds,
+   so the reading 200 us after a selection ranged from 0.30 mV to 28 mV with the sequence's timing,
+   against 0.14 mV with Gear and a 0.5 us step. A resistor of 100 kohm to 300 kohm in series with
+   xcc left a peak of 220 kohm to 320 kohm; a capacitor of up to 20 pF from VDAC to VSSA only moved
+   the peak down to 0.55 MHz; an RC from stage1 to VDDA raised VDAC's impedance at 1 kHz eleven to
+   ninety times. A 50 fF capacitor from VDAC to stage1 brings the Q to 0.46 to 0.59 over tt, ss
+   and ff at 3.0 V and 4.5 V and -40 C and 85 C (0.50 at ss, 4.5 V, -40 C), with loop_tia at 80.8 to
+   88.2 degrees there and psrr at 34.6 dB to 35.2 dB at tt, slow and fast. The register interface's
+   sequence then reads within 0.29 mV at all twelve of those crossings.
 
 ATEST mux
 ---------

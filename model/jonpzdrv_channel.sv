@@ -19,30 +19,30 @@ module jonpzdrv_channel #(
   // replaces them
 
   // references
-  real vbg = 1.19999;
-  real vcm = 1.25036;
-  real vcm_vrefl = 0.502046;
+  real vbg = 1.20000;
+  real vcm = 1.25015;
+  real vcm_vrefl = 0.501961;
 
   // ladder: current of each leg into IOUT at vcm_vrefl, Rf, and VDAC - VCM at code 00
   real ladder_i [0:7];
   real ladder_rf = 267.715e3;
-  real vdac_offset = 6.0e-6;
+  real vdac_offset = 41.3e-6;
 
   // closed-loop drivers: OUTP = VCM + drvp_gain (VDAC - VCM) + drvp_offset,
   // OUTN = VCM + (VCM - VREFL) - drvn_gain (VDAC - VCM) + drvn_offset
-  real drvp_gain = 2.49934;
-  real drvp_offset = 5.530e-3;
-  real drvn_gain = 2.49880;
-  real drvn_offset = 9.341e-3;
+  real drvp_gain = 2.49943;
+  real drvp_offset = 5.476e-3;
+  real drvn_gain = 2.49905;
+  real drvn_offset = 9.479e-3;
 
   // Hold timing: the drivers' release to the clamp's opening, and VDDA back above vdda_rise to the
   // drivers' release after a supply event. The enable edge to the drivers' release is read at each
   // anchor code below, because vgamp first slews VDAC to the code's level.
-  real clamp_delay_ms = 1.27713;
-  real supply_release_ms = 0.03082;
+  real clamp_delay_ms = 1.27663;
+  real supply_release_ms = 0.07157;
 
   // Clamp's resistance with the piezo's series resistance, which sets the short's time constant
-  real clamp_ohm = 101.45;
+  real clamp_ohm = 322.6;
 
   // Bridge after the clamp opens, characterized at 1 nF and 10 nF and at the anchor codes 00, 40
   // and FF. At the opening the bridge moves toward its target at the rate of the dump current, the
@@ -54,7 +54,7 @@ module jonpzdrv_channel #(
   localparam real HEAVY_NF = 10.0;
   localparam int ANCHORS = 3;
   real release_ms [0:ANCHORS-1];
-  real slew_1n_v_per_ms = 5.7025;
+  real slew_1n_v_per_ms = 5.7339;
   real slew_10n_v_per_ms = 1.9631;
   real dump_1n_ua [0:ANCHORS-1];
   real dump_10n_ua [0:ANCHORS-1];
@@ -427,21 +427,21 @@ module jonpzdrv_channel #(
   initial begin
     string path;
     real load;
-    ladder_i[0] = 7.33135e-9;
-    ladder_i[1] = 14.6580e-9;
-    ladder_i[2] = 29.3101e-9;
-    ladder_i[3] = 58.6117e-9;
-    ladder_i[4] = 117.209e-9;
-    ladder_i[5] = 234.392e-9;
-    ladder_i[6] = 468.734e-9;
-    ladder_i[7] = 937.370e-9;
-    release_ms = '{0.4764, 0.4996, 0.5664};
-    dump_1n_ua = '{17.34, 6.477, 20.22};
-    dump_10n_ua = '{15.59, 3.808, 20.37};
-    lag_1n_us = '{13.05, 11.56, 16.64};
-    lag_10n_us = '{104.8, 100.0, 107.3};
-    tau_1n_ms = '{0.1883, 0.1850, 0.1838};
-    tau_10n_ms = '{0.1760, 0.1324, 0.1955};
+    ladder_i[0] = 7.33011e-9;
+    ladder_i[1] = 14.6555e-9;
+    ladder_i[2] = 29.3052e-9;
+    ladder_i[3] = 58.6018e-9;
+    ladder_i[4] = 117.189e-9;
+    ladder_i[5] = 234.352e-9;
+    ladder_i[6] = 468.654e-9;
+    ladder_i[7] = 937.212e-9;
+    release_ms = '{0.3924, 0.4128, 0.4735};
+    dump_1n_ua = '{17.08, 7.328, 21.49};
+    dump_10n_ua = '{15.25, 4.52, 19.91};
+    lag_1n_us = '{12.81, 11.09, 15.83};
+    lag_10n_us = '{104.6, 102.5, 106.9};
+    tau_1n_ms = '{0.1881, 0.1854, 0.1839};
+    tau_10n_ms = '{0.1761, 0.1328, 0.1947};
     if ($value$plusargs("model_params=%s", path)) read_parameters(path);
     if ($value$plusargs("piezo_nf=%f", load)) piezo_nf = load;
     check_parameters;
